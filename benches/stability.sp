@@ -1,0 +1,83 @@
+skiramp loop gain of the integrator OTA and the output buffer
+.include benches/supplies.inc
+
+* The macro is wired here from its blocks, because each loop is opened by a series probe (Tian).
+
+* CONTROLS: start code 8, trim code 24, ramping, comparator off
+Xlsen dvdd 0 avdd 0 dvdd enh enbh lshift
+Xlss0 dvdd 0 avdd 0 0 s0 s0b lshift
+Xlss1 dvdd 0 avdd 0 0 s1 s1b lshift
+Xlss2 dvdd 0 avdd 0 0 s2 s2b lshift
+Xlss3 dvdd 0 avdd 0 dvdd s3 s3b lshift
+Xlst0 dvdd 0 avdd 0 0 t0 t0b lshift
+Xlst1 dvdd 0 avdd 0 0 t1 t1b lshift
+Xlst2 dvdd 0 avdd 0 0 t2 t2b lshift
+Xlst3 dvdd 0 avdd 0 dvdd t3 t3b lshift
+Xlst4 dvdd 0 avdd 0 dvdd t4 t4b lshift
+Xlst5 dvdd 0 avdd 0 0 t5 t5b lshift
+Xlsrst dvdd 0 avdd 0 0 rsth rstbh lshift
+Xlswin dvdd 0 avdd 0 0 winh winbh lshift
+Xlscmp dvdd 0 avdd 0 0 cmph cmpbh lshift
+
+* ANALOG
+Xbias avdd 0 enh enbh ibota ibbuf ibcmp bias
+Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
+Xamp avdd 0 vs x otaout ibota ota
+Xtrim x vlo 0 t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b trimres
+Xcint x vint intcap
+Xreset x vint rsth rstbh 0 rstsw
+Xbuf avdd 0 vint bufout bufdrive ibbuf buffer
+Xcmp avdd 0 dvdd 0 bufout vwin cmp ibcmp cmph cmpbh comparator
+Cwx x 0 20f
+Cwvint vint 0 60f
+Cwout bufout 0 100f
+Cwwin vwin 0 30f
+Cload bufout 0 5p
+
+* LOOP PROBES: voltage in series from drive to load, current into the drive node
+* Each loop opens at an amplifier output, where the load takes enough current for the current run.
+Vprobeota vint otaout dc 0 ac 0
+Iprobeota 0 otaout dc 0 ac 0
+Vprobebuf bufout bufdrive dc 0 ac 0
+Iprobebuf 0 bufdrive dc 0 ac 0
+
+* mid-scale hold across Cint
+Vhold hold x 0.512
+Lhold vint hold 1G
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+alter @Vprobeota[acmag] = 1
+ac dec 40 100 1G
+let drive_re = real(v(otaout))
+let drive_im = imag(v(otaout))
+let load_re = real(v(vint))
+let load_im = imag(v(vint))
+wrdata ota_voltage.dat drive_re drive_im load_re load_im
+alter @Vprobeota[acmag] = 0
+
+alter @Iprobeota[acmag] = 1
+ac dec 40 100 1G
+let current_re = -real(i(Vprobeota))
+let current_im = -imag(i(Vprobeota))
+wrdata ota_current.dat current_re current_im
+alter @Iprobeota[acmag] = 0
+
+alter @Vprobebuf[acmag] = 1
+ac dec 40 100 1G
+let drive_re = real(v(bufdrive))
+let drive_im = imag(v(bufdrive))
+let load_re = real(v(bufout))
+let load_im = imag(v(bufout))
+wrdata buffer_voltage.dat drive_re drive_im load_re load_im
+alter @Vprobebuf[acmag] = 0
+
+alter @Iprobebuf[acmag] = 1
+ac dec 40 100 1G
+let current_re = -real(i(Vprobebuf))
+let current_im = -imag(i(Vprobebuf))
+wrdata buffer_current.dat current_re current_im
+.endc
+.end

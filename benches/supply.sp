@@ -1,0 +1,33 @@
+skiramp rail current over a ramp cycle
+.include analog/integrator.sp
+.include analog/skiramp.sp
+.include benches/supplies.inc
+
+Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
+Cload ramp_out 0 5p ; 64 column comparators
+
+* CONTROLS: a 1024-clock ramp from 10 us, then reset to the end of a 60 us line
+Ven en 0 {vdd_lv}
+Vrst rst 0 pwl(0 {vdd_lv} 10u {vdd_lv} 10.00015u 0 61.2u 0 61.20015u {vdd_lv})
+Vst0 st0 0 0
+Vst1 st1 0 0
+Vst2 st2 0 0
+Vst3 st3 0 {vdd_lv}
+Vtr0 tr0 0 0
+Vtr1 tr1 0 0
+Vtr2 tr2 0 0
+Vtr3 tr3 0 {vdd_lv}
+Vtr4 tr4 0 {vdd_lv}
+Vtr5 tr5 0 0
+Vwin win 0 0
+Vcmpen cmpen 0 0
+
+.control
+save i(Vavdd)
+tran 10n 70u 0 20n
+let idd = -i(Vavdd)
+set wr_vecnames
+set wr_singlescale
+wrdata supply.dat idd
+.endc
+.end

@@ -1,0 +1,166 @@
+"""The whole macro on transistors with the calibration RTL in ngspice d_cosim (Icarus)."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = measure.CLOCK_S
+LOGIC_HIGH = 0.6   # threshold of the bridges into the logic, half of 1.2 V
+
+# RTL ports after clk in declaration order, each bus MSB first
+INPUTS = ["rst_n", "ramp_run", "sc3", "sc2", "sc1", "sc0", "cal_req", "trim_force",
+          "ti5", "ti4", "ti3", "ti2", "ti1", "ti0", "cmp_d"]
+OUTPUTS = ["busy", "done", "fail", "tc5", "tc4", "tc3", "tc2", "tc1", "tc0", "ss3", "ss2", "ss1", "ss0",
+           "irst", "wsel", "cen"] + [f"cnt{bit}" for bit in range(9, -1, -1)]
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "cosim"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_file(variable):
+    value = os.environ.get(variable)
+    if not value or not Path(value).is_file():
+        raise SimulationError(f"{variable} does not name a file")
+    return value
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / model).is_file():
+            raise SimulationError(f"missing {osdi / model}")
+        lines.append(f"osdi {osdi / model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compile_rtl(folder):
+    target = folder / "skiramp_ctrl.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl" / "skiramp_ctrl.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def run_ngspice(folder, deck_name, deck_text):
+    """Runs one deck in folder; any ngspice error fails."""
+    (folder / deck_name).write_text(deck_text)
+    log = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed on {deck_name} (see {log}): {' | '.join(failed[:3])}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def level(value, high):
+    return f"{high}" if value else "0"
+
+
+def whole_deck(stop_s, start_code=8, trim_force=False, trim_in=0, vvp="skiramp_ctrl.vvp"):
+    """Release at 0.5 us with ramp_run already high: the search (or forced load) runs, then the ramp."""
+    static = {"ramp_run": 1, "cal_req": 0, "trim_force": int(trim_force)}
+    static.update({f"sc{bit}": (start_code >> bit) & 1 for bit in range(4)})
+    static.update({f"ti{bit}": (trim_in >> bit) & 1 for bit in range(6)})
+    sources = "\n".join(f"V{name} {name}_a 0 {level(value, '{vdd_lv}')}" for name, value in static.items())
+    bridged_in = " ".join(f"{name}_a" for name in INPUTS[:-1]) + " cmp"
+    return f"""skiramp whole macro with the calibration logic
+.include {corner_file('SIGNOFF_HEADER')}
+.include {corner_file('SIGNOFF_NETLIST')}
+.include {ROOT}/analog/integrator.sp
+.include {ROOT}/analog/skiramp.sp
+.include {ROOT}/benches/supplies.inc
+
+Xdut avdd 0 dvdd 0 vref ramp_out rst_n_a ss0_a ss1_a ss2_a ss3_a tc0_a tc1_a tc2_a tc3_a tc4_a tc5_a irst_a wsel_a cen_a cmp skiramp
+Cload ramp_out 0 5p
+
+* BENCH INPUTS: rst_n also powers the analog down through its own level shifter
+Vrst_n rst_n_a 0 pwl(0 0 0.5u 0 0.50015u {{vdd_lv}})
+{sources}
+
+* LOGIC
+aclock 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[20Meg 20Meg] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+ain [{bridged_in}] [{' '.join(INPUTS)}] into_logic
+.model into_logic adc_bridge in_low={LOGIC_HIGH} in_high={LOGIC_HIGH} rise_delay=1p fall_delay=1p
+actrl [clk {' '.join(INPUTS)}] [{' '.join(OUTPUTS)}] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+aout [{' '.join(OUTPUTS)}] [{' '.join(name + '_a' for name in OUTPUTS)}] out_of_logic
+.model out_of_logic dac_bridge out_low=0 out_high={{vdd_lv}} t_rise=150p t_fall=150p
+
+.control
+save v(ramp_out) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+tran 10n {stop_s:.6g} 0 20n
+set wr_vecnames
+set wr_singlescale
+wrdata whole.dat v(ramp_out) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+.endc
+.end
+"""
+
+
+def bus(table, prefix, width, at):
+    """Value of a bridged bus at one sample index."""
+    value = 0
+    for bit in range(width):
+        if measure.column(table, f"v({prefix}{bit}_a)")[at] > LOGIC_HIGH:
+            value |= 1 << bit
+    return value
+
+
+def ramp_release(table):
+    """Time at which the integrator reset falls after the search has ended."""
+    time = measure.column(table, "time")
+    busy = measure.column(table, "v(busy_a)") > LOGIC_HIGH
+    reset = measure.column(table, "v(irst_a)") > LOGIC_HIGH
+    idle = np.flatnonzero(~busy & (time > 1e-6))
+    if len(idle) == 0:
+        raise measure.MeasureError("cal_busy never fell")
+    first_idle = idle[0]
+    falls = np.flatnonzero(reset[first_idle - 1:-1] & ~reset[first_idle:]) + first_idle
+    if len(falls) == 0:
+        raise measure.MeasureError("the integrator reset never opened after the search")
+    return time[first_idle], time[falls[0]]
+
+
+def ramp_figures(table):
+    """Search end, release and the 128-clock slope that starts 2 us after release."""
+    end, release = ramp_release(table)
+    time = measure.column(table, "time")
+    error = measure.slope_error_pct(time, measure.column(table, "v(ramp_out)"), release + 2e-6)
+    last = len(time) - 1
+    return {
+        "search_us": end * 1e6,
+        "slope_err_pct": error,
+        "code": bus(table, "tc", 6, last),
+        "count": bus(table, "cnt", 10, last),
+        "cal_done": int(measure.column(table, "v(done_a)")[last] > LOGIC_HIGH),
+        "cal_fail": int(measure.column(table, "v(fail_a)")[last] > LOGIC_HIGH),
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

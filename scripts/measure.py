@@ -1,0 +1,180 @@
+"""Figures of the skiramp benches, computed from the data that the decks write."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_S = 50e-9
+TARGET_SLOPE = 1e-3 / CLOCK_S      # 20 V/ms
+TYPICAL_RTRIM = 0.256 / 200e-9     # resistance that gives the target slope with 10 pF
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_table(path):
+    """Columns of a whitespace table whose first line names them (ngspice wrdata with wr_vecnames)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; have {', '.join(table)}")
+    return table[name]
+
+
+# RAMP
+
+def clock_samples(time, value, start, count, period=CLOCK_S):
+    """The waveform at count + 1 clock instants from start."""
+    instants = start + period * np.arange(count + 1)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"samples {instants[0]:.4g}..{instants[-1]:.4g} s lie outside the data "
+                           f"{time[0]:.4g}..{time[-1]:.4g} s")
+    return instants, np.interp(instants, time, value)
+
+
+def fit_line(instants, values):
+    slope, offset = np.polyfit(instants, values, 1)
+    return slope, offset
+
+
+def slope_error_pct(time, value, start, count=128):
+    instants, samples = clock_samples(time, value, start, count)
+    slope, _ = fit_line(instants, samples)
+    return 100.0 * (slope / TARGET_SLOPE - 1.0)
+
+
+def inl_mv(time, value, start, count=128):
+    """Largest distance of the clock samples from their best-fit line."""
+    instants, samples = clock_samples(time, value, start, count)
+    slope, offset = fit_line(instants, samples)
+    return 1e3 * float(np.max(np.abs(samples - (slope * instants + offset))))
+
+
+# START LEVEL
+
+def level_at(time, value, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:.4g} s lies outside the data")
+    return float(np.interp(instant, time, value))
+
+
+def held_level(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(value[inside]))
+
+
+def settle_error_mv(time, value, instant, final_start, final_stop):
+    """Distance at instant from the level finally held."""
+    return 1e3 * abs(level_at(time, value, instant) - held_level(time, value, final_start, final_stop))
+
+
+def start_error_mv(time, value, release, delay, fit_start, count, held):
+    """Settled ramp extrapolated back to its release (less the buffer delay), against the held level."""
+    instants, samples = clock_samples(time, value, fit_start, count)
+    slope, offset = fit_line(instants, samples)
+    return 1e3 * abs(slope * (release + delay) + offset - held)
+
+
+def mean_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no current samples between {start:.4g} and {stop:.4g} s")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
+
+
+# TRIM
+
+def trim_figures(resistance):
+    """Span and steps over the centre value, and the end codes over the typical resistance."""
+    resistance = np.asarray(resistance, dtype=float)
+    if resistance.shape != (64,) or not np.all(np.isfinite(resistance)) or np.any(resistance <= 0):
+        raise MeasureError("trim data must hold 64 positive resistances")
+    centre = 0.5 * (resistance[0] + resistance[-1])
+    steps = np.diff(resistance) / centre
+    return {
+        "span_pct": 100.0 * (resistance[-1] - resistance[0]) / centre,
+        "max_step_pct": 100.0 * float(np.max(steps)),
+        "min_step_pct": 100.0 * float(np.min(steps)),
+        "code0_ratio": resistance[0] / TYPICAL_RTRIM,
+        "code63_ratio": resistance[-1] / TYPICAL_RTRIM,
+    }
+
+
+# LOOPS
+
+def phase_margin_deg(frequency, loop_gain, lowest=100.0):
+    """Margin at the first fall of |T| through 1 above lowest; T is the return ratio (positive at low frequency)."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    keep = frequency >= lowest
+    frequency, loop_gain = frequency[keep], loop_gain[keep]
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    for index in range(len(frequency) - 1):
+        if magnitude[index] >= 1.0 > magnitude[index + 1]:
+            low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
+            share = low / (low - high)
+            crossing = phase[index] + share * (phase[index + 1] - phase[index])
+            return 180.0 + crossing, 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def tian_loop_gain(v_drive, v_load, i_load):
+    """Return ratio from a series probe between the driving node and the loop's load.
+
+    v_drive and v_load are the two node voltages with 1 V injected in series (load minus drive),
+    and i_load is the current into the load side with 1 A injected into the driving node.
+    """
+    v_drive, v_load, i_load = (np.asarray(x, dtype=complex) for x in (v_drive, v_load, i_load))
+    if np.any(v_load == 0) or np.any(i_load == 0):
+        raise MeasureError("probe quantity is zero")
+    voltage_ratio = -v_drive / v_load
+    current_ratio = (1.0 - i_load) / i_load
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def rejection_db(ripple_out):
+    magnitude = abs(complex(ripple_out))
+    if not math.isfinite(magnitude) or magnitude <= 0:
+        raise MeasureError("rail transfer is zero or not finite")
+    return -20.0 * math.log10(magnitude)
+
+
+def worst(values, pick):
+    """The worst entry of a {label: figure} map, with pick = min or max."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    label = pick(values, key=lambda key: values[key])
+    return label, values[label]

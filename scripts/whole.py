@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""Power-up search and a 128-clock ramp of the whole macro on transistors, with the RTL."""
+
+import sys
+
+import cosim
+import measure
+
+STOP_S = 330e-6   # release, search of about 280 us at tt, 2 us of reset, 2 us and 128 clocks of ramp
+
+
+def main():
+    folder = cosim.run_folder()
+    try:
+        cosim.write_spiceinit(folder)
+        vvp = cosim.compile_rtl(folder)
+        cpu = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, vvp=vvp.name))
+        figures = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
+    except (cosim.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"whole: {error}")
+    figures["cpu_s"] = cpu
+    cosim.print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()
