@@ -25,6 +25,5 @@ Xcmp avdd avss dvdd dvss ramp_out vwin cmp ibcmp cmph cmpbh comparator
 
 * estimated wire loads
 Cwout ramp_out avss 100f ; output route to the macro edge
-Cwwin vwin avss 30f ; window tap to the comparator
 Cwcmp cmp dvss 20f ; comparator output to the logic
 .ends skiramp

@@ -31,6 +31,9 @@ Xcap ctop 0 intcap
 Vcap ctop 0 dc 0.4 ac 1
 
 .control
+* made before any analysis, so that they outlive each analysis' own plot
+let across = 0
+let cint = 0
 .include {cosim.ROOT}/benches/trimsweep.inc
 op
 let across = v(xdut.x) - v(xdut.vlo)
@@ -60,12 +63,13 @@ def main():
     folder = cosim.run_folder()
     try:
         cosim.write_spiceinit(folder)
-        cpu = cosim.run_ngspice(folder, "blocks.sp", blocks_deck())
+        cpu, _ = cosim.run_ngspice(folder, "blocks.sp", blocks_deck())
         data = slopes(folder)
         result = search.run(data)
         vvp = cosim.compile_rtl(folder)
         deck = cosim.whole_deck(STOP_S, trim_force=True, trim_in=result["code"], vvp=vvp.name)
-        cpu += cosim.run_ngspice(folder, "ramp.sp", deck)
+        ramp_cpu, reversals = cosim.run_ngspice(folder, "ramp.sp", deck)
+        cpu += ramp_cpu
         ramp = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"cal: {error}")
@@ -78,6 +82,7 @@ def main():
         "data_slope_err_pct": 100 * (data[result["code"]] / measure.TARGET_SLOPE - 1),
         "tr_slope_err_pct": ramp["slope_err_pct"],
         "cpu_s": cpu,
+        "time_reversals": reversals,
     })
 
 

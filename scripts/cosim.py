@@ -21,6 +21,10 @@ OUTPUTS = ["busy", "done", "fail", "tc5", "tc4", "tc3", "tc2", "tc1", "tc0", "ss
            "irst", "wsel", "cen"] + [f"cnt{bit}" for bit in range(9, -1, -1)]
 
 
+# A rejected analog step can fall behind the Icarus time; the shim reports it and keeps its state.
+TIME_REVERSAL = "time reversal"
+
+
 class SimulationError(Exception):
     pass
 
@@ -45,6 +49,7 @@ def write_spiceinit(folder):
         if not (osdi / model).is_file():
             raise SimulationError(f"missing {osdi / model}")
         lines.append(f"osdi {osdi / model}")
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -67,11 +72,12 @@ def run_ngspice(folder, deck_name, deck_text):
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()]
+              if (line.lower().startswith(("error", "fatal")) and not TIME_REVERSAL in line)
+              or "simulation interrupted" in line.lower() or "timestep too small" in line.lower()]
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed on {deck_name} (see {log}): {' | '.join(failed[:3])}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return cpu, text.count(TIME_REVERSAL)
 
 
 def level(value, high):
@@ -105,7 +111,9 @@ aclock 0 clk clock
 ain [{bridged_in}] [{' '.join(INPUTS)}] into_logic
 .model into_logic adc_bridge in_low={LOGIC_HIGH} in_high={LOGIC_HIGH} rise_delay=1p fall_delay=1p
 actrl [clk {' '.join(INPUTS)}] [{' '.join(OUTPUTS)}] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+* The outputs change on the clock edge itself (delay 0), where the time step already stops. With
+* the default 1 ns delay they arrive inside a step, and the rollback stalls in the level shifters.
+.model ctrl d_cosim delay=0 simulation="ivlng" sim_args=["{vvp}"]
 aout [{' '.join(OUTPUTS)}] [{' '.join(name + '_a' for name in OUTPUTS)}] out_of_logic
 .model out_of_logic dac_bridge out_low=0 out_high={{vdd_lv}} t_rise=150p t_fall=150p
 

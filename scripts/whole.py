@@ -14,11 +14,12 @@ def main():
     try:
         cosim.write_spiceinit(folder)
         vvp = cosim.compile_rtl(folder)
-        cpu = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, vvp=vvp.name))
+        cpu, reversals = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, vvp=vvp.name))
         figures = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"whole: {error}")
     figures["cpu_s"] = cpu
+    figures["time_reversals"] = reversals
     cosim.print_figures(figures)
 
 

@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while building the macro, with its cause and its fix. Figures come
+from schematic simulations on the kit's models.
+
+Circuits
+--------
+
+OTA input pair in triode at 0.384 V input
+  A 4u/4u NMOS mirror load needed 1.1 V of Vgs and left the PMOS pair 0.09 V of Vsd. It showed
+  as 8 mV of offset and a loop gain of 9 dB at 100 Hz. The load became 24u/3u (W/L 8) and the
+  pair 96u/2u near weak inversion, which keeps 91 mV of saturation margin at ff_hot.
+
+OTA gain of 68.6 dB at 0.3 V output at ff_hot
+  The 40u/4u output NMOS ran at 40 uA with 0.28 V of Vdsat and entered triode. The output stage
+  went to 20 uA with W 64u and the tail to 35 uA, giving 82 dB.
+
+Buffer offset of 3.7 mV at 0.32 V input at ff_hot
+  The output NMOS and the mirror load ran at different current densities, and the output device
+  was near triode. Both now run at one density (100u and 20u), which leaves 0.1 mV.
+
+Bias start-up pull-up drew 4 uA while running
+  A 0.5u/10u PMOS had the whole rail across its gate. It became 0.3u/60u (0.5 uA).
+
+Bias core current of 8.4 uA with 80 squares of rppd
+  In moderate inversion the current goes about as R to the power -1.6. 111 squares give 5.0 uA.
+
+Reset switch without a dummy
+  The pedestal was 2.3 to 4.0 fC at W 1u and 4.7 to 8.1 fC at W 2u against 2 fC, because about
+  half the channel charge lands on X. A half-size dummy on the X side, switched after rst falls,
+  leaves 0.04 to 0.06 fC.
+
+Reset switch too slow at W 1u
+  1.7 to 3.6 kohm on 10 pF took 338 ns to settle to 0.2 mV at ss_cold. W 2u (dummy 1u) settles
+  in 105 to 160 ns with the same pedestal.
+
+Level shifter output order
+  A single output inverter from the opposite latch node let rstb rise before rst fell, which
+  defeats the dummy. Each output is now buffered from its own latch node, so out falls 0.3 to
+  0.4 ns before outb rises.
+
+Trim switches sized at the wrong corner
+  The unit switch was first sized at ss_cold. The sg13_hv NMOS on-resistance is highest at
+  ff_hot, where the rppd unit is also lowest, so W 6u was chosen there (0.083% of a group).
+
+Comparator hysteresis spread of 1.6 to 10.4 mV under mismatch
+  It was set by a cross-coupled load ratio, which mismatch moves directly. About 0.2 uA steered
+  from the output into the side holding the state now sets it (4.2 to 4.9 mV).
+
+Comparator trip moved 0.2 to 0.34 mV between the two window references
+  The latched pair ran at unequal Vds, so channel-length modulation moved with common mode.
+  L 2u on the pair and no latch bring it under 0.04 mV.
+
+Comparator pair in triode at 0.512 V, and 7.6 mV of systematic offset
+  Narrow long loads raised the load node. W/L 1 loads (4u/4u) and larger gain devices restored
+  the pair and cut the offset to about 5 mV, which the count cancels.
+
+Benches and tools
+-----------------
+
+Buffer loop gain read as 0.5 at 180 degrees
+  The probe was first placed at the buffer input, where the load is a bare gate. The current run
+  then measures a femtoampere against a 1 A injection, below double precision. Both loops now
+  open at an amplifier output, where the load takes real current.
+
+Loop gain skewed below a few kHz
+  The supplies include carried an AC magnitude on avdd, so the probe runs were also driven from
+  the rail. Only the psrr and noise decks now set the AC magnitude, inside their control blocks.
+
+Operating points failed at some trim codes in the psrr sweep
+  The rppd model's thermal node is tied only by 1e-12 S, so an operating point from scratch can
+  go singular, and gmin and source stepping then failed at one code in 64. rshunt=1e12 is set for
+  every simulation. It adds 0.4 pA at X against 200 nA.
+
+Control-block variables vanished after an analysis
+  A vector made with let after an op lives in that op's plot, and the next op starts another.
+  Loop variables are now made before the first analysis, and the level is read as
+  ``@Vdvdd[dc]``.
+
+Level shifters stalled the whole bench with "timestep too small"
+  d_cosim delays its outputs by 1 ns by default, so each logic output arrived inside an analog
+  step that had already passed, and the rollback failed in the level shifter latches. With
+  ``delay=0`` the outputs change on the clock edge, where the step already stops. A rejected step
+  that falls behind the Icarus time is then reported by the shim as a time reversal; the bench
+  counts these (``whole.time_reversals``) instead of failing on them.
