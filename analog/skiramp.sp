@@ -25,5 +25,4 @@ Xcmp avdd avss dvdd dvss ramp_out vwin cmp ibcmp cmph cmpbh comparator
 
 * estimated wire loads
 Cwout ramp_out avss 100f ; output route to the macro edge
-Cwcmp cmp dvss 20f ; comparator output to the logic
 .ends skiramp

@@ -6,19 +6,11 @@ skiramp INL of a 128-code partial ramp
 Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
 Cload ramp_out 0 5p ; 64 column comparators
 
-* CONTROLS: start code 0 (lowest output), trim code 24, release at 5 us
+* CONTROLS: the lowest start code gives the lowest output; release at 5 us
 Ven en 0 {vdd_lv}
 Vrst rst 0 pwl(0 {vdd_lv} 5u {vdd_lv} 5.00015u 0)
-Vst0 st0 0 0
-Vst1 st1 0 0
-Vst2 st2 0 0
-Vst3 st3 0 0
-Vtr0 tr0 0 0
-Vtr1 tr1 0 0
-Vtr2 tr2 0 0
-Vtr3 tr3 0 {vdd_lv}
-Vtr4 tr4 0 {vdd_lv}
-Vtr5 tr5 0 0
+.param start_code=0 trim_code=24
+.include benches/codes.inc
 Vwin win 0 0
 Vcmpen cmpen 0 0
 

@@ -6,18 +6,10 @@ skiramp rail rejection at 100 kHz over every trim code
 Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
 Cload ramp_out 0 5p ; 64 column comparators
 
-* CONTROLS: start code 8, ramping, comparator off
+* CONTROLS: ramping, comparator off
 Ven en 0 {vdd_lv}
-Vst0 st0 0 0
-Vst1 st1 0 0
-Vst2 st2 0 0
-Vst3 st3 0 {vdd_lv}
-Vtr0 tr0 0 0
-Vtr1 tr1 0 0
-Vtr2 tr2 0 0
-Vtr3 tr3 0 0
-Vtr4 tr4 0 0
-Vtr5 tr5 0 0
+.param start_code=8 trim_code=0
+.include benches/codes.inc
 Vrst rst 0 0
 Vwin win 0 0
 Vcmpen cmpen 0 0

@@ -6,19 +6,11 @@ skiramp start level after power-up and after a full ramp
 Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
 Cload ramp_out 0 5p ; 64 column comparators
 
-* CONTROLS: start code 15 (longest return after a ramp), trim code 24
+* CONTROLS: the highest start code gives the longest return after a ramp
 Ven en 0 pwl(0 0 1u 0 1.00015u {vdd_lv})
 Vrst rst 0 pwl(0 {vdd_lv} 10u {vdd_lv} 10.00015u 0 61.2u 0 61.20015u {vdd_lv})
-Vst0 st0 0 {vdd_lv}
-Vst1 st1 0 {vdd_lv}
-Vst2 st2 0 {vdd_lv}
-Vst3 st3 0 {vdd_lv}
-Vtr0 tr0 0 0
-Vtr1 tr1 0 0
-Vtr2 tr2 0 0
-Vtr3 tr3 0 {vdd_lv}
-Vtr4 tr4 0 {vdd_lv}
-Vtr5 tr5 0 0
+.param start_code=15 trim_code=24
+.include benches/codes.inc
 Vwin win 0 0
 Vcmpen cmpen 0 0
 

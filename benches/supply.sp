@@ -9,16 +9,8 @@ Cload ramp_out 0 5p ; 64 column comparators
 * CONTROLS: a 1024-clock ramp from 10 us, then reset to the end of a 60 us line
 Ven en 0 {vdd_lv}
 Vrst rst 0 pwl(0 {vdd_lv} 10u {vdd_lv} 10.00015u 0 61.2u 0 61.20015u {vdd_lv})
-Vst0 st0 0 0
-Vst1 st1 0 0
-Vst2 st2 0 0
-Vst3 st3 0 {vdd_lv}
-Vtr0 tr0 0 0
-Vtr1 tr1 0 0
-Vtr2 tr2 0 0
-Vtr3 tr3 0 {vdd_lv}
-Vtr4 tr4 0 {vdd_lv}
-Vtr5 tr5 0 0
+.param start_code=8 trim_code=24
+.include benches/codes.inc
 Vwin win 0 0
 Vcmpen cmpen 0 0
 

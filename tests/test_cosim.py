@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import cosim  # noqa: E402
+import measure  # noqa: E402
+
+
+def run_table(slope=measure.TARGET_SLOPE, busy_until=20e-6, release=21e-6, code=23, count=511, fail=0):
+    time = np.linspace(0, 40e-6, 40001)
+    table = {"time": time}
+    table["v(busy_a)"] = np.where((time > 0.5e-6) & (time < busy_until), 1.2, 0.0)
+    table["v(irst_a)"] = np.where(time < release, 1.2, 0.0)
+    table["v(ramp_out)"] = 0.384 + slope * np.clip(time - release, 0, None)
+    for bit in range(6):
+        table[f"v(tc{bit}_a)"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
+    for bit in range(10):
+        table[f"v(cnt{bit}_a)"] = np.full_like(time, 1.2 * ((count >> bit) & 1))
+    table["v(done_a)"] = np.full_like(time, 1.2)
+    table["v(fail_a)"] = np.full_like(time, 1.2 * fail)
+    return table
+
+
+def test_figures_known_answer():
+    figures = cosim.ramp_figures(run_table(slope=measure.TARGET_SLOPE * 0.99))
+    assert figures["slope_err_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["search_us"] == pytest.approx(20.0, abs=0.01)
+    assert (figures["code"], figures["count"], figures["cal_done"], figures["cal_fail"]) == (23, 511, 1, 0)
+
+
+def test_bus_reads_lsb_first_names():
+    table = run_table(code=0b100001, count=0b1000000010)
+    assert cosim.bus(table, "tc", 6, 0) == 33
+    assert cosim.bus(table, "cnt", 10, 0) == 514
+
+
+def test_the_fit_starts_after_the_release_not_the_search_end():
+    # a reset held 5 us past the search end: fitting from the search end would see a flat start
+    figures = cosim.ramp_figures(run_table(busy_until=10e-6, release=15e-6))
+    assert figures["slope_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_search_that_never_ends_fails():
+    with pytest.raises(measure.MeasureError):
+        cosim.ramp_figures(run_table(busy_until=50e-6))
+
+
+def test_reset_that_never_opens_fails():
+    with pytest.raises(measure.MeasureError):
+        cosim.ramp_figures(run_table(release=50e-6))
+
+
+def test_missing_signal_fails():
+    table = run_table()
+    del table["v(cnt3_a)"]
+    with pytest.raises(measure.MeasureError):
+        cosim.ramp_figures(table)
+
+
+def test_deck_sets_the_inputs_bit_by_bit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", __file__)
+    monkeypatch.setenv("SIGNOFF_NETLIST", __file__)
+    deck = cosim.whole_deck(10e-6, start_code=5, trim_force=True, trim_in=42)
+    assert "Vsc0 sc0_a 0 {vdd_lv}" in deck and "Vsc1 sc1_a 0 0" in deck and "Vsc2 sc2_a 0 {vdd_lv}" in deck
+    assert "Vti1 ti1_a 0 {vdd_lv}" in deck and "Vti0 ti0_a 0 0" in deck and "Vti5 ti5_a 0 {vdd_lv}" in deck
+    assert "Vtrim_force trim_force_a 0 {vdd_lv}" in deck
+    control = [line for line in deck.splitlines() if line.startswith("actrl")][0]
+    assert control.count("[") == 2 and len(control.split("]")[1].split()) == len(cosim.OUTPUTS)
+
+
+def test_deck_without_corner_files_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(cosim.SimulationError):
+        cosim.whole_deck(10e-6)
