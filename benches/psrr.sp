@@ -28,6 +28,8 @@ while code < 64
   ac lin 1 100k 100k
   let ripple = mag(v(ramp_out))
   echo "$&code $&ripple" >> psrr.dat
+  * every analysis keeps a plot, so the loop drops them to bound the memory
+  destroy all
   let code = code + 1
 end
 .endc

@@ -7,5 +7,7 @@ while code < 64
   op
   let excess = (v(x) - v(vlo)) / (-i(Vx)) - (94 + code) * 10.88e3
   echo "$&code $&excess" >> trim.dat
+  * every analysis keeps a plot, so the loop drops them to bound the memory
+  destroy all
   let code = code + 1
 end

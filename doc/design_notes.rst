@@ -84,3 +84,16 @@ Level shifters stalled the whole bench with "timestep too small"
   ``delay=0`` the outputs change on the clock edge, where the step already stops. A rejected step
   that falls behind the Icarus time is then reported by the shim as a time reversal; the bench
   counts these (``whole.time_reversals``) instead of failing on them.
+
+psrr runs killed by the kernel
+  Each of the 64 operating points and AC runs in a control loop keeps its plot, and with the
+  kit's models a run grew to 4 GB; the mismatch samples running side by side then ran the
+  machine out of memory. The loops drop their plots after each code (``destroy all``).
+
+Per-code slope data disagreed with the transistor ramp under mismatch
+  The first cal bench measured Rtrim on a separate copy of the array and Cint on a separate
+  capacitor. Under mismatch those copies draw their own deviations, so the data missed the
+  macro's own array by up to 0.9% of slope at ff_hot. The data now comes from the macro itself:
+  the Rtrim current per code is read from the closed reset switch, which carries all of it, and
+  the capacitance from one ramp at code 24. Data and transistor ramp then agree within 0.01% at
+  tt, over five mismatch samples.

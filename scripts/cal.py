@@ -10,53 +10,74 @@ import measure
 import search
 
 STOP_S = 14e-6   # forced load, 2 us of reset, 2 us and 128 clocks of ramp
+RELEASE_S = 2e-6
+RAMP_START_S = 2e-6
+RAMP_CODE = 24
 
 
 def blocks_deck():
-    """The macro held in reset gives the voltage across Rtrim, the array alone its resistance per code."""
+    """The macro's own array and amplifiers: the Rtrim current per code with the reset closed
+    (through the reset switch, which carries all of it), then one ramp at code 24."""
     return f"""skiramp per-code slope data
 .include {cosim.corner_file('SIGNOFF_HEADER')}
 .include {cosim.corner_file('SIGNOFF_NETLIST')}
 .include {cosim.ROOT}/analog/integrator.sp
 .include {cosim.ROOT}/analog/skiramp.sp
 .include {cosim.ROOT}/benches/supplies.inc
-.include {cosim.ROOT}/benches/trimbench.inc
 
-* MACRO HELD IN RESET: start code 8, trim code 24
-Xdut avdd 0 dvdd 0 vref ramp_out dvdd 0 0 0 dvdd 0 0 0 dvdd dvdd 0 dvdd 0 0 cmp skiramp
+Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
 Cload ramp_out 0 5p
 
-* INTEGRATING CAPACITOR
-Xcap ctop 0 intcap
-Vcap ctop 0 dc 0.4 ac 1
+* CONTROLS: reset closed for the operating points, released at {RELEASE_S * 1e6:g} us in the transient
+.param start_code=8 trim_code=0
+.include {cosim.ROOT}/benches/codes.inc
+Ven en 0 {{vdd_lv}}
+Vrst rst 0 pwl(0 {{vdd_lv}} {RELEASE_S:g} {{vdd_lv}} {RELEASE_S + 150e-12:g} 0)
+Vwin win 0 0
+Vcmpen cmpen 0 0
 
 .control
-* made before any analysis, so that they outlive each analysis' own plot
-let across = 0
-let cint = 0
-.include {cosim.ROOT}/benches/trimsweep.inc
-op
-let across = v(xdut.x) - v(xdut.vlo)
-ac lin 1 100k 100k
-let cint = imag(-i(Vcap)) / (2 * pi * 100e3)
-echo "across cint" > blocks.dat
-echo "$&across $&cint" >> blocks.dat
+let level = @Vdvdd[dc]
+let code = 0
+echo "code current" > current.dat
+while code < 64
+  .include {cosim.ROOT}/benches/setcode.inc
+  op
+  let current = @n.xdut.xint.xreset.xswitch.nsg13_hv_nmos[ids]
+  echo "$&code $&current" >> current.dat
+  * every analysis keeps a plot, so the loop drops them to bound the memory
+  destroy all
+  let code = code + 1
+end
+let code = {RAMP_CODE}
+.include {cosim.ROOT}/benches/setcode.inc
+save v(ramp_out)
+tran 10n {RELEASE_S + RAMP_START_S + 110 * measure.CLOCK_S:g} 0 20n
+set wr_vecnames
+set wr_singlescale
+wrdata ramp.dat v(ramp_out)
 .endc
 .end
 """
 
 
 def slopes(folder):
-    trim = measure.read_table(folder / "trim.dat")
-    codes = measure.column(trim, "code")
+    """Slope per code: the current per code over the capacitance that the ramp at code 24 shows."""
+    table = measure.read_table(folder / "current.dat")
+    codes = measure.column(table, "code")
     if not np.array_equal(codes, np.arange(64)):
-        raise measure.MeasureError("trim data does not hold codes 0 to 63 in order")
-    resistance = measure.column(trim, "excess") + (94 + codes) * 10.88e3
-    blocks = measure.read_table(folder / "blocks.dat")
-    across, cint = measure.column(blocks, "across")[0], measure.column(blocks, "cint")[0]
-    if not (0.2 < across < 0.3 and 5e-12 < cint < 15e-12):
-        raise measure.MeasureError(f"block data out of range: across {across} V, cint {cint} F")
-    return across / (resistance * cint)
+        raise measure.MeasureError("current data does not hold codes 0 to 63 in order")
+    current = measure.column(table, "current")
+    if not np.all((current > 100e-9) & (current < 400e-9)):
+        raise measure.MeasureError(f"Rtrim current out of range: {current.min():.3g} to {current.max():.3g} A")
+    ramp = measure.read_table(folder / "ramp.dat")
+    instants, samples = measure.clock_samples(measure.column(ramp, "time"), measure.column(ramp, "v(ramp_out)"),
+                                              RELEASE_S + RAMP_START_S, 100)
+    slope, _ = measure.fit_line(instants, samples)
+    capacitance = current[RAMP_CODE] / slope
+    if not 5e-12 < capacitance < 15e-12:
+        raise measure.MeasureError(f"integrating capacitance out of range: {capacitance:.3g} F")
+    return current / capacitance
 
 
 def main():

@@ -57,11 +57,12 @@ mid-scale operating point held by an ideal 0.512 V source and a 1 GH inductor ac
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.11% (code 23, count 511) | not run | not run |
-| Slope at the searched code over 128 clocks (cal) | within 1.5% | +0.10% (code 23) | CAL_SS | CAL_FF |
-| Slope at the searched code, 5 mismatch samples (cal) | within 1.5% | -0.99% to +0.87% | | |
+| Slope at the searched code over 128 clocks (cal) | within 1.5% | +0.10% (code 23) | -0.22% (code 4) | -0.09% (code 49) |
+| The same, 5 mismatch samples at each corner (cal) | within 1.5% | -0.25% to +0.30% | -0.49% to +0.45% | -0.19% to +0.38% |
 | INL of a 128-code ramp (inl128) | 0.5 mV | 0.001 mV | 0.0004 mV | 0.004 mV |
 | Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.8 uVrms | 31.5 uVrms | 41.3 uVrms |
-| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.0 dB (code 16) | PSRR_SS | PSRR_FF |
+| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.0 dB (code 16) | 51.7 dB (code 16) | 52.2 dB (code 8) |
+| The same, 10 mismatch samples (psrr) | 40 dB | | | 52.18 to 52.23 dB |
 | Phase margin, integrator OTA (stability) | 55 deg | 62.1 deg | 63.7 deg | 59.1 deg |
 | Phase margin, buffer with 5 pF (stability) | 55 deg | 69.3 deg | 71.8 deg | 65.5 deg |
 | Start level error 2 us after release (start) | 0.5 mV | 0.44 mV | 0.42 mV | 0.44 mV |
@@ -72,7 +73,10 @@ mid-scale operating point held by an ideal 0.512 V source and a 1 GH inductor ac
 | Code 0 and code 63 over the typical resistance (trim) | at most 0.80, at least 1.333 | 0.799, 1.334 | | |
 
 The whole bench searched for 283 us of simulated time and took 180 s of CPU at tt, against a
-budget of 10 minutes. The start error is set mostly by the delay of the integrator loop at the
+budget of 10 minutes. The cal bench searches on per-code slope data taken from the macro itself
+(the Rtrim current per code through the closed reset switch, and the capacitance from one ramp),
+then ramps the whole macro with the RTL at the chosen code; the search on the real-number model
+is not built yet. The start error is set mostly by the delay of the integrator loop at the
 release (about 20 ns of OTA lag at 20 V/ms), which leaves little margin to the 0.5 mV limit.
 
 ![Power-up search and first ramp at tt](doc/whole_tt.png)
