@@ -49,35 +49,39 @@ the datasheet are not built yet (see `signoff/pending`).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim` runs of
-the named bench at the named corner. Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives,
+Every figure below comes from the schematic (no layout is drawn yet), from the run of
+`signoff run signoff/skiramp.toml` that `.ci/run` makes, which takes mismatch samples at tt. The
+mismatch figures at ss_cold and ff_hot come from `signoff sim` runs of the bench at that corner. Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives,
 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a
 mid-scale operating point held by an ideal 0.512 V source and a 1 GH inductor across Cint.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.11% (code 23, count 511) | not run | not run |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.11% (code 23, count 511) | not run (tt only) | not run (tt only) |
 | Slope at the searched code over 128 clocks (cal) | within 1.5% | +0.10% (code 23) | -0.22% (code 4) | -0.09% (code 49) |
 | The same, 5 mismatch samples at each corner (cal) | within 1.5% | -0.25% to +0.30% | -0.49% to +0.45% | -0.19% to +0.38% |
 | INL of a 128-code ramp (inl128) | 0.5 mV | 0.001 mV | 0.0004 mV | 0.004 mV |
 | Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.8 uVrms | 31.5 uVrms | 41.3 uVrms |
 | Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.0 dB (code 16) | 51.7 dB (code 16) | 52.2 dB (code 8) |
-| The same, 10 mismatch samples (psrr) | 40 dB | | | 52.18 to 52.23 dB |
+| The same, 10 mismatch samples (psrr) | 40 dB | 52.01 to 52.05 dB | | 52.18 to 52.23 dB |
 | Phase margin, integrator OTA (stability) | 55 deg | 62.1 deg | 63.7 deg | 59.1 deg |
 | Phase margin, buffer with 5 pF (stability) | 55 deg | 69.3 deg | 71.8 deg | 65.5 deg |
 | Start level error 2 us after release (start) | 0.5 mV | 0.44 mV | 0.42 mV | 0.44 mV |
 | Mean avdd current over a ramp cycle (supply) | 0.5 mA at tt | 0.221 mA | 0.168 mA | 0.295 mA |
 | Trim span over its centre (trim) | at least 50% | 50.13% | 50.13% | 50.12% |
 | Largest trim step over the centre (trim) | 0.8% | 0.798% | 0.798% | 0.797% |
-| Smallest trim step, 30 mismatch samples (trim) | above 0 | 0.764% | | |
+| Smallest trim step, 30 mismatch samples (trim) | above 0 | 0.766% | | |
 | Code 0 and code 63 over the typical resistance (trim) | at most 0.80, at least 1.333 | 0.799, 1.334 | | |
 
-The whole bench searched for 283 us of simulated time and took 180 s of CPU at tt, against a
+The whole bench searched for 283 us of simulated time and took 191 s of CPU at tt, against a
 budget of 10 minutes. The cal bench searches on per-code slope data taken from the macro itself
 (the Rtrim current per code through the closed reset switch, and the capacitance from one ramp),
 then ramps the whole macro with the RTL at the chosen code; the search on the real-number model
-is not built yet. The start error is set mostly by the delay of the integrator loop at the
-release (about 20 ns of OTA lag at 20 V/ms), which leaves little margin to the 0.5 mV limit.
+is not built yet. The start error leaves little margin to the 0.5 mV limit. It is the settled ramp
+extrapolated back to its release (less the buffer's own delay of 12 to 15 ns) against the held
+level, and 0.44 mV is a start about 22 ns late at 20 V/ms. The pedestal of the reset switch
+alone was 0.005 mV in its block bench, so we take the rest to be the lag of the integrator loop;
+no run has separated the two yet.
 
 ![Power-up search and first ramp at tt](doc/whole_tt.png)
 
