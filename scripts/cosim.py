@@ -11,7 +11,6 @@ import numpy as np
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = measure.CLOCK_S
 LOGIC_HIGH = 0.6   # threshold of the bridges into the logic, half of 1.2 V
 
 # RTL ports after clk in declaration order, each bus MSB first
@@ -72,7 +71,7 @@ def run_ngspice(folder, deck_name, deck_text):
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     failed = [line for line in text.splitlines()
-              if (line.lower().startswith(("error", "fatal")) and not TIME_REVERSAL in line)
+              if (line.lower().startswith(("error", "fatal")) and TIME_REVERSAL not in line)
               or "simulation interrupted" in line.lower() or "timestep too small" in line.lower()]
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed on {deck_name} (see {log}): {' | '.join(failed[:3])}")
