@@ -1,11 +1,13 @@
 CONFIG := signoff/skiramp.toml
+CORE_CONFIG := signoff/skiramp_core.toml
 BENCH ?= whole
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup rtl whole sim signoff test clean
+.PHONY: all setup rtl layout layout-png whole sim signoff crossings test clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -16,16 +18,31 @@ build/rtl/skiramp_ctrl.vvp: rtl/skiramp_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# integrator core: OTA, Cint, trim array and reset switch
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py layout/ota.py layout/trim.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/picture.py
+
 # whole macro at typical: power-up search and a 128-clock ramp, then its plot
-whole: rtl
+whole: rtl layout
 	signoff sim $(CONFIG) whole --corner tt
 	$(PYTHON) scripts/plot_whole.py build/signoff/skiramp.sim.whole/spec/whole/tt doc/whole_tt.png
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-.subckt buffer avdd avss inp inn out ib
+.subckt buffer avdd avss inp inn out ib en enb
 
 * BIAS MIRROR
 Xref ib ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; unit cell of 10 uA
@@ -18,5 +18,11 @@ Xsource out ib avdd avdd sg13_hv_pmos w=100u l=2u ng=10 ad=19p as=22p pd=103.8u 
 * COMPENSATION
 Xmiller zero out cap_cmim w=45u l=45u ; unity-gain frequency against the 5 pF pole, bottom plate on out
 Xzero zero first avss rppd w=1u l=6u ; zero near the second pole
+
+* POWER-DOWN
+* The output is pulled to avss so that the columns see a defined level, and the mirror is pulled to
+* the rail so that the output source cannot fight the pull-down from a floating gate.
+Xoffout out enb avss avss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 5 pF to avss in well under 1 us, 2 fF on the output
+Xoffmirror ib en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum switch
 
 .ends buffer

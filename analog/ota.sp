@@ -12,11 +12,11 @@ Xloadd mirror mirror avss avss sg13_hv_nmos w=24u l=3u ng=4 ad=4.56p as=6.36p pd
 Xload first mirror avss avss sg13_hv_nmos w=24u l=3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; matched to the diode
 
 * OUTPUT STAGE
-Xdrive out first avss avss sg13_hv_nmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; wide for low Vdsat, keeps 80 dB at 0.3 V out
-Xsource out ib avdd avdd sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4 units
+Xdrive out first avss avss sg13_hv_nmos w=64u l=2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; W/L 32 keeps Vdsat low at 40 uA, L 2u keeps the gate load on first small
+Xsource out ib avdd avdd sg13_hv_pmos w=32u l=4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; 8 units, 40 uA puts the output pole above the crossover
 
 * COMPENSATION
-Xmiller zero out cap_cmim w=52u l=52u ; sets the unity-gain frequency, bottom plate on out
-Xzero zero first avss rppd w=1u l=20u ; moves the right-half-plane zero beyond the second pole
+Xmiller zero out cap_cmim w=36u l=36u ; 1.9 pF, gm1/Cc sets the ramp's lag at release, 0.23 mV at 20 V/ms
+Xzero zero first avss rppd w=1u l=26u ; LHP zero near the output pole, 80 deg or more at every corner and crossing
 
 .ends ota

@@ -20,7 +20,7 @@ Xlscmp dvdd dvss avdd avss cmpen cmph cmpbh lshift
 Xbias avdd avss enh enbh ibota ibbuf ibcmp bias
 Xdac vref avss s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
 Xint avdd avss vs vlo x vint ibota t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b rsth rstbh integrator
-Xbuf avdd avss vint ramp_out ramp_out ibbuf buffer
+Xbuf avdd avss vint ramp_out ramp_out ibbuf enh enbh buffer
 Xcmp avdd avss dvdd dvss ramp_out vwin cmp ibcmp cmph cmpbh comparator
 
 * estimated wire loads

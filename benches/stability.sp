@@ -22,14 +22,10 @@ Xlscmp dvdd 0 avdd 0 0 cmph cmpbh lshift
 * ANALOG
 Xbias avdd 0 enh enbh ibota ibbuf ibcmp bias
 Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
-Xamp avdd 0 vs x otaout ibota ota
-Xtrim x vlo 0 t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b trimres
-Xcint x vint intcap
-Xreset x vint rsth rstbh 0 rstsw
-Xbuf avdd 0 vint bufout bufdrive ibbuf buffer
+Xcore avdd 0 vs vlo x otaout vint ibota t0b t1b t2b t3b t4b t5b rsth rstbh core
+Xbuf avdd 0 vint bufout bufdrive ibbuf enh enbh buffer
 Xcmp avdd 0 dvdd 0 bufout vwin cmp ibcmp cmph cmpbh comparator
-Cwx x 0 20f
-Cwvint vint 0 60f
+Cwvint vint 0 30f
 Cwout bufout 0 100f
 Cwwin vwin 0 30f
 Cload bufout 0 5p

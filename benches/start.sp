@@ -15,10 +15,10 @@ Vwin win 0 0
 Vcmpen cmpen 0 0
 
 .control
-save v(ramp_out) v(xdut.vint)
+save v(ramp_out) v(xdut.vint) v(xdut.x)
 tran 10n 72u 0 20n
 set wr_vecnames
 set wr_singlescale
-wrdata start.dat v(ramp_out) v(xdut.vint)
+wrdata start.dat v(ramp_out) v(xdut.vint) v(xdut.x)
 .endc
 .end

@@ -69,6 +69,22 @@ module skiramp_ctrl (
 
   assign gated_clk = clk & clock_enable;
 
+  // RAMP END
+  // This flop runs on the free clock, because outside a search the gated clock never sees ramp_run high.
+  // Codes are taken on the first edge after a ramp, so a new code settles through the whole reset and
+  // never moves on the edge that releases the next ramp.
+  logic ramp_run_last;
+  logic ramp_fell;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      ramp_run_last <= 1'b0;
+    else
+      ramp_run_last <= ramp_run;
+  end
+
+  assign ramp_fell = ramp_run_last & ~ramp_run;
+
   // COMPARATOR SYNCHRONIZER
   // Both window edges pass the same two flops, so the added latency cancels in the count.
   logic cmp_meta, cmp_sync;
@@ -249,9 +265,11 @@ module skiramp_ctrl (
 
           default: begin
             // Between ramps
-            start_sel <= start_code;
-            if (trim_force)
-              trim_code <= trim_in;
+            if (ramp_fell) begin
+              start_sel <= start_code;
+              if (trim_force)
+                trim_code <= trim_in;
+            end
           end
         endcase
       end

@@ -17,16 +17,36 @@ RAMP_CODE = 24
 
 def blocks_deck():
     """The macro's own array and amplifiers: the Rtrim current per code with the reset closed
-    (through the reset switch, which carries all of it), then one ramp at code 24."""
+    (where it leaves the integrator through vlo), then one ramp at code 24."""
     return f"""skiramp per-code slope data
 .include {cosim.corner_file('SIGNOFF_HEADER')}
 .include {cosim.corner_file('SIGNOFF_NETLIST')}
 .include {cosim.ROOT}/analog/integrator.sp
-.include {cosim.ROOT}/analog/skiramp.sp
 .include {cosim.ROOT}/benches/supplies.inc
 
-Xdut avdd 0 dvdd 0 vref ramp_out en st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win cmpen cmp skiramp
+* The macro is wired here from its blocks, so that the integrator's vlo port can carry a current probe.
+Xlsen dvdd 0 avdd 0 en enh enbh lshift
+Xlss0 dvdd 0 avdd 0 st0 s0 s0b lshift
+Xlss1 dvdd 0 avdd 0 st1 s1 s1b lshift
+Xlss2 dvdd 0 avdd 0 st2 s2 s2b lshift
+Xlss3 dvdd 0 avdd 0 st3 s3 s3b lshift
+Xlst0 dvdd 0 avdd 0 tr0 t0 t0b lshift
+Xlst1 dvdd 0 avdd 0 tr1 t1 t1b lshift
+Xlst2 dvdd 0 avdd 0 tr2 t2 t2b lshift
+Xlst3 dvdd 0 avdd 0 tr3 t3 t3b lshift
+Xlst4 dvdd 0 avdd 0 tr4 t4 t4b lshift
+Xlst5 dvdd 0 avdd 0 tr5 t5 t5b lshift
+Xlsrst dvdd 0 avdd 0 rst rsth rstbh lshift
+Xlswin dvdd 0 avdd 0 win winh winbh lshift
+Xlscmp dvdd 0 avdd 0 cmpen cmph cmpbh lshift
+Xbias avdd 0 enh enbh ibota ibbuf ibcmp bias
+Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
+Xint avdd 0 vs vlo x vint ibota t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b rsth rstbh integrator
+Xbuf avdd 0 vint ramp_out ramp_out ibbuf enh enbh buffer
+Xcmp avdd 0 dvdd 0 ramp_out vwin cmp ibcmp cmph cmpbh comparator
+Cwout ramp_out 0 100f
 Cload ramp_out 0 5p
+.probe I(Xint,4)
 
 * CONTROLS: reset closed for the operating points, released at {RELEASE_S * 1e6:g} us in the transient
 .param start_code=8 trim_code=0
@@ -43,7 +63,7 @@ echo "code current" > current.dat
 while code < 64
   .include {cosim.ROOT}/benches/setcode.inc
   op
-  let current = @n.xdut.xint.xreset.xswitch.nsg13_hv_nmos[ids]
+  let current = -i(xint:vlo)
   echo "$&code $&current" >> current.dat
   * every analysis keeps a plot, so the loop drops them to bound the memory
   destroy all

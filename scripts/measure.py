@@ -91,6 +91,14 @@ def held_level(time, value, start, stop):
     return float(np.mean(value[inside]))
 
 
+def peak_level(time, value, start, stop):
+    """Largest magnitude between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return float(np.max(np.abs(value[inside])))
+
+
 def settle_error_mv(time, value, instant, final_start, final_stop):
     """Distance at instant from the level finally held."""
     return 1e3 * abs(level_at(time, value, instant) - held_level(time, value, final_start, final_stop))
@@ -101,6 +109,21 @@ def start_error_mv(time, value, release, delay, fit_start, count, held):
     instants, samples = clock_samples(time, value, fit_start, count)
     slope, offset = fit_line(instants, samples)
     return 1e3 * abs(slope * (release + delay) + offset - held)
+
+
+def settle_time(time, value, start, final, band):
+    """Time after start until value stays within band of final (0 when it never leaves it)."""
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"no data after {start:.4g} s")
+    outside = np.flatnonzero(np.abs(value[after] - final) > band)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    times = time[after]
+    if last == len(times) - 1:
+        raise MeasureError("the level has not settled by the end of the data")
+    return float(times[last + 1] - start)
 
 
 def mean_current(time, current, start, stop):

@@ -26,7 +26,8 @@ def start(folder):
     table = read_table(folder / "start.dat")
     time, out, vint = column(table, "time"), column(table, "v(ramp_out)"), column(table, "v(xdut.vint)")
 
-    # power-up at 1 us, ramp released at 10 us, reset again at 61.2 us
+    # power-down until 1 us, ramp released at 10 us, reset again at 61.2 us
+    powerdown = measure.peak_level(time, out, 0.2e-6, 1e-6)
     powerup = measure.settle_error_mv(time, out, 3e-6, 8e-6, 10e-6)
     after_ramp = measure.settle_error_mv(time, out, 63.2e-6, 70e-6, 72e-6)
 
@@ -39,16 +40,38 @@ def start(folder):
     delay = (lag_ramp - lag_held) / slope
     release = measure.start_error_mv(time, out, 10e-6, delay, 12e-6, 128, held)
 
+    # The OTA holds x lower by slope over its gain-bandwidth while it ramps, and the output drops with it.
+    # What remains of the release error is the reset switch's pedestal.
+    x = column(table, "v(xdut.x)")
+    lag = 1e3 * (measure.held_level(time, x, 8e-6, 10e-6) - measure.held_level(time, x, 20e-6, 22e-6))
+
+    figure("powerdown_mv", 1e3 * powerdown)
     figure("powerup_mv", powerup)
     figure("after_ramp_mv", after_ramp)
     figure("release_mv", release)
     figure("buffer_delay_ns", delay * 1e9)
+    figure("loop_lag_mv", lag)
     figure("settle_mv", max(powerup, after_ramp, release))
+
+
+def startup(folder):
+    table = read_table(folder / "startup.dat")
+    time, out = column(table, "time"), column(table, "v(ramp_out)")
+
+    # avdd ramps until 100 us with reset closed; a stuck bias leaves the output far from the start wiper
+    final = measure.held_level(time, out, 108e-6, 110e-6)
+    wiper = 0.320 + 8 * 0.008     # start code 8 in the deck
+    figure("final_v", final)
+    if abs(final - wiper) > 20e-3:
+        raise measure.MeasureError(f"final level {final:.4f} V is not within 20 mV of the start wiper {wiper:.3f} V")
+    figure("settle_us", 1e6 * measure.settle_time(time, out, 100e-6, final, 0.5e-3))
 
 
 def supply(folder):
     table = read_table(folder / "supply.dat")
-    figure("idd_ma", 1e3 * measure.mean_current(column(table, "time"), column(table, "idd"), 10e-6, 70e-6))
+    time, current = column(table, "time"), column(table, "idd")
+    figure("powerdown_ua", 1e6 * measure.mean_current(time, current, 1e-6, 5e-6))
+    figure("idd_ma", 1e3 * measure.mean_current(time, current, 10e-6, 70e-6))
 
 
 def trim(folder):
@@ -95,7 +118,7 @@ def stability(folder):
     loop(folder, "buffer")
 
 
-BENCHES = {"inl128": inl128, "start": start, "supply": supply, "trim": trim, "psrr": psrr,
+BENCHES = {"inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
            "stability": stability}
 
 

@@ -107,6 +107,29 @@ def test_start_error_corrects_the_delay():
     assert measure.start_error_mv(time, value, 4e-6, 0.0, 6e-6, 100, 0.384) == pytest.approx(2.0, abs=1e-6)
 
 
+def test_peak_level_is_a_magnitude_either_way():
+    time = np.linspace(0, 1e-6, 101)
+    for sign in (1, -1):
+        value = sign * np.where(time < 0.5e-6, 3e-3, 1e-3)
+        assert measure.peak_level(time, value, 0.2e-6, 1e-6) == pytest.approx(3e-3)
+    assert measure.peak_level(time, np.where(time < 0.5e-6, 3e-3, 1e-3), 0.6e-6, 1e-6) == pytest.approx(1e-3)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 4.5e-6, 0.5 + 2e-3, 0.5)
+    assert measure.settle_time(time, value, 3e-6, 0.5, 0.5e-3) == pytest.approx(1.5e-6, abs=2e-9)
+    assert measure.settle_time(time, value, 5e-6, 0.5, 0.5e-3) == 0.0
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.where(time > 9.99e-6, 0.6, 0.5), 3e-6, 0.5, 0.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full_like(time, 0.5), 20e-6, 0.5, 0.5e-3)
+
+
 def test_held_level_needs_points():
     time = np.linspace(0, 1e-6, 3)
     with pytest.raises(measure.MeasureError):

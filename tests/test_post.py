@@ -51,9 +51,12 @@ def test_psrr_picks_the_worst_code_either_way(tmp_path, capsys, worst_code):
 
 def test_supply_known_answer(tmp_path, capsys):
     time = np.linspace(0, 70e-6, 7001)
-    write(tmp_path / "supply.dat", ["time", "idd"], [time, np.where(time < 5e-6, 1.0, 230e-6)])
+    idd = np.select([time < 5e-6, time < 9e-6], [4e-9, 1.0], 230e-6)   # power-down, power-up, ramping
+    write(tmp_path / "supply.dat", ["time", "idd"], [time, idd])
     post.supply(tmp_path)
-    assert figures(capsys)["idd_ma"] == pytest.approx(0.23, rel=1e-3)
+    result = figures(capsys)
+    assert result["idd_ma"] == pytest.approx(0.23, rel=1e-3)
+    assert result["powerdown_ua"] == pytest.approx(0.004, rel=1e-3)
 
 
 def test_start_sees_each_error(tmp_path, capsys):
@@ -67,16 +70,48 @@ def test_start_sees_each_error(tmp_path, capsys):
     out[time < 3.5e-6] += 0.8e-3                       # power-up still 0.8 mV off at 3 us
     after = (time >= 61.2e-6) & (time < 63.5e-6)
     out[after] = held + 0.1e-3                         # 0.1 mV off at 63.2 us
+    out[time < 1.5e-6] = -2e-3                         # power-down level, below avss
     vint = out.copy()
     vint[ramping] += slope * delay                     # the buffer lags by its delay
-    write(tmp_path / "start.dat", ["time", "v(ramp_out)", "v(xdut.vint)"], [time, out, vint])
+    x = np.full_like(time, 0.384)
+    x[ramping] -= 0.25e-3                              # the OTA holds x lower while it ramps
+    write(tmp_path / "start.dat", ["time", "v(ramp_out)", "v(xdut.vint)", "v(xdut.x)"], [time, out, vint, x])
     post.start(tmp_path)
     result = figures(capsys)
+    assert result["powerdown_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert result["loop_lag_mv"] == pytest.approx(0.25, abs=1e-6)
     assert result["powerup_mv"] == pytest.approx(0.8, abs=1e-3)
     assert result["after_ramp_mv"] == pytest.approx(0.1, abs=1e-3)
     assert result["release_mv"] == pytest.approx(0.3, abs=2e-3)
     assert result["buffer_delay_ns"] == pytest.approx(200, rel=1e-3)
     assert result["settle_mv"] == pytest.approx(0.8, abs=1e-3)
+
+
+def startup_data(path, final, settled_at):
+    time = np.linspace(0, 110e-6, 11001)
+    out = np.where(time < settled_at, final + 5e-3 * np.cos(1e6 * time), final)
+    write(path / "startup.dat", ["time", "v(ramp_out)"], [time, out])
+
+
+def test_startup_known_answer(tmp_path, capsys):
+    startup_data(tmp_path, 0.384, 101.5e-6)
+    post.startup(tmp_path)
+    result = figures(capsys)
+    assert result["settle_us"] == pytest.approx(1.5, abs=0.02)
+    assert result["final_v"] == pytest.approx(0.384)
+
+
+def test_startup_settled_during_the_ramp_reads_zero(tmp_path, capsys):
+    startup_data(tmp_path, 0.384, 60e-6)
+    post.startup(tmp_path)
+    assert figures(capsys)["settle_us"] == 0
+
+
+@pytest.mark.parametrize("final", [0.0, 0.36, 0.41])
+def test_startup_fails_away_from_the_wiper(tmp_path, final):
+    startup_data(tmp_path, final, 101.5e-6)
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
 
 
 def test_loop_from_known_probe_data(tmp_path, capsys):
@@ -97,7 +132,7 @@ def test_loop_from_known_probe_data(tmp_path, capsys):
 
 
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "supply", "trim", "psrr", "stability"):
+    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 

@@ -311,6 +311,13 @@ module tb_skiramp_ctrl;
     expect_true(trim_code == nominal_code, $sformatf("code %0d, undisturbed %0d", trim_code, nominal_code));
     check_search();
     repeat (2) @(negedge clk);
+    expect_true(start_sel == 0, "start code taken outside the reset after a ramp");
+
+    // The new code is taken when the first ramp after the search ends
+    ramp_run = 1'b1;
+    repeat (5) @(negedge clk);
+    ramp_run = 1'b0;
+    repeat (3) @(negedge clk);
     expect_true(start_sel == 4, "new start code not taken after the search");
 
     // A write during a ramp waits for the ramp to end
@@ -458,6 +465,11 @@ module tb_skiramp_ctrl;
     expect_true(cal_done === 1'b1 && cal_fail === 1'b0, "wrong flags");
     trim_in = 6'd12;
     repeat (2) @(negedge clk);
+    expect_true(trim_code == 45, "trim_in taken outside the reset after a ramp");
+    ramp_run = 1'b1;
+    repeat (5) @(negedge clk);
+    ramp_run = 1'b0;
+    repeat (3) @(negedge clk);
     expect_true(trim_code == 12, "trim_code does not follow trim_in");
     report("trim_force");
   endtask
@@ -498,12 +510,46 @@ module tb_skiramp_ctrl;
     report("run_at_search_end");
   endtask
 
+  // Codes written one clock before a release wait for the reset after that ramp
+  task automatic case_code_before_release();
+    logic ended;
+    reason = "";
+    reset_dut(1'b0, 1'b1, 6'd45);
+    wait_search_end(ended);
+    expect_true(ended, "forced load did not end");
+    repeat (40) @(negedge clk);
+
+    start_code = 4'd11;
+    trim_in = 6'd20;
+    @(negedge clk);
+    ramp_run = 1'b1;
+    repeat (100) begin
+      expect_true(start_sel === 4'd0, $sformatf("start_sel %0d during the ramp, expected 0", start_sel));
+      expect_true(trim_code === 6'd45, $sformatf("trim_code %0d during the ramp, expected 45", trim_code));
+      @(negedge clk);
+    end
+    expect_true(int_rst === 1'b0, "ramp not running");
+
+    ramp_run = 1'b0;
+    @(negedge clk);
+    expect_true(start_sel === 4'd11, $sformatf("start_sel %0d after the ramp, expected 11", start_sel));
+    expect_true(trim_code === 6'd20, $sformatf("trim_code %0d after the ramp, expected 20", trim_code));
+
+    // Held through the reset and the next ramp
+    repeat (40) @(negedge clk);
+    ramp_run = 1'b1;
+    repeat (20) @(negedge clk);
+    expect_true(start_sel === 4'd11 && trim_code === 6'd20, "codes moved after they were taken");
+    ramp_run = 1'b0;
+    report("code_before_release");
+  endtask
+
   // RUN
   // Each case runs against a clock limit, so a hung case fails and the rest still run.
-  localparam int CASES = 12;
+  localparam int CASES = 13;
   string case_names [CASES] = '{"reset", "nominal", "start_code_in_window", "chatter", "upper_final",
                                 "out_of_range", "slow", "timeout", "cal_req", "trim_force",
-                                "release_with_ramp_run", "run_at_search_end"};
+                                "release_with_ramp_run", "run_at_search_end", "code_before_release"};
 
   task automatic run_case(input int which);
     fork
@@ -521,6 +567,7 @@ module tb_skiramp_ctrl;
           9:  case_trim_force();
           10: case_release_with_ramp_run();
           11: case_run_at_search_end();
+          12: case_code_before_release();
           default: ;
         endcase
       end
