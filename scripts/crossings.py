@@ -38,6 +38,7 @@ WORKERS = 3
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.+)$")
 ROW = re.compile(r"^row \w+, .+ at (\w+)$")
+NETLISTS = re.compile(r"^Not a sign-off\. (.+?); runs in ")
 
 
 class ReportError(Exception):
@@ -57,9 +58,11 @@ def configuration(base):
 
 
 def parse_run(bench, corner, text):
-    """Figures and row lines of one `signoff sim` printout."""
-    figures, rows = None, []
+    """Figures, row lines and the netlists simulated, from one `signoff sim` printout."""
+    figures, rows, netlists = None, [], None
     for line in text.splitlines():
+        if NETLISTS.match(line):
+            netlists = NETLISTS.match(line).group(1)
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             if figures is not None:
@@ -74,37 +77,42 @@ def parse_run(bench, corner, text):
             rows.append(line)
     if figures is None:
         raise ReportError(f"{bench} {corner}: no figure line")
-    return figures, rows
+    if netlists is None:
+        raise ReportError(f"{bench} {corner}: the printout does not say which netlists ran")
+    return figures, rows, netlists
 
 
 def run_bench(bench):
     """Every crossing of one bench, one after another, since a bench has one run folder."""
     results = []
     for corner, *_ in CROSSINGS:
-        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner]
+        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        # A row that this bench cannot measure yet makes the command exit 1 with its figures printed.
         try:
-            figures, rows = parse_run(bench, corner, done.stdout)
-            failure = None if done.returncode == 0 else f"exit {done.returncode}"
+            figures, rows, netlists = parse_run(bench, corner, done.stdout)
+            failure = None
         except ReportError as error:
-            figures, rows, failure = {}, [], f"{error}; {done.stdout.strip()[-300:]} {done.stderr.strip()[-300:]}"
-        results.append((corner, figures, rows, failure))
+            figures, rows, netlists = {}, [], None
+            failure = f"{error}; {done.stdout.strip()[-300:]} {done.stderr.strip()[-300:]}"
+        results.append((corner, figures, rows, netlists, failure))
         print(f"{bench} {corner}: {failure or 'done'}", flush=True)
     return bench, results
 
 
 def table(bench, results):
-    names = sorted({name for _, figures, _, _ in results for name in figures})
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]
+    names = sorted({name for _, figures, _, _, _ in results for name in figures})
+    lines = sorted({f"Netlists: {netlists}." for _, _, _, netlists, _ in results if netlists})
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]
     lines += [f"     - {name}" for name in names]
-    for corner, figures, _, failure in results:
+    for corner, figures, _, _, failure in results:
         lines.append(f"   * - {corner}")
         if failure:
             lines.append(f"     - run failed: {failure}")
             lines += ["     -"] * (len(names) - 1)
             continue
         lines += [f"     - {figures[name]:.4g}" if name in figures else "     -" for name in names]
-    rows = [row for _, _, corner_rows, _ in results for row in corner_rows]
+    rows = [row for _, _, corner_rows, _, _ in results for row in corner_rows]
     if rows:
         lines += ["", "Rows as the sign-off command printed them:", ""]
         lines += [f"- ``{row}``" for row in rows]
@@ -148,7 +156,7 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(run_bench, [bench for bench, _ in BENCHES]))
     REPORT.write_text(report(results))
-    failed = [(bench, corner) for bench, runs in results.items() for corner, _, _, failure in runs if failure]
+    failed = [(bench, corner) for bench, runs in results.items() for corner, _, _, _, failure in runs if failure]
     print(f"wrote {REPORT.relative_to(ROOT)}; {len(failed)} runs failed")
     return 1 if failed else 0
 

@@ -1,0 +1,358 @@
+import os
+
+import klayout.db as db
+
+# COMPENSATION SIZES
+MILLER_W = 36.0  # cap_cmim w (um)
+MILLER_L = 36.0  # cap_cmim l (um)
+ZERO_W = 1.0     # rppd w (um)
+ZERO_L = 26.0    # rppd l (um)
+
+# OUTPUT STAGE
+DRIVE_W = 64.0      # Xdrive w (um)
+DRIVE_L = 2.0       # Xdrive l (um)
+DRIVE_FINGERS = 8
+SOURCE_UNITS = 8    # Xsource fingers, each one 4u x 4u like Xref
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+PSD = (14, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
+
+# FLOORPLAN
+CENTER = 19.2           # axis of every transistor row
+COLUMN = 38.4           # right edge of the transistor column
+GAP = 1.3               # between two rows that share a gate bar
+TRACK = 0.8             # vertical Metal3 width
+SPINE = (36.2, 37.4)    # out on Metal3
+
+# Metal3 tracks (x centers)
+INP_TRACK = 0.4
+SUPPLY_TRACK = 1.0
+TAIL_TRACK = 2.4
+MIRROR_TRACK = 3.8
+AVSS_RIGHT_TRACK = 32.8
+FIRST_TRACK = 34.2
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*layer)
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(index).insert(box)
+    return box
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+    bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via(cell, x1, y1, x2, y2, lower, upper):
+    # Levels count from Metal1
+    for level in range(lower, upper + 1):
+        rect(cell, METALS[level - 1], x1, y1, x2, y2)
+    for level in range(lower, upper):
+        cuts(cell, CUTS[level - 1], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+
+
+def track(cell, x, y1, y2):
+    return rect(cell, METAL3, x - TRACK / 2, y1, x + TRACK / 2, y2)
+
+
+def label(cell, layer, name, box):
+    layout = cell.layout()
+    cell.shapes(layout.layer(layer[0], 2)).insert(box)
+    cell.shapes(layout.layer(layer[0], 25)).insert(db.DText(name, box.center().x, box.center().y))
+
+
+# TRANSISTOR ROWS
+
+class Row:
+    """Single-finger PCells placed at the poly pitch, so that neighbors share a diffusion."""
+
+    def __init__(self, layout, cell, kind, width, length, x, y, count):
+        parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"}
+        finger = layout.create_cell(kind, "SG13_dev", parameters)
+        self.pitch = snap(length + 0.38)
+        self.bottom, self.top, self.length = y, y + width, length
+        for i in range(count):
+            trans = db.DTrans(db.DVector(snap(x + i * self.pitch), y))
+            cell.insert(db.DCellInstArray(finger.cell_index(), trans))
+        self.strips = [snap(x + 0.15 + i * self.pitch) for i in range(count + 1)]
+        self.gates = [(snap(x + 0.34 + i * self.pitch), snap(x + 0.34 + i * self.pitch + length)) for i in range(count)]
+        self.left, self.right = x, snap(x + count * self.pitch + 0.3)
+
+        # Widen the diffusion straps so that Via1 lands on them
+        for strip in self.strips:
+            rect(cell, METAL1, strip - 0.13, self.bottom, strip + 0.13, self.top)
+
+    def edge(self, side):
+        return self.top if side > 0 else self.bottom
+
+    def bus(self, cell, y1, y2, strips, extend=()):
+        xs = [self.strips[i] for i in strips] + list(extend)
+        rect(cell, METAL2, min(xs) - 0.3, y1, max(xs) + 0.3, y2)
+        for i in strips:
+            cuts(cell, VIA1, self.strips[i] - 0.1, y1 + 0.06, self.strips[i] + 0.1, y2 - 0.06, 0.19, 0.29)
+
+    def dummy(self, cell, gate, strip, side):
+        # Gate tied to its outer diffusion
+        x1, x2 = self.gates[gate]
+        edge = self.edge(side)
+        center = (x1 + x2) / 2
+        rect(cell, GATPOLY, x1, edge, x2, edge + side * 0.9)
+        rect(cell, CONT, center - 0.08, edge + side * 0.57, center + 0.08, edge + side * 0.73)
+        rect(cell, METAL1, self.strips[strip] - 0.13, edge, self.strips[strip] + 0.13, edge + side * 0.78)
+        rect(cell, METAL1, min(self.strips[strip] - 0.13, center - 0.13), edge + side * 0.52,
+             max(self.strips[strip] + 0.13, center + 0.13), edge + side * 0.78)
+
+
+def bar(cell, fingers, y1, left=None):
+    # A bar at y1..y1+0.5 collects (row, gate) fingers from the rows above and below it.
+    # Gates of the other net stop 0.18 short of the activ, which leaves 0.22 of poly space.
+    xs = []
+    for row, gate in fingers:
+        x1, x2 = row.gates[gate]
+        edge = row.top if row.top < y1 + 0.25 else row.bottom
+        rect(cell, GATPOLY, x1, edge, x2, y1 if edge > y1 else y1 + 0.5)
+        xs += [x1, x2]
+        for x in [x1 + 0.25 + 0.5 * k for k in range(int((x2 - x1 - 0.41) / 0.5) + 1)]:
+            rect(cell, CONT, x, y1 + 0.17, x + 0.16, y1 + 0.33)
+    rect(cell, GATPOLY, min(xs), y1, max(xs), y1 + 0.5)
+    return rect(cell, METAL1, min(xs) if left is None else left, y1 + 0.12, max(xs), y1 + 0.38)
+
+
+def bar_via(cell, x, y1, to_x=None):
+    rect(cell, VIA1, x - 0.095, y1 + 0.155, x + 0.095, y1 + 0.345)
+    stub_x = x if to_x is None else to_x
+    return rect(cell, METAL2, max(0.0, min(x, stub_x) - 0.2), y1 + 0.05, max(x, stub_x) + 0.2, y1 + 0.45)
+
+
+def tap(cell, x1, y1, x2, y2, well):
+    rect(cell, ACTIV, x1, y1, x2, y2)
+    if not well:
+        rect(cell, PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    cuts(cell, CONT, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.2)
+    rect(cell, METAL1, x1, y1, x2, y2)
+
+
+def draw(layout):
+    top = layout.create_cell("ota")
+
+    # DEVICE ROWS (bottom to top)
+    drive_pitch = DRIVE_L + 0.38
+    drive = Row(layout, top, "nmosHV", DRIVE_W / DRIVE_FINGERS, DRIVE_L,
+                CENTER - (DRIVE_FINGERS * drive_pitch + 0.3) / 2, 2.5, DRIVE_FINGERS)
+    load = Row(layout, top, "nmosHV", 6, 3, CENTER - (10 * 3.38 + 0.3) / 2, 12.0, 10)
+    pair_low = Row(layout, top, "pmosHV", 8, 2, CENTER - (14 * 2.38 + 0.3) / 2, 22.2, 14)
+    pair_high = Row(layout, top, "pmosHV", 8, 2, pair_low.left, pair_low.top + GAP, 14)
+    bias_low = Row(layout, top, "pmosHV", 4, 4, CENTER - (8 * 4.38 + 0.3) / 2, 43.3, 8)
+    bias_high = Row(layout, top, "pmosHV", 4, 4, CENTER - (SOURCE_UNITS * 4.38 + 0.3) / 2, bias_low.top + GAP, SOURCE_UNITS)
+    bias_left, bias_right = min(bias_low.left, bias_high.left), max(bias_low.right, bias_high.right)
+    height = bias_high.top + 2.9
+    assert max(drive.right, load.right, bias_right + 0.62) < COLUMN - 0.3, "the rows are wider than the column"
+
+    # WELLS AND IMPLANTS
+    # The pair sits in a well of its own on tail, 1.8 from the avdd well (NW.b1).
+    rect(top, THICKGATEOX, 0.5, 0.3, COLUMN, height - 0.3)
+    rect(top, NWELL, pair_low.left - 1.82, pair_low.bottom - 1.2, pair_low.right + 1.82, pair_high.top + 1.2)
+    rect(top, NWELL, bias_left - 0.62, bias_low.bottom - 0.7, bias_right + 0.62, height - 0.7)
+    rect(top, PSD, pair_low.left - 0.18, pair_low.bottom - 1.0, pair_low.right + 0.18, pair_high.top + 1.0)
+    rect(top, PSD, bias_left - 0.18, bias_low.top, bias_right + 0.18, bias_high.bottom)
+
+    # SUPPLY STRAPS AND TAPS
+    tap(top, 1.0, 0.6, COLUMN - 1.0, 1.4, well=False)
+    rect(top, METAL1, 0.6, 0.3, COLUMN - 0.6, 1.7)
+    for metal in (METAL2, METAL3):
+        rect(top, metal, 0.0, 0.0, SPINE[0] - 0.6, 2.5)
+    cuts(top, VIA1, 0.7, 0.4, COLUMN - 3.0, 1.6, 0.19, 0.29)
+    cuts(top, VIA2, 0.3, 0.3, SPINE[0] - 0.9, 2.2, 0.19, 0.29)
+
+    ptap_y = load.top + 1.5
+    tap(top, 1.0, ptap_y, COLUMN - 1.0, ptap_y + 0.8, well=False)
+
+    ntap_y = bias_high.top + 0.7
+    tap(top, bias_left, ntap_y, bias_right, ntap_y + 0.8, well=True)
+    rect(top, METAL1, bias_left, ntap_y - 0.1, bias_right, ntap_y + 0.9)
+    for metal in (METAL2, METAL3):
+        rect(top, metal, 0.0, height - 2.5, COLUMN, height)
+    cuts(top, VIA1, bias_left + 0.1, ntap_y, bias_right - 0.1, ntap_y + 0.8, 0.19, 0.29)
+    cuts(top, VIA2, 0.3, height - 2.2, COLUMN - 0.3, height - 0.3, 0.19, 0.29)
+
+    # OUTPUT DRIVE
+    # Sources drop straight onto the substrate tie under the avss strap.
+    for i in range(0, DRIVE_FINGERS + 1, 2):
+        rect(top, METAL1, drive.strips[i] - 0.13, 1.0, drive.strips[i] + 0.13, drive.bottom)
+    drive_out = (drive.bottom + 0.8, drive.top - 0.8)
+    drive.bus(top, *drive_out, list(range(1, DRIVE_FINGERS + 1, 2)), extend=[SPINE[1] - 0.3])
+    first_bar = drive.top + 0.4
+    bar(top, [(drive, i) for i in range(DRIVE_FINGERS)], first_bar)
+    bar_via(top, FIRST_TRACK, first_bar)
+
+    # MIRROR LOAD
+    # dummy, Xloadd, Xload, Xload, Xloadd, dummy in drain-sharing pairs
+    # strips: 2 and 8 mirror, 4 and 6 first, the rest avss
+    load.dummy(top, 0, 0, +1)
+    load.dummy(top, 9, 10, +1)
+    load_first = (load.bottom + 0.3, load.bottom + 1.5)
+    load_mirror = (load.bottom + 2.4, load.bottom + 3.6)
+    load_avss = (load.bottom + 4.5, load.bottom + 5.7)
+    load.bus(top, *load_first, [4, 6], extend=[FIRST_TRACK])
+    load.bus(top, *load_mirror, [2, 8], extend=[MIRROR_TRACK])
+    load.bus(top, *load_avss, [0, 1, 3, 5, 7, 9, 10], extend=[SUPPLY_TRACK, AVSS_RIGHT_TRACK])
+    mirror_bar = load.top + 0.4
+    bar(top, [(load, i) for i in range(1, 9)], mirror_bar)
+    bar_via(top, load.gates[1][0] + 0.3, mirror_bar, to_x=MIRROR_TRACK)
+
+    # INPUT PAIR
+    # Each row holds six drain-sharing pairs between two dummies. The rows are mirror
+    # images (ABBAAB over BAABBA, A is Xinn), so both devices share one centroid.
+    pattern = {pair_high: "ABBAAB", pair_low: "BAABBA"}
+    buses = {}
+    for row, sequence in pattern.items():
+        side = +1 if row is pair_high else -1
+        row.dummy(top, 0, 0, side)
+        row.dummy(top, 13, 14, side)
+        drains = {kind: [2 + 2 * k for k, one in enumerate(sequence) if one == kind] for kind in "AB"}
+        sources = [0, 1] + [3 + 2 * k for k in range(6)] + [14]
+        inner, outer = (row.top - 2.0, row.top - 0.4), (row.bottom + 0.4, row.bottom + 2.0)
+        if row is pair_high:
+            inner, outer = (row.bottom + 0.4, row.bottom + 2.0), (row.top - 2.0, row.top - 0.4)
+        buses[row] = {"tail": inner, "mirror": (row.bottom + 3.2, row.bottom + 4.8), "first": outer}
+        row.bus(top, *inner, sources, extend=[row.left - 0.9, row.right + 0.9, TAIL_TRACK])
+        row.bus(top, *buses[row]["mirror"], drains["A"], extend=[MIRROR_TRACK])
+        row.bus(top, *outer, drains["B"], extend=[FIRST_TRACK])
+        for x in (row.left - 1.2, row.right + 0.6):
+            cuts(top, VIA1, x + 0.1, inner[0] + 0.06, x + 0.5, inner[1] - 0.06, 0.19, 0.29)
+
+    for x in (pair_low.left - 1.2, pair_low.right + 0.6):
+        tap(top, x, pair_low.bottom, x + 0.6, pair_high.top, well=True)
+
+    def fingers(row, kind):
+        return [(row, i) for i in range(1, 13) if pattern[row][(i - 1) // 2] == kind]
+
+    # Xinn gates on the middle bar, Xinp gates on the outer bars
+    inn_bar = bar(top, fingers(pair_low, "A") + fingers(pair_high, "A"), pair_low.top + 0.4)
+    inn_stub = bar_via(top, inn_bar.left + 0.3, pair_low.top + 0.4, to_x=0.0)
+    start = pair_low.gates[1][0]
+    low_bar, high_bar = pair_low.bottom - 0.9, pair_high.top + 0.4
+    bar(top, fingers(pair_low, "B"), low_bar, left=start)
+    bar(top, fingers(pair_high, "B"), high_bar, left=start)
+    for y in (low_bar, high_bar):
+        bar_via(top, start + 0.3, y, to_x=INP_TRACK)
+        via(top, INP_TRACK - 0.4, y + 0.05, INP_TRACK + 0.4, y + 0.45, 2, 3)
+    rect(top, METAL3, 0.0, low_bar, 0.8, high_bar + 0.5)
+
+    # BIAS MIRROR
+    # lower row: Xref then Xtail, strips ib, avdd, tail, avdd, ... tail
+    # upper row: Xsource, avdd on even strips and out on odd ones
+    bias_avdd = (bias_low.bottom + 0.2, bias_low.bottom + 1.6)
+    bias_tail = (bias_low.bottom + 2.3, bias_low.bottom + 3.7)
+    bias_low.bus(top, *bias_avdd, [1, 3, 5, 7], extend=[SUPPLY_TRACK, FIRST_TRACK])
+    bias_low.bus(top, *bias_tail, [2, 4, 6, 8], extend=[TAIL_TRACK])
+    ib_bar = bias_low.top + 0.4
+    fingers_ib = [(bias_low, i) for i in range(8)] + [(bias_high, i) for i in range(SOURCE_UNITS)]
+    bar(top, fingers_ib, ib_bar, left=min(bias_low.strips[0], bias_high.left) - 0.13)
+    ib_stub = bar_via(top, bias_low.gates[0][0] + 0.3, ib_bar, to_x=0.0)
+    rect(top, METAL1, bias_low.strips[0] - 0.13, bias_low.top, bias_low.strips[0] + 0.13, ib_bar + 0.38)
+    for i in range(0, SOURCE_UNITS + 1, 2):
+        rect(top, METAL1, bias_high.strips[i] - 0.13, bias_high.top, bias_high.strips[i] + 0.13, ntap_y)
+    bias_out = (bias_high.bottom + 0.6, bias_high.bottom + 2.6)
+    bias_high.bus(top, *bias_out, list(range(1, SOURCE_UNITS + 1, 2)), extend=[SPINE[1] - 0.3])
+
+    # VERTICAL TRACKS
+    for x in (SUPPLY_TRACK, AVSS_RIGHT_TRACK):
+        track(top, x, 0.0, ptap_y + 1.0)
+        via(top, x - 0.4, load_avss[0], x + 0.4, load_avss[1], 2, 3)
+        via(top, x - 0.4, ptap_y, x + 0.4, ptap_y + 0.8, 1, 3)
+    for x in (SUPPLY_TRACK, FIRST_TRACK):
+        track(top, x, bias_avdd[0], height)
+        via(top, x - 0.4, bias_avdd[0], x + 0.4, bias_avdd[1], 2, 3)
+
+    tails = [buses[pair_low]["tail"], buses[pair_high]["tail"], bias_tail]
+    mirrors = [(mirror_bar + 0.05, mirror_bar + 0.45), load_mirror, buses[pair_low]["mirror"], buses[pair_high]["mirror"]]
+    firsts = [(first_bar + 0.05, first_bar + 0.45), load_first, buses[pair_low]["first"], buses[pair_high]["first"]]
+    for x, spans in ((TAIL_TRACK, tails), (MIRROR_TRACK, mirrors), (FIRST_TRACK, firsts)):
+        track(top, x, min(y1 for y1, _ in spans), max(y2 for _, y2 in spans))
+        for y1, y2 in spans:
+            via(top, x - 0.4, y1, x + 0.4, y2, 2, 3)
+
+    rect(top, METAL3, SPINE[0], 0.0, SPINE[1], bias_out[1])
+    for y1, y2 in (drive_out, bias_out):
+        via(top, SPINE[0], y1, SPINE[1], y2, 2, 3)
+
+    # COMPENSATION
+    # Sized by the constants at the top only, and kept right of the column so a new
+    # size moves nothing else. The lower head of the resistor is level with the bar
+    # that carries first.
+    resistor = layout.create_cell("rppd", "SG13_dev", {"w": f"{ZERO_W:g}u", "l": f"{ZERO_L:g}u"})
+    resistor_x = COLUMN + 0.8
+    resistor_y = first_bar + 0.25 + 0.28
+    top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(resistor_x, resistor_y))))
+    rect(top, METAL1, drive.gates[-1][0], first_bar + 0.12, resistor_x + ZERO_W - 0.02, first_bar + 0.38)
+
+    zero_y = resistor_y + ZERO_L + 0.13
+    rect(top, METAL1, resistor_x + 0.02, zero_y, resistor_x + ZERO_W - 0.02, zero_y + 1.2)
+    via(top, resistor_x + 0.02, zero_y + 0.3, resistor_x + ZERO_W - 0.02, zero_y + 1.2, 1, 4)
+    island = rect(top, METAL5, resistor_x - 0.2, zero_y + 0.2, resistor_x + ZERO_W + 0.2, zero_y + 1.4)
+    cuts(top, VIA4, resistor_x + 0.08, zero_y + 0.36, resistor_x + ZERO_W - 0.08, zero_y + 1.14, 0.19, 0.29)
+    center = island.center()
+    rect(top, TOPVIA1, center.x - 0.21, center.y - 0.21, center.x + 0.21, center.y + 0.21)
+
+    miller = layout.create_cell("cmim", "SG13_dev", {"w": f"{MILLER_W:g}u", "l": f"{MILLER_L:g}u"})
+    miller_x = island.right + 0.7 + 0.6
+    top.insert(db.DCellInstArray(miller.cell_index(), db.DTrans(db.DVector(miller_x, 0.6))))
+    plate_top = 0.6 + MILLER_L - 0.17
+    rect(top, TOPMETAL1, center.x - 0.9, min(center.y - 0.9, plate_top - 1.8), miller_x + 2.0, center.y + 0.9)
+
+    # Bottom plate to the spine, below the resistor
+    rect(top, METAL5, SPINE[0], drive_out[0], miller_x, drive_out[1])
+    via(top, SPINE[0], drive_out[0], SPINE[1], drive_out[1], 3, 5)
+
+    # PINS
+    label(top, METAL3, "avss", rect(top, METAL3, 0.0, 0.0, 1.0, 2.5))
+    label(top, METAL3, "avdd", rect(top, METAL3, 0.0, height - 2.5, 1.0, height))
+    label(top, METAL3, "out", rect(top, METAL3, SPINE[0], 0.0, SPINE[1], 1.0))
+    label(top, METAL3, "inp", rect(top, METAL3, 0.0, pair_low.bottom + 1.0, 0.8, pair_low.bottom + 2.0))
+    label(top, METAL2, "inn", rect(top, METAL2, 0.0, inn_stub.bottom, 0.6, inn_stub.top))
+    label(top, METAL2, "ib", rect(top, METAL2, 0.0, ib_stub.bottom, 0.6, ib_stub.top))
+    return top
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw(layout)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "layout")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "ota.gds"))
