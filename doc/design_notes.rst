@@ -56,8 +56,61 @@ Comparator pair in triode at 0.512 V, and 7.6 mV of systematic offset
   Narrow long loads raised the load node. W/L 1 loads (4u/4u) and larger gain devices restored
   the pair and cut the offset to about 5 mV, which the count cancels.
 
+OTA phase margin of 57.5 to 59.1 deg at ff_hot and ss with bcs passives
+  The 20-square nulling resistor left its zero above the output pole, so the margin fell with
+  the faster corners. A 30-square resistor first gave 78 deg or more at every corner and
+  crossing, but the start error below needed a smaller Miller capacitor, and the resistor was
+  then set again (26 squares, 80 deg or more).
+
+Start error of 0.445 to 0.467 mV against 0.5 mV
+  The start bench now reads x as well. x sat 0.46 mV lower while ramping than while held, and
+  the release error was 0.44 mV, so the loop's lag was all of it and the reset pedestal under
+  0.02 mV. The lag is the slope over the OTA's gm1/Cc. Cc went from 4.1 to 1.9 pF, which needed
+  the output pole higher: the output stage went to 40 uA with a 64u/2u drive device (W/L 32,
+  the same Vdsat). The lag is now 0.21 to 0.23 mV.
+
+ramp_out floated to 3.25 V with rst_n low
+  With the bias off, the buffer's mirror gate floated and its output source pulled the output
+  up. The buffer now pulls its mirror to avdd and its output to avss while en is low. The
+  output sits within a microvolt of avss and the macro draws 2 to 11 nA.
+
+Codes taken on the edge that released a ramp
+  start_code and trim_in were copied on every clock between ramps, including the one after
+  which ramp_run rose, so a code written one clock before a ramp reached the DAC 50 ns before
+  the reset opened. They are now taken on the first clock after ramp_run falls. That needs a
+  flop on the free clock, because the gated clock never sees ramp_run high.
+
+Layout
+------
+
+Trim step unseen by the extracted netlist
+  Extraction is capacitance only, so a few ohms of bypass bus in series with a group move the
+  step with no bench seeing it. The buses are three-metal stacks, and layout/trim.py prints
+  each group's worst bypass path from the kit's highest sheet resistance (0.33 to 1.32 ohm).
+
+Cint total of 10.02 pF after extraction
+  The 2 x 2 block of 40.77 um cap_cmim gave 9.999 pF, and the extracted wiring between x and
+  vint adds 22 fF, most of it where the top plate tabs cross the bottom plate's edge. The units
+  became 40.73 um, for 10.00 pF at tt.
+
+Via stacks missing from the core
+  The kit's via_stack PCell takes its via counts as integers. Passed as strings, it failed
+  inside KLayout with only a printed error, and the core lost its x and vint stacks. LVS then
+  reported x open at the OTA. The parameters are now passed with their own types.
+
+Layout fault that LVS caught first
+  A swap of the two top groups' gate lines shorted t4b and t5b where the lines cross, and any
+  change of unit count fails LVS, so neither could reach the trim rows. The planted layout
+  fault is a row of units drawn 0.23 um long, which each stay within LVS's 1% but add 0.055
+  of a unit to the MSB group, and the 31-to-32 step reads 0.837%.
+
 Benches and tools
 -----------------
+
+Rtrim current read from a renamed device
+  The cal bench read the Rtrim current from the reset switch's drain current. On the extracted
+  core the devices are renumbered, so the deck now wires the macro from its blocks and reads
+  the current with a probe on the integrator's vlo port.
 
 Buffer loop gain read as 0.5 at 180 degrees
   The probe was first placed at the buffer input, where the load is a bare gate. The current run

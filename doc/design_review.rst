@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan. Each finding below was worked as a concrete case, the plan was fixed, and no limit was eased.
-A second reading of the plan added the cases S1 to S5. "Covered by" names the bench, test or run
+A second reading of the plan added the cases S1 to S5. A review of the first cut on transistors
+added F1 to F5, and a review of the plan's layout, model and logic sections added L1 to L5. "Covered by" names the bench, test or run
 that exercises the case. Where a case is only partly covered, the open part is listed in
 ``signoff/pending``.
 
@@ -113,3 +114,68 @@ Findings
      - The psrr bench sweeps all 64 codes, which includes code 11 and every calibrated code,
        and reports the worst.
      - psrr bench figures ``worst_code`` and ``psrr_db``
+   * - F1
+     - OTA phase margin of 59.1 deg at ff_hot and 57.5 deg at ss with bcs passives at -40 C,
+       with the drawn core still to add its wiring.
+     - serious
+     - Nulling resistor and output stage reworked with F2 (Cc 1.9 pF, 40 uA output stage, 26
+       squares). At least 60 deg asked at every corner and crossing on the schematic.
+     - stability bench at every corner on the extracted core; doc/crossings.rst
+   * - F2
+     - Start error 0.445 mV at ff_hot and 0.467 mV at ss, 85 C, 3.0 V, wcs, against 0.5 mV.
+     - serious
+     - The start bench reads x too, which separates the loop's lag (0.46 mV) from the reset
+       pedestal (under 0.02 mV). The lag is slope times Cc/gm1, so Cc was cut to 1.9 pF. At most
+       0.35 mV asked at every corner and crossing.
+     - start bench figures ``release_mv`` and ``loop_lag_mv``; doc/crossings.rst
+   * - F3
+     - ramp_out floats to 3.25 V while rst_n is low.
+     - serious
+     - The buffer pulls its output to avss and its mirror to avdd while en is low.
+     - own rows ``powerdown_level`` (start bench) and ``powerdown_current`` (supply bench) at
+       every corner
+   * - F4
+     - The self-biased start-up was never shown from a supply ramp.
+     - serious
+     - Bench startup: avdd ramps over 100 us with en high and the reset closed. A final level
+       more than 20 mV from the start wiper fails the bench.
+     - row ``bias_startup`` at every corner; doc/crossings.rst
+   * - F5
+     - At wcs passives and 85 C the search lands at code 2, 1.6% of slope from the end of the
+       trim range, and the drawn core could eat that margin.
+     - moderate
+     - Cint drawn to 10.00 pF total with its extracted wiring (22 fF between x and vint), so the
+       core adds nothing to the RC product.
+     - cal bench on the extracted core at the crossings (doc/crossings.rst)
+   * - L1
+     - The trim rows on the extracted core cannot see wiring resistance, and 15 to 27 ohm of
+       thin bus would move the step over its limit.
+     - serious
+     - Three-metal bypass buses. layout/trim.py prints each group's worst path from the kit's
+       highest sheet resistance, 0.33 to 1.32 ohm against 2 ohm. The buses are fed from their
+       end columns rather than their centre, which the printed paths include.
+     - output of ``make layout``
+   * - L2
+     - The planted trim fault edits a netlist that is no longer simulated once the core is drawn.
+     - serious
+     - The circuit fault was dropped. The layout fault is a row of trim units drawn 0.23 um long,
+       within LVS's size match, which fails the core's trim step row.
+     - faults check of signoff/skiramp_core.toml; the circuit faults and the logic fault are not
+       built yet and stand in ``signoff/pending``
+   * - L3
+     - start_code and trim_in reach the DAC on the clock edge that releases a ramp, up to 2.7 mV
+       off.
+     - serious
+     - Codes are taken on the first clock after ramp_run falls, through a flop on the free
+       clock. The reset between ramps must last at least 2 us (40 clocks).
+     - Icarus case ``code_before_release``
+   * - L4
+     - The clock gate does not reach the kit's gating cell in the stock flow.
+     - serious
+     - Not built yet: the wrapper around sg13g2_lgcp_1 and the flow script.
+     - listed in ``signoff/pending``
+   * - L5
+     - The logic bench's best-code check fails a correct RTL on count ties.
+     - moderate
+     - Not built yet: the logic bench around the model.
+     - listed in ``signoff/pending``

@@ -13,8 +13,9 @@ Not a sign-off. Schematic of lshift, bias; runs in build/signoff/crossings.sim.s
 
 
 def test_parse_known_printout():
-    figures, rows = crossings.parse_run("stability", "ss_hot_lv", PRINTOUT)
+    figures, rows, netlists = crossings.parse_run("stability", "ss_hot_lv", PRINTOUT)
     assert figures == {"ota_pm_deg": 89.539, "ota_ugf_mhz": 12.5}
+    assert netlists == "Schematic of lshift, bias"
     assert rows == ["row pm_ota, met on the schematic: 89.539 deg (at least 55) at ss_hot_lv"]
 
 
@@ -29,6 +30,7 @@ def test_parse_takes_only_its_own_bench_and_corner():
     "stability ss_hot_lv: ota_pm_deg 89.5\n",
     "stability ss_hot_lv: ota_pm_deg=fast\n",
     "stability ss_hot_lv: a=1\nstability ss_hot_lv: a=2\n",
+    "stability ss_hot_lv: a=1\n",
     "",
 ])
 def test_parse_refuses_garbled_printout(printout):
