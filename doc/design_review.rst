@@ -34,8 +34,8 @@ Findings
      - serious
      - Bypass switches built from one unit device (32 across the LSB group, 1 across the MSB
        group), switch loss under 0.1% at the worst corner, which is ff_hot.
-     - trim bench at every code and corner, 30 mismatch samples; the extracted core is not
-       drawn yet
+     - trim bench at every code and corner on the extracted core, 30 mismatch samples at tt;
+       coretrim bench of the core's own configuration at every corner
    * - R3
      - A whole-circuit search with an analog 20 MHz clock overruns CI.
      - serious
@@ -98,9 +98,10 @@ Findings
      - No bench uses the extracted core, which the binding slope row requires; 0.2 pF of
        wiring between X and vint would move the slope by 2% unseen.
      - serious
-     - The core layout, its analog configuration and the extracted netlist in the cal bench
-       are not built yet.
-     - listed in ``signoff/pending``
+     - The core is drawn (layout/core.py) and every bench that includes the integrator
+       simulates its extraction. X runs between avss shields; Cint is drawn for 10.00 pF total
+       with the 22 fF of extracted wiring between X and vint.
+     - cal and whole benches on the extracted core; core_trim rows of the core's configuration
    * - S4
      - The start bench measures with the reset switch closed, so the reset pedestal is never
        checked.
@@ -158,10 +159,12 @@ Findings
    * - L2
      - The planted trim fault edits a netlist that is no longer simulated once the core is drawn.
      - serious
-     - The circuit fault was dropped. The layout fault is a row of trim units drawn 0.23 um long,
-       within LVS's size match, which fails the core's trim step row.
-     - faults check of signoff/skiramp_core.toml; the circuit faults and the logic fault are not
-       built yet and stand in ``signoff/pending``
+     - The trim circuit fault was dropped. The layout fault is a row of trim units drawn 0.23 um
+       long, within LVS's size match, which fails the core's trim step row. A circuit fault in
+       the buffer, which stays schematic, ties the output pull-down's gate to en and fails
+       powerdown_level.
+     - faults checks of signoff/skiramp_core.toml and signoff/skiramp.toml; the fault that must
+       move a model figure and the logic fault are not built yet and stand in ``signoff/pending``
    * - L3
      - start_code and trim_in reach the DAC on the clock edge that releases a ramp, up to 2.7 mV
        off.

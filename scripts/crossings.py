@@ -86,7 +86,10 @@ def run_bench(bench):
     """Every crossing of one bench, one after another, since a bench has one run folder."""
     results = []
     for corner, *_ in CROSSINGS:
-        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0"]
+        # each worker keeps its own run folder, so that no two runs share one
+        out = CONFIG.parent / bench
+        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0",
+                   "-j", "1", "--out", str(out.relative_to(ROOT))]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         # A row that this bench cannot measure yet makes the command exit 1 with its figures printed.
         try:
@@ -129,7 +132,10 @@ def report(results):
         "Each block's shortest bench was run once, outside CI, at the crossings that the specified",
         "ranges allow, on the netlists that the project's configuration simulates. The command was",
         "``make crossings``, which runs ``signoff sim`` on a copy of signoff/skiramp.toml with these",
-        "corners added. Failures are kept as they came.",
+        "corners added. Each section names the blocks that ran on their schematics; the integrator",
+        "core ran extracted from build/layout/core.gds. Failures are kept as they came. The own rows",
+        "trim_code0_low and trim_code63_high hold at tt alone, and the rows of the model, which is",
+        "not built yet, are printed as not measured.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
