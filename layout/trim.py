@@ -4,6 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ota import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PSD,  # noqa: E402
+                 THICKGATEOX as TGO, VIA1, VIA2, VIA3)
+
 # DEVICES
 UNIT = {"w": "1u", "l": "42.07u", "b": "0"}
 SWITCH = {"w": "6u", "l": "0.45u", "ng": "2"}
@@ -38,12 +42,11 @@ TIE = 0.8                    # substrate tie strips over the band and inside the
 SHEET = {1: 0.135, 2: 0.103, 3: 0.103}
 STACK = (1, 2, 3)
 
-# LAYERS
-ACTIV, GATPOLY, CONT, PSD, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+# LAYERS, by metal level, from the OTA's table; pins and labels are purposes 2 and 25 of each metal
+METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+VIA = {1: VIA1, 2: VIA2, 3: VIA3}
+PIN = {level: (layer[0], 2) for level, layer in METAL.items()}
+TEXT = {level: (layer[0], 25) for level, layer in METAL.items()}
 VIA_SIZE, VIA_SPACE = 0.19, 0.29
 
 

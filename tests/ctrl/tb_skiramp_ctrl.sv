@@ -201,6 +201,14 @@ module tb_skiramp_ctrl;
     end
   endtask
 
+  // A 5-clock ramp and 3 clocks of the reset after it, in which the codes are taken
+  task automatic short_ramp();
+    ramp_run = 1'b1;
+    repeat (5) @(negedge clk);
+    ramp_run = 1'b0;
+    repeat (3) @(negedge clk);
+  endtask
+
   // Every recorded decision follows from its count, and the final choice and flag match
   task automatic check_search();
     int kept;
@@ -314,10 +322,7 @@ module tb_skiramp_ctrl;
     expect_true(start_sel == 0, "start code taken outside the reset after a ramp");
 
     // The new code is taken when the first ramp after the search ends
-    ramp_run = 1'b1;
-    repeat (5) @(negedge clk);
-    ramp_run = 1'b0;
-    repeat (3) @(negedge clk);
+    short_ramp();
     expect_true(start_sel == 4, "new start code not taken after the search");
 
     // A write during a ramp waits for the ramp to end
@@ -466,10 +471,7 @@ module tb_skiramp_ctrl;
     trim_in = 6'd12;
     repeat (2) @(negedge clk);
     expect_true(trim_code == 45, "trim_in taken outside the reset after a ramp");
-    ramp_run = 1'b1;
-    repeat (5) @(negedge clk);
-    ramp_run = 1'b0;
-    repeat (3) @(negedge clk);
+    short_ramp();
     expect_true(trim_code == 12, "trim_code does not follow trim_in");
     report("trim_force");
   endtask
