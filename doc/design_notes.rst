@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while building the macro, with its cause and its fix. Figures come
-from schematic simulations on the kit's models.
+Each entry is a failure met while building the macro, with its cause and its fix. The figures of
+a failure come from the ``signoff sim`` run that showed it, on the schematic unless the entry
+says extracted. Figures after a fix name their run: the CI run is ``signoff run`` of both
+configurations as .ci/run makes it, with the integrator core extracted and the other blocks on
+their schematics.
 
 Circuits
 --------
@@ -60,19 +63,23 @@ OTA phase margin of 57.5 to 59.1 deg at ff_hot and ss with bcs passives
   The 20-square nulling resistor left its zero above the output pole, so the margin fell with
   the faster corners. A 30-square resistor first gave 78 deg or more at every corner and
   crossing, but the start error below needed a smaller Miller capacitor, and the resistor was
-  then set again (26 squares, 80 deg or more).
+  then set again (26 squares: 80 deg or more on the schematic at every corner and crossing;
+with the core extracted, 79.1 deg or more in the CI run and 78.3 deg or more in ``make
+crossings``).
 
 Start error of 0.445 to 0.467 mV against 0.5 mV
   The start bench now reads x as well. x sat 0.46 mV lower while ramping than while held, and
   the release error was 0.44 mV, so the loop's lag was all of it and the reset pedestal under
   0.02 mV. The lag is the slope over the OTA's gm1/Cc. Cc went from 4.1 to 1.9 pF, which needed
   the output pole higher: the output stage went to 40 uA with a 64u/2u drive device (W/L 32,
-  the same Vdsat). The lag is now 0.21 to 0.23 mV.
+  the same Vdsat). The lag is now 0.21 to 0.23 mV with the core extracted (CI run and ``make
+crossings``).
 
 ramp_out floated to 3.25 V with rst_n low
   With the bias off, the buffer's mirror gate floated and its output source pulled the output
   up. The buffer now pulls its mirror to avdd and its output to avss while en is low. The
-  output sits within a microvolt of avss and the macro draws 2 to 11 nA.
+  output sits within a microvolt of avss and the macro draws 3 to 11 nA (CI run, core
+  extracted).
 
 Codes taken on the edge that released a ramp
   start_code and trim_in were copied on every clock between ramps, including the one after
@@ -90,8 +97,8 @@ Trim step unseen by the extracted netlist
 
 Cint total of 10.02 pF after extraction
   The 2 x 2 block of 40.77 um cap_cmim gave 9.999 pF, and the extracted wiring between x and
-  vint adds 22 fF, most of it where the top plate tabs cross the bottom plate's edge. The units
-  became 40.73 um, for 10.00 pF at tt.
+  vint adds 22 fF in the extraction, most of it where the top plate tabs cross the bottom
+  plate's edge. The units became 40.73 um, for 10.00 pF at tt.
 
 Via stacks missing from the core
   The kit's via_stack PCell takes its via counts as integers. Passed as strings, it failed
@@ -102,7 +109,8 @@ Layout fault that LVS caught first
   A swap of the two top groups' gate lines shorted t4b and t5b where the lines cross, and any
   change of unit count fails LVS, so neither could reach the trim rows. The planted layout
   fault is a row of units drawn 0.23 um long, which each stay within LVS's 1% but add 0.055
-  of a unit to the MSB group, and the 31-to-32 step reads 0.837%.
+  of a unit to the MSB group, and the 31-to-32 step reads 0.837% on the extracted core (faults
+  check of the CI run of signoff/skiramp_core.toml).
 
 Benches and tools
 -----------------

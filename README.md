@@ -100,7 +100,7 @@ passives, 3.0 and 3.6 V, -40 and 85 C) are in doc/crossings.rst.
 | Smallest trim step, 30 mismatch samples (trim) | above 0 | 0.766% | 0.766% | 0.766% |
 | Code 0 and code 63 over the typical resistance (trim) | at most 0.80, at least 1.333 | 0.799, 1.335 | | |
 
-Under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads 0.798% to 0.828% at
+On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads 0.798% to 0.828% at
 tt (CI run), 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at ff_hot (`signoff sim
 signoff/skiramp.toml trim --corner C --samples 30`). The locked rows hold the step at each
 corner's typical values, and none holds it under mismatch. A step of 0.83% widens the search's
@@ -116,7 +116,8 @@ The CI run is over that budget, and stands in `signoff/pending` as whole_cpu. Th
 then ramps the whole macro with the RTL at the chosen code; the search on the real-number model
 is not built yet. The start error is the settled ramp extrapolated back to its release (less the
 buffer's own delay) against the held level; the start bench also reads x, which shows that nearly
-all of it is the integrator loop's lag (0.22 mV at 20 V/ms) and under 0.02 mV the reset pedestal.
+all of it is the integrator loop's lag (0.21 to 0.23 mV at 20 V/ms in the CI run) and under
+0.02 mV the reset pedestal.
 
 The cal bench was run once on the extracted core with wcs passives at 85 C and 3.0 V (`make
 crossings`, doc/crossings.rst). With ss transistors the search chose code 2 and the ramp read
@@ -139,12 +140,13 @@ core landed too, so the drawn core took none of the margin to the end of the ran
 | start_code[3:0] | input | 1.2 V | start level 320 + 8 x code mV, taken on the first clock after ramp_run falls, held during a search |
 | cal_req | input | 1.2 V | a rising edge sampled between ramps starts a new search |
 | trim_force, trim_in[5:0] | input | 1.2 V | no search runs while trim_force is high, and trim_in is the code, taken as start_code is |
-| ramp_out | output | 0.32 to 1.54 V | the ramp, into 5 pF; pulled to avss (within 1 uV) while rst_n is low |
+| ramp_out | output | 0.32 to 1.54 V | the ramp, into 5 pF; pulled to avss while rst_n is low (0.91 uV or less, CI run, core extracted) |
 | cal_busy, cal_done, cal_fail | output | 1.2 V | search status; cal_busy is high from reset until the search and 2 us of reset are over |
 | trim_code[5:0], cal_count[9:0] | output | 1.2 V | code in use, and the window count of the kept code |
 
 In power-down (rst_n low) the bias, both amplifiers and the comparator carry no current, the
-buffer pulls ramp_out to avss and its mirror to avdd, and the macro draws 3 to 11 nA from avdd.
+buffer pulls ramp_out to avss and its mirror to avdd, and the macro draws 3 to 11 nA from avdd
+(CI run, core extracted).
 A code written one clock before ramp_run rises reaches the string only at the next reset, so a
 code change never steps the start level while the reset switch opens.
 
