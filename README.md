@@ -108,7 +108,7 @@ half-step quantisation from 0.40% to 0.415% of slope, against the 1.5% limit. Un
 mismatch the smallest step stays at 0.766% or more and the span at 50.13% or more at all three
 corners.
 
-The whole bench searched for 282 us of simulated time at tt. It took 664 s of CPU in the CI run,
+The whole bench searched for 282 us of simulated time at tt. It took 664 and 681 s of CPU in two CI runs,
 with the other benches sharing the 8 cores, and 587 s run alone (`make whole`, which also drew
 doc/whole_tt.png), against the plan's budget of 10 minutes; on the schematic core it took 191 s.
 The CI run is over that budget, and stands in `signoff/pending` as whole_cpu. The cal bench searches on per-code slope data taken from the macro itself
