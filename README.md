@@ -111,7 +111,9 @@ corners.
 The whole bench searched for 282 us of simulated time at tt. It took 664 and 681 s of CPU in two CI runs,
 with the other benches sharing the 8 cores, and 587 s run alone (`make whole`, which also drew
 doc/whole_tt.png), against the plan's budget of 10 minutes; on the schematic core it took 191 s.
-The CI run is over that budget, and stands in `signoff/pending` as whole_cpu. The cal bench searches on per-code slope data taken from the macro itself
+Both CI runs are over that budget, which stands in `signoff/pending` as whole_cpu.
+
+The cal bench searches on per-code slope data taken from the macro itself
 (the Rtrim current per code through the closed reset switch, and the capacitance from one ramp),
 then ramps the whole macro with the RTL at the chosen code; the search on the real-number model
 is not built yet. The start error is the settled ramp extrapolated back to its release (less the
