@@ -14,9 +14,9 @@ setup:
 
 rtl: build/rtl/skiramp_ctrl.vvp
 
-build/rtl/skiramp_ctrl.vvp: rtl/skiramp_ctrl.sv
+build/rtl/skiramp_ctrl.vvp: rtl/skiramp_clock_gate.sv rtl/skiramp_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ $^
 
 # integrator core: OTA, Cint, trim array and reset switch
 layout: build/layout/core.gds

@@ -58,16 +58,9 @@ module skiramp_ctrl (
   logic       cal_req_last;
 
   // CLOCK GATE
-  // Latch transparent while clk is low, so the enable can only change while the gated clock is low.
-  logic clock_enable;
   logic gated_clk;
 
-  always_latch begin
-    if (!clk)
-      clock_enable = cal_busy | ~ramp_run;
-  end
-
-  assign gated_clk = clk & clock_enable;
+  skiramp_clock_gate clock_gate (.clk(clk), .enable(cal_busy | ~ramp_run), .gated_clk(gated_clk));
 
   // RAMP END
   // This flop runs on the free clock, because outside a search the gated clock never sees ramp_run high.

@@ -11,6 +11,7 @@ import numpy as np
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
+RTL_FILES = [ROOT / "rtl" / "skiramp_clock_gate.sv", ROOT / "rtl" / "skiramp_ctrl.sv"]
 LOGIC_HIGH = 0.6   # threshold of the bridges into the logic, half of 1.2 V
 
 # RTL ports after clk in declaration order, each bus MSB first
@@ -54,7 +55,7 @@ def write_spiceinit(folder):
 
 def compile_rtl(folder):
     target = folder / "skiramp_ctrl.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl" / "skiramp_ctrl.sv")],
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(path) for path in RTL_FILES],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError(f"iverilog failed: {result.stderr.strip()}")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "skiramp_ctrl.sv"
+RTL = [ROOT / "rtl" / "skiramp_clock_gate.sv", ROOT / "rtl" / "skiramp_ctrl.sv"]
 BENCH = ROOT / "tests" / "ctrl" / "tb_skiramp_ctrl.sv"
 
 # Cases that fail and cannot be fixed yet; each is reported, not failed
@@ -76,7 +76,7 @@ def test_ctrl_bench(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog or vvp not found")
     image = tmp_path / "tb_skiramp_ctrl.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(BENCH)],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in RTL] + [str(BENCH)],
                            capture_output=True, text=True)
     assert build.returncode == 0, f"compilation failed:\n{build.stdout}{build.stderr}"
 
