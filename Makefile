@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup rtl layout layout-png whole sim signoff crossings test clean
+.PHONY: all setup rtl layout layout-png whole sim flow logic signoff crossings test clean
 
 all: rtl layout
 
@@ -35,6 +35,14 @@ whole: rtl layout
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# calibration logic through the stock OpenROAD flow, built under build/flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow_sim
+
+# self-checking bench and reset test of the logic around the model
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/logic_sim
 
 signoff: rtl layout
 	signoff run $(CORE_CONFIG)

@@ -1,129 +1,237 @@
 #!/usr/bin/env python3
-"""Trim search on per-code slope data from block simulations, then the whole macro at the chosen code."""
+"""Model parameters from block simulations, the search on the model with the RTL, and the macro at the chosen code."""
 
+import re
+import subprocess
 import sys
 
 import numpy as np
 
 import cosim
 import measure
-import search
 
-STOP_S = 14e-6   # forced load, 2 us of reset, 2 us and 128 clocks of ramp
-RELEASE_S = 2e-6
-RAMP_START_S = 2e-6
-RAMP_CODE = 24
+START_CODE = 15          # the highest start code, so the full ramp reaches the top of the output range
+LEVEL_CENTRE = 0.9       # level at which the model's current per code is given
+LEVEL_RANGE = (0.35, 1.5)
+BLOCKS_RELEASE_S = 2e-6  # reset release in the blocks deck's ramp
+RAMP_CODE = 24           # code of the blocks deck's level sweep and ramp
+RAMP_RELEASE_S = 3e-6    # reset release in the 1024-clock ramp deck
+SETTLE_S = 2e-6          # every ramp is read from 2 us after its release
+FULL_CLOCKS = 1024
+FIT_CLOCKS = 128
 
+# Comparator deck: the input passes each window tap once in each segment
+FAST_RATE = 20e3         # V/s
+SLOW_RATE = 10e3
+SEGMENTS = {
+    "up_low": (3e-6, 8.5e-6, 1),
+    "down_low": (8.5e-6, 14e-6, -1),
+    "slow_low": (14e-6, 24e-6, 1),
+    "up_high": (26e-6, 31.5e-6, 1),
+}
+TAP_TIMES = {"window_low": 2.9e-6, "window_high": 25.9e-6}
 
-def blocks_deck():
-    """The macro's own array and amplifiers: the Rtrim current per code with the reset closed
-    (where it leaves the integrator through vlo), then one ramp at code 24."""
-    return f"""skiramp per-code slope data
-.include {cosim.corner_file('SIGNOFF_HEADER')}
-.include {cosim.corner_file('SIGNOFF_NETLIST')}
-.include {cosim.ROOT}/analog/integrator.sp
-.include {cosim.ROOT}/benches/supplies.inc
-
-* The macro is wired here from its blocks, so that the integrator's vlo port can carry a current probe.
-Xlsen dvdd 0 avdd 0 en enh enbh lshift
-Xlss0 dvdd 0 avdd 0 st0 s0 s0b lshift
-Xlss1 dvdd 0 avdd 0 st1 s1 s1b lshift
-Xlss2 dvdd 0 avdd 0 st2 s2 s2b lshift
-Xlss3 dvdd 0 avdd 0 st3 s3 s3b lshift
-Xlst0 dvdd 0 avdd 0 tr0 t0 t0b lshift
-Xlst1 dvdd 0 avdd 0 tr1 t1 t1b lshift
-Xlst2 dvdd 0 avdd 0 tr2 t2 t2b lshift
-Xlst3 dvdd 0 avdd 0 tr3 t3 t3b lshift
-Xlst4 dvdd 0 avdd 0 tr4 t4 t4b lshift
-Xlst5 dvdd 0 avdd 0 tr5 t5 t5b lshift
-Xlsrst dvdd 0 avdd 0 rst rsth rstbh lshift
-Xlswin dvdd 0 avdd 0 win winh winbh lshift
-Xlscmp dvdd 0 avdd 0 cmpen cmph cmpbh lshift
-Xbias avdd 0 enh enbh ibota ibbuf ibcmp bias
-Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
-Xint avdd 0 vs vlo x vint ibota t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b rsth rstbh integrator
-Xbuf avdd 0 vint ramp_out ramp_out ibbuf enh enbh buffer
-Xcmp avdd 0 dvdd 0 ramp_out vwin cmp ibcmp cmph cmpbh comparator
-Cwout ramp_out 0 100f
-Cload ramp_out 0 5p
-.probe I(Xint,4)
-
-* CONTROLS: reset closed for the operating points, released at {RELEASE_S * 1e6:g} us in the transient
-.param start_code=8 trim_code=0
-.include {cosim.ROOT}/benches/codes.inc
-Ven en 0 {{vdd_lv}}
-Vrst rst 0 pwl(0 {{vdd_lv}} {RELEASE_S:g} {{vdd_lv}} {RELEASE_S + 150e-12:g} 0)
-Vwin win 0 0
-Vcmpen cmpen 0 0
-
-.control
-let level = @Vdvdd[dc]
-let code = 0
-echo "code current" > current.dat
-while code < 64
-  .include {cosim.ROOT}/benches/setcode.inc
-  op
-  let current = -i(xint:vlo)
-  echo "$&code $&current" >> current.dat
-  * every analysis keeps a plot, so the loop drops them to bound the memory
-  destroy all
-  let code = code + 1
-end
-let code = {RAMP_CODE}
-.include {cosim.ROOT}/benches/setcode.inc
-save v(ramp_out)
-tran 10n {RELEASE_S + RAMP_START_S + 110 * measure.CLOCK_S:g} 0 20n
-set wr_vecnames
-set wr_singlescale
-wrdata ramp.dat v(ramp_out)
-.endc
-.end
-"""
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SEARCH_FIGURES = ("code", "count", "done", "fail", "search_us", "release_s", "outside_table")
 
 
-def slopes(folder):
-    """Slope per code: the current per code over the capacitance that the ramp at code 24 shows."""
-    table = measure.read_table(folder / "current.dat")
-    codes = measure.column(table, "code")
-    if not np.array_equal(codes, np.arange(64)):
-        raise measure.MeasureError("current data does not hold codes 0 to 63 in order")
-    current = measure.column(table, "current")
+# BLOCK DATA
+
+def sweep(folder, name, points):
+    table = measure.read_table(folder / name)
+    index = measure.column(table, "v-sweep")
+    if not np.allclose(index, np.arange(points)):
+        raise measure.MeasureError(f"{name} does not hold codes 0 to {points - 1} in order")
+    return table
+
+
+def level_terms(level, current):
+    """a and b of I(v) = I0 (1 + a (v - 0.9) + b (v - 0.9)^2), fitted over the level range."""
+    level, current = np.asarray(level, dtype=float), np.asarray(current, dtype=float)
+    inside = (level >= LEVEL_RANGE[0]) & (level <= LEVEL_RANGE[1])
+    if np.count_nonzero(inside) < 4:
+        raise measure.MeasureError("fewer than four held levels between 0.35 and 1.5 V")
+    quadratic, linear, constant = np.polyfit(level[inside] - LEVEL_CENTRE, current[inside], 2)
+    if constant <= 0:
+        raise measure.MeasureError("held current is not positive")
+    return linear / constant, quadratic / constant
+
+
+def level_factor(level, a, b):
+    return 1.0 + a * (level - LEVEL_CENTRE) + b * (level - LEVEL_CENTRE) ** 2
+
+
+def comparator_parameters(time, ramp_out, output, threshold):
+    """Offsets at both taps, hysteresis and delay, from the trip levels of the comparator deck."""
+    trips = {}
+    found = measure.crossings(time, output, threshold)
+    for name, (start, stop, direction) in SEGMENTS.items():
+        inside = [instant for instant, sense in found if start <= instant <= stop and sense == direction]
+        if len(inside) != 1:
+            raise measure.MeasureError(f"comparator: {len(inside)} trips in segment {name}, expected one")
+        trips[name] = float(np.interp(inside[0], time, ramp_out))
+    delay = (trips["up_low"] - trips["slow_low"]) / (FAST_RATE - SLOW_RATE)
+    if not 0 <= delay < 1e-6:
+        raise measure.MeasureError(f"comparator delay {delay:.3g} s out of range")
+    return trips, delay
+
+
+def block_data(folder):
+    """The model's parameters, all from the transistor runs in folder."""
+    currents = sweep(folder, "current.dat", 64)
+    current = measure.column(currents, "i(Vhold)")
     if not np.all((current > 100e-9) & (current < 400e-9)):
         raise measure.MeasureError(f"Rtrim current out of range: {current.min():.3g} to {current.max():.3g} A")
+    reset_level = measure.column(currents, "v(xdut.vint)")
+
+    held = measure.read_table(folder / "level.dat")
+    held_level = measure.column(held, "v(xdut.vint)")
+    a, b = level_terms(held_level, measure.column(held, "i(Vhold)"))
+    buffer_error = measure.column(held, "v(ramp_out)") - held_level
+    if np.any(np.diff(held_level) <= 0):
+        raise measure.MeasureError("held levels are not increasing")
+
+    starts = sweep(folder, "start.dat", 16)
+    start_level = measure.column(starts, "v(xdut.vs)")
+    ota_offset = measure.column(starts, "v(xdut.vint)")[START_CODE] - start_level[START_CODE]
+
+    # current per code at the centre level
+    current = current / level_factor(reset_level, a, b)
+
     ramp = measure.read_table(folder / "ramp.dat")
-    instants, samples = measure.clock_samples(measure.column(ramp, "time"), measure.column(ramp, "v(ramp_out)"),
-                                              RELEASE_S + RAMP_START_S, 100)
+    instants, samples = measure.clock_samples(measure.column(ramp, "time"), measure.column(ramp, "v(xdut.vint)"),
+                                              BLOCKS_RELEASE_S + SETTLE_S, 100)
     slope, _ = measure.fit_line(instants, samples)
-    capacitance = current[RAMP_CODE] / slope
+    capacitance = current[RAMP_CODE] * float(np.mean(level_factor(samples, a, b))) / slope
     if not 5e-12 < capacitance < 15e-12:
         raise measure.MeasureError(f"integrating capacitance out of range: {capacitance:.3g} F")
-    return current / capacitance
+
+    comparator = measure.read_table(folder / "comparator.dat")
+    time = measure.column(comparator, "time")
+    tap = {name: measure.level_at(time, measure.column(comparator, "v(vwin)"), instant)
+           for name, instant in TAP_TIMES.items()}
+    threshold = 0.5 * measure.column(comparator, "v(dvdd)")[0]
+    trips, delay = comparator_parameters(time, measure.column(comparator, "v(ramp_out)"),
+                                         measure.column(comparator, "v(cmp)"), threshold)
+    rising = trips["up_low"] - tap["window_low"] - FAST_RATE * delay
+    falling = trips["down_low"] - tap["window_low"] + FAST_RATE * delay
+    hysteresis = rising - falling
+    if hysteresis < 0:
+        raise measure.MeasureError(f"comparator hysteresis is negative ({hysteresis:.3g} V)")
+
+    return {
+        "current": current,
+        "start": start_level,
+        "buffer": (held_level, buffer_error),
+        "capacitance": capacitance,
+        "level_a": a,
+        "level_b": b,
+        "ota_offset": ota_offset,
+        "window_low": tap["window_low"],
+        "window_high": tap["window_high"],
+        "offset_low": 0.5 * (rising + falling),
+        "offset_high": trips["up_high"] - tap["window_high"] - FAST_RATE * delay - 0.5 * hysteresis,
+        "hysteresis": hysteresis,
+        "delay": delay,
+    }
+
+
+def write_blocks(path, data):
+    lines = [f"current {code} {value:.9e}" for code, value in enumerate(data["current"])]
+    lines += [f"start {code} {value:.9e}" for code, value in enumerate(data["start"])]
+    lines += [f"buffer {level:.9e} {error:.9e}" for level, error in zip(*data["buffer"])]
+    lines += [f"{key} {data[key]:.9e}" for key in ("capacitance", "level_a", "level_b", "ota_offset", "window_low",
+                                                   "window_high", "offset_low", "offset_high", "hysteresis", "delay")]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# SEARCH ON THE MODEL
+
+def parse_search(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in SEARCH_FIGURES:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"search: unreadable line {line!r}") from None
+    missing = [name for name in SEARCH_FIGURES if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"search printed no {', '.join(missing)}")
+    if not figures["done"] or not 0 <= figures["code"] <= 63 or figures["code"] != int(figures["code"]):
+        raise measure.MeasureError(f"search ended without a code: {figures}")
+    if figures["outside_table"]:
+        raise measure.MeasureError("the model's ramp left the buffer's sweep")
+    return figures
+
+
+def run_search(folder):
+    image = folder / "cal_search.vvp"
+    sources = [str(path) for path in cosim.RTL_FILES] + [str(cosim.ROOT / "model" / "skiramp_model.sv"),
+                                                         str(cosim.ROOT / "benches" / "cal_search.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise cosim.SimulationError(f"iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(image), "+blocks=blocks.dat", "+ramp=model_ramp.dat",
+                          f"+start_code={START_CODE}"], cwd=folder, capture_output=True, text=True)
+    (folder / "search.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise cosim.SimulationError(f"the search on the model failed (see {folder / 'search.log'})")
+    return parse_search(run.stdout)
+
+
+# RAMPS
+
+def ramp_figures(table, release, name="ramp_out"):
+    """Slope error over 128 clocks and best-fit INL over 1024 clocks, both from 2 us after release."""
+    time, value = measure.column(table, "time"), measure.column(table, name)
+    return {
+        "slope_err_pct": measure.slope_error_pct(time, value, release + SETTLE_S, FIT_CLOCKS),
+        "slope": measure.fit_line(*measure.clock_samples(time, value, release + SETTLE_S, FIT_CLOCKS))[0],
+        "inl_mv": measure.inl_mv(time, value, release + SETTLE_S, FULL_CLOCKS),
+    }
 
 
 def main():
     folder = cosim.run_folder()
     try:
         cosim.write_spiceinit(folder)
-        cpu, _ = cosim.run_ngspice(folder, "blocks.sp", blocks_deck())
-        data = slopes(folder)
-        result = search.run(data)
-        vvp = cosim.compile_rtl(folder)
-        deck = cosim.whole_deck(STOP_S, trim_force=True, trim_in=result["code"], vvp=vvp.name)
-        ramp_cpu, reversals = cosim.run_ngspice(folder, "ramp.sp", deck)
-        cpu += ramp_cpu
-        ramp = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
+        (folder / "setup.inc").write_text(f".include {cosim.corner_file('SIGNOFF_HEADER')}\n"
+                                          f".include {cosim.corner_file('SIGNOFF_NETLIST')}\n")
+        cpu, _ = cosim.run_ngspice_deck(folder, "cal_blocks.sp")
+        cpu += cosim.run_ngspice_deck(folder, "cal_comparator.sp")[0]
+        data = block_data(folder)
+        write_blocks(folder / "blocks.dat", data)
+
+        search = run_search(folder)
+        code = int(search["code"])
+        (folder / "code.inc").write_text(f".param start_code={START_CODE} trim_code={code}\n")
+        cpu += cosim.run_ngspice_deck(folder, "cal_ramp.sp")[0]
+
+        model = ramp_figures(measure.read_table(folder / "model_ramp.dat"), search["release_s"])
+        transistors = ramp_figures(measure.read_table(folder / "ramp1024.dat"), RAMP_RELEASE_S, "v(ramp_out)")
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"cal: {error}")
-    if ramp["code"] != result["code"]:
-        sys.exit(f"cal: the logic applied code {ramp['code']}, the search chose {result['code']}")
     cosim.print_figures({
-        "code": result["code"],
-        "search_count": result["count"],
-        "search_fail": result["fail"],
-        "data_slope_err_pct": 100 * (data[result["code"]] / measure.TARGET_SLOPE - 1),
-        "tr_slope_err_pct": ramp["slope_err_pct"],
+        "code": code,
+        "search_count": search["count"],
+        "search_fail": search["fail"],
+        "search_us": search["search_us"],
+        "model_slope_err_pct": model["slope_err_pct"],
+        "model_inl_mv": model["inl_mv"],
+        "model_diff_pct": 100 * (model["slope"] / transistors["slope"] - 1),
+        "tr_slope_err_pct": transistors["slope_err_pct"],
+        "tr_inl_mv": transistors["inl_mv"],
+        "capacitance_pf": 1e12 * data["capacitance"],
+        "level_a": data["level_a"],
+        "level_b": data["level_b"],
+        "window_mv": 1e3 * (data["window_high"] - data["window_low"]),
+        "offset_low_mv": 1e3 * data["offset_low"],
+        "offset_high_mv": 1e3 * data["offset_high"],
+        "hysteresis_mv": 1e3 * data["hysteresis"],
+        "delay_ns": 1e9 * data["delay"],
         "cpu_s": cpu,
-        "time_reversals": reversals,
     })
 
 

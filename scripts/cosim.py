@@ -63,11 +63,24 @@ def compile_rtl(folder):
 
 
 def run_ngspice(folder, deck_name, deck_text):
-    """Runs one deck in folder; any ngspice error fails."""
+    """Runs one deck written into folder; any ngspice error fails."""
     (folder / deck_name).write_text(deck_text)
-    log = folder / (Path(deck_name).stem + ".log")
+    return _run(folder, folder / deck_name)
+
+
+def run_ngspice_deck(folder, deck_name):
+    """Runs a deck of benches/ in folder, which holds the files that the deck includes by name."""
+    deck = ROOT / "benches" / deck_name
+    if not deck.is_file():
+        raise SimulationError(f"no deck {deck}")
+    return _run(folder, deck)
+
+
+def _run(folder, deck):
+    deck_name = deck.name
+    log = folder / (deck.stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr

@@ -76,6 +76,19 @@ def inl_mv(time, value, start, count=128):
     return 1e3 * float(np.max(np.abs(samples - (slope * instants + offset))))
 
 
+def crossings(time, value, threshold):
+    """Instants at which value passes threshold, linearly interpolated, each with +1 (rising) or -1 (falling)."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value) or np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    above = value > threshold
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        share = (threshold - value[index]) / (value[index + 1] - value[index])
+        found.append((float(time[index] + share * (time[index + 1] - time[index])), 1 if above[index + 1] else -1))
+    return found
+
+
 # START LEVEL
 
 def level_at(time, value, instant):

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -8,43 +9,195 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import cal  # noqa: E402
 import measure  # noqa: E402
 
+# Known block data for the synthetic runs
+CAPACITANCE = 10.3e-12
+LEVEL_A = 2e-3
+LEVEL_B = -6e-4
+OTA_OFFSET = 0.4e-3
+WINDOW = (0.5118, 1.0236)
+OFFSET = (3.0e-3, 4.5e-3)
+HYSTERESIS = 4.2e-3
+DELAY = 90e-9
+
+# The comparator deck's own stimulus, so that the test follows the deck
+DECK = (Path(__file__).resolve().parents[1] / "benches" / "cal_comparator.sp").read_text()
+STIMULUS = re.search(r"^Vin vin 0 pwl\(([^)]*)\)", DECK, re.M).group(1).split()
+SWITCH_S = float(re.search(r"^Vwin win 0 pwl\(0 0 ([\d.]+)u", DECK, re.M).group(1)) * 1e-6
+
 
 def write(path, names, columns):
     rows = np.column_stack(columns)
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12g}" for x in row) for row in rows) + "\n")
 
 
-def make_data(folder, capacitance=11e-12, codes=np.arange(64)):
-    current = 0.256 / ((94 + np.arange(64)) * 10.88e3)
-    write(folder / "current.dat", ["code", "current"], [codes, current])
-    time = np.linspace(0, 12e-6, 12001)
-    ramp = 0.384 + current[cal.RAMP_CODE] / capacitance * np.clip(time - cal.RELEASE_S, 0, None)
-    write(folder / "ramp.dat", ["time", "v(ramp_out)"], [time, ramp])
-    return current
+def current_at(code, level):
+    return 0.256 / ((94 + code) * 10.88e3) * cal.level_factor(level, LEVEL_A, LEVEL_B)
 
 
-def test_slopes_known_answer(tmp_path):
-    current = make_data(tmp_path, capacitance=11e-12)
-    slopes = cal.slopes(tmp_path)
-    assert slopes == pytest.approx(current / 11e-12, rel=1e-6)
-    # a larger code is a slower ramp
-    assert slopes[0] > slopes[63]
+def comparator_run(time, ramp_out, window, hysteresis):
+    """Output of a comparator with the known offsets, hysteresis and delay, on a 1.2 V supply."""
+    state, output, pending = 0, np.zeros_like(time), []
+    for index, instant in enumerate(time):
+        reference = window[int(instant > SWITCH_S)] + OFFSET[int(instant > SWITCH_S)]
+        if not state and ramp_out[index] > reference + hysteresis / 2:
+            state = 1
+            pending.append((instant + DELAY, 1))
+        elif state and ramp_out[index] < reference - hysteresis / 2:
+            state = 0
+            pending.append((instant + DELAY, 0))
+        level = 0
+        for at, value in pending:
+            if at <= instant:
+                level = value
+        output[index] = 1.2 * level
+    return output
 
 
-def test_slopes_refuse_codes_out_of_order(tmp_path):
+def make_data(folder, codes=np.arange(64), hysteresis_sign=1):
+    reset = 0.44 + OTA_OFFSET
+    write(folder / "current.dat", ["v-sweep", "i(Vhold)", "v(xdut.vint)"],
+          [codes, current_at(np.arange(64), reset), np.full(64, reset)])
+    starts = 0.32 + 0.008 * np.arange(16)
+    write(folder / "start.dat", ["v-sweep", "v(xdut.vs)", "v(xdut.vint)"], [np.arange(16), starts, starts + OTA_OFFSET])
+    level = np.linspace(0.30, 1.60, 131)
+    write(folder / "level.dat", ["v-sweep", "i(Vhold)", "v(xdut.vint)", "v(ramp_out)"],
+          [level - 0.44, current_at(cal.RAMP_CODE, level), level, level + 1e-4 * (level - 0.9)])
+
+    # exact ramp of dv/dt = I(v)/C from the release
+    time = np.linspace(0, 9.5e-6, 9501)
+    ramp = np.full_like(time, reset)
+    for index in range(1, len(time)):
+        if time[index] > cal.BLOCKS_RELEASE_S:
+            step = time[index] - max(time[index - 1], cal.BLOCKS_RELEASE_S)
+            ramp[index] = ramp[index - 1] + step * current_at(cal.RAMP_CODE, ramp[index - 1]) / CAPACITANCE
+    write(folder / "ramp.dat", ["time", "v(xdut.vint)"], [time, ramp])
+
+    time = np.linspace(0, 31.5e-6, 63001)
+    points = np.array([float(x.rstrip("u")) * (1e-6 if x.endswith("u") else 1) for x in STIMULUS])
+    vin = np.interp(time, points[0::2], points[1::2])
+    window = np.where(time > SWITCH_S, WINDOW[1], WINDOW[0])
+    output = comparator_run(time, vin, WINDOW, hysteresis_sign * HYSTERESIS)
+    write(folder / "comparator.dat", ["time", "v(ramp_out)", "v(cmp)", "v(vwin)", "v(dvdd)"],
+          [time, vin, output, window, np.full_like(time, 1.2)])
+
+
+# LEVEL TERMS
+
+def test_level_terms_known_answer():
+    level = np.linspace(0.3, 1.6, 27)
+    current = 2e-7 * cal.level_factor(level, LEVEL_A, LEVEL_B)
+    current[0] *= 3   # outside the range, so ignored
+    a, b = cal.level_terms(level, current)
+    assert a == pytest.approx(LEVEL_A, rel=1e-6)
+    assert b == pytest.approx(LEVEL_B, rel=1e-6)
+
+
+def test_level_terms_need_four_levels():
+    with pytest.raises(measure.MeasureError):
+        cal.level_terms([0.3, 0.5, 0.9, 1.6], [2e-7] * 4)
+
+
+# BLOCK DATA
+
+def test_block_data_known_answer(tmp_path):
+    make_data(tmp_path)
+    data = cal.block_data(tmp_path)
+    assert data["capacitance"] == pytest.approx(CAPACITANCE, rel=2e-4)
+    assert data["level_a"] == pytest.approx(LEVEL_A, rel=1e-4)
+    assert data["level_b"] == pytest.approx(LEVEL_B, rel=1e-3)
+    assert data["current"][0] == pytest.approx(current_at(0, cal.LEVEL_CENTRE), rel=1e-6)
+    assert data["current"][63] == pytest.approx(current_at(63, cal.LEVEL_CENTRE), rel=1e-6)
+    assert data["ota_offset"] == pytest.approx(OTA_OFFSET, abs=1e-9)
+    assert data["window_low"] == pytest.approx(WINDOW[0])
+    assert data["window_high"] == pytest.approx(WINDOW[1])
+    # trips are resolved to the 0.5 ns grid of the synthetic run
+    assert data["delay"] == pytest.approx(DELAY, abs=2e-9)
+    assert data["hysteresis"] == pytest.approx(HYSTERESIS, abs=0.05e-3)
+    assert data["offset_low"] == pytest.approx(OFFSET[0], abs=0.05e-3)
+    assert data["offset_high"] == pytest.approx(OFFSET[1], abs=0.05e-3)
+    level, error = data["buffer"]
+    assert error[-1] == pytest.approx(0.7e-4) and error[0] == pytest.approx(-0.6e-4)
+
+
+def test_block_data_refuses_codes_out_of_order(tmp_path):
     make_data(tmp_path, codes=np.arange(64)[::-1])
     with pytest.raises(measure.MeasureError):
-        cal.slopes(tmp_path)
+        cal.block_data(tmp_path)
 
 
-def test_slopes_refuse_a_capacitance_off_by_far(tmp_path):
-    make_data(tmp_path, capacitance=30e-12)
-    with pytest.raises(measure.MeasureError):
-        cal.slopes(tmp_path)
-
-
-def test_slopes_refuse_missing_ramp(tmp_path):
+@pytest.mark.parametrize("name", ["current.dat", "start.dat", "level.dat", "ramp.dat", "comparator.dat"])
+def test_block_data_refuses_a_missing_file(tmp_path, name):
     make_data(tmp_path)
-    (tmp_path / "ramp.dat").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(measure.MeasureError):
-        cal.slopes(tmp_path)
+        cal.block_data(tmp_path)
+
+
+def test_block_data_refuses_a_garbled_file(tmp_path):
+    make_data(tmp_path)
+    text = (tmp_path / "level.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "level.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+def test_comparator_refuses_chatter(tmp_path):
+    # negative hysteresis toggles the output on every sample inside the band
+    make_data(tmp_path, hysteresis_sign=-1)
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+# SEARCH OUTPUT
+
+SEARCH_LOG = """code = 23
+count = 510
+done = 1
+fail = 0
+search_us = 282.100
+release_s = 2.821000000e-04
+outside_table = 0
+"""
+
+
+def test_parse_search_known_answer():
+    figures = cal.parse_search("VCD info: nothing\n" + SEARCH_LOG)
+    assert figures["code"] == 23 and figures["count"] == 510 and figures["release_s"] == pytest.approx(282.1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    SEARCH_LOG.replace("count = 510\n", ""),
+    SEARCH_LOG.replace("510", "5x0"),
+    SEARCH_LOG.replace("done = 1", "done = 0"),
+    SEARCH_LOG.replace("code = 23", "code = 64"),
+    SEARCH_LOG.replace("outside_table = 0", "outside_table = 3"),
+    "",
+])
+def test_parse_search_refuses_broken_output(log):
+    with pytest.raises(measure.MeasureError):
+        cal.parse_search(log)
+
+
+# RAMPS
+
+def test_ramp_figures_known_answer():
+    release = 3e-6
+    time = np.linspace(0, 60e-6, 60001)
+    after = np.clip(time - release, 0, None)
+    bow = 2e3   # V/s^2
+    value = 0.44 + 20.2 * after + bow * after ** 2
+    figures = cal.ramp_figures({"time": time, "ramp_out": value}, release)
+    length = cal.FULL_CLOCKS * measure.CLOCK_S
+    # the best-fit line of a parabola over a length T is furthest from it at the ends, by bow T^2 / 6
+    assert figures["inl_mv"] == pytest.approx(1e3 * bow * length ** 2 / 6, rel=0.01)
+    start = cal.SETTLE_S
+    expected = 20.2 + 2 * bow * (start + 0.5 * cal.FIT_CLOCKS * measure.CLOCK_S)
+    assert figures["slope"] == pytest.approx(expected, rel=1e-6)
+    assert figures["slope_err_pct"] == pytest.approx(100 * (expected / measure.TARGET_SLOPE - 1), rel=1e-4)
+
+
+def test_ramp_figures_refuse_a_short_ramp():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        cal.ramp_figures({"time": time, "ramp_out": 20 * time}, 3e-6)

@@ -1,0 +1,220 @@
+// Real-number model of the skiramp analog blocks around the unchanged calibration RTL.
+`timescale 1ns/1ps
+
+module skiramp_analog (
+  input  logic       en,          // rst_n, powers the analog down when low
+  input  logic       int_rst,
+  input  logic [5:0] trim_code,
+  input  logic [3:0] start_sel,
+  input  logic       win_sel,
+  input  logic       cmp_en,
+  output real        ramp_out,
+  output logic       cmp_out
+);
+
+  // BLOCK DATA, SI units, loaded from a file written by the cal bench
+  localparam real LEVEL_CENTRE = 0.9;   // level at which current[] is given
+  localparam int  BUFFER_POINTS = 256;
+
+  real current [64];          // Rtrim current per code at LEVEL_CENTRE
+  real capacitance;
+  real level_a, level_b;      // I(k, v) = current[k] (1 + a (v - 0.9) + b (v - 0.9)^2)
+  real start_level [16];      // start wiper per start code
+  real ota_offset;
+  real window_low, window_high;
+  real offset_low, offset_high;
+  real hysteresis;
+  real delay_s;
+  real buffer_in [BUFFER_POINTS];
+  real buffer_error [BUFFER_POINTS];
+  int  buffer_points = 0;
+  int  outside_table = 0;     // buffer error asked for outside its sweep
+  logic loaded = 1'b0;
+
+  // One "key value" or "key index value" line each; buffer lines hold an input level and its error.
+  task automatic load(input string path);
+    int          file, index, seen, currents, starts;
+    real         value, error;
+    logic [95:0] key;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "model: cannot open %s", path);
+    seen = 0;
+    currents = 0;
+    starts = 0;
+    buffer_points = 0;
+    while ($fscanf(file, "%s", key) == 1) begin
+      if (key == "current" || key == "start") begin
+        if ($fscanf(file, "%d %f", index, value) != 2)
+          $fatal(1, "model: %s: %0s line unreadable", path, key);
+        if (key == "current" && index == currents && index < 64) begin
+          current[index] = value;
+          currents++;
+        end else if (key == "start" && index == starts && index < 16) begin
+          start_level[index] = value;
+          starts++;
+        end else
+          $fatal(1, "model: %s: %0s %0d out of order", path, key, index);
+      end else if (key == "buffer") begin
+        if ($fscanf(file, "%f %f", value, error) != 2 || buffer_points == BUFFER_POINTS)
+          $fatal(1, "model: %s: buffer point %0d unreadable", path, buffer_points);
+        if (buffer_points > 0 && value <= buffer_in[buffer_points - 1])
+          $fatal(1, "model: %s: buffer sweep not increasing at point %0d", path, buffer_points);
+        buffer_in[buffer_points] = value;
+        buffer_error[buffer_points] = error;
+        buffer_points++;
+      end else begin
+        if ($fscanf(file, "%f", value) != 1)
+          $fatal(1, "model: %s: %0s has no value", path, key);
+        case (key)
+          "capacitance": begin capacitance = value; seen |= 1 << 0; end
+          "level_a":     begin level_a = value;     seen |= 1 << 1; end
+          "level_b":     begin level_b = value;     seen |= 1 << 2; end
+          "ota_offset":  begin ota_offset = value;  seen |= 1 << 3; end
+          "window_low":  begin window_low = value;  seen |= 1 << 4; end
+          "window_high": begin window_high = value; seen |= 1 << 5; end
+          "offset_low":  begin offset_low = value;  seen |= 1 << 6; end
+          "offset_high": begin offset_high = value; seen |= 1 << 7; end
+          "hysteresis":  begin hysteresis = value;  seen |= 1 << 8; end
+          "delay":       begin delay_s = value;     seen |= 1 << 9; end
+          default: $fatal(1, "model: %s: unknown key %0s", path, key);
+        endcase
+      end
+    end
+    if (!$feof(file))
+      $fatal(1, "model: %s: unreadable line", path);
+    $fclose(file);
+    if (seen != 10'h3ff || currents != 64 || starts != 16 || buffer_points < 2)
+      $fatal(1, "model: %s: data missing (keys %h, %0d currents, %0d starts, %0d buffer points)",
+             path, seen, currents, starts, buffer_points);
+    if (capacitance <= 0.0 || delay_s < 0.0 || hysteresis < 0.0)
+      $fatal(1, "model: %s: capacitance, delay or hysteresis out of range", path);
+    loaded = 1'b1;
+  endtask
+
+  // EQUATIONS
+  function automatic real level_factor(input real v);
+    return 1.0 + level_a * (v - LEVEL_CENTRE) + level_b * (v - LEVEL_CENTRE) ** 2;
+  endfunction
+
+  // dv/dt in V/s
+  function automatic real rate(input logic [5:0] code, input real v);
+    return current[code] * level_factor(v) / capacitance;
+  endfunction
+
+  function automatic real buffer_offset(input real v);
+    int low, high, middle;
+    if (v < buffer_in[0] || v > buffer_in[buffer_points - 1]) begin
+      outside_table++;
+      return v < buffer_in[0] ? buffer_error[0] : buffer_error[buffer_points - 1];
+    end
+    low = 0;
+    high = buffer_points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (buffer_in[middle] < v)
+        low = middle;
+      else
+        high = middle;
+    end
+    return buffer_error[low] + (buffer_error[high] - buffer_error[low]) * (v - buffer_in[low]) /
+           (buffer_in[high] - buffer_in[low]);
+  endfunction
+
+  // INTEGRATOR
+  // Steps of 5 ns, offset by half a step from the clock grid, so the model never moves on a clock edge.
+  // last_ns is the time of the present ramp_out.
+  localparam real STEP_NS = 5.0;
+  real v = 0.0;
+  real last_ns = 0.0;
+  real previous_out = 0.0;
+
+  always @(negedge int_rst) begin
+    v = start_level[start_sel] + ota_offset;
+    last_ns = $realtime;
+  end
+
+  initial begin
+    #(STEP_NS / 2);
+    forever begin
+      real dt, midpoint;
+      previous_out = ramp_out;
+      dt = 1e-9 * ($realtime - last_ns);
+      if (!loaded || en !== 1'b1)
+        v = 0.0;
+      else if (int_rst !== 1'b0)
+        v = start_level[start_sel] + ota_offset;
+      else begin
+        midpoint = v + 0.5 * dt * rate(trim_code, v);
+        v = v + dt * rate(trim_code, midpoint);
+      end
+      last_ns = $realtime;
+      ramp_out = (loaded && en === 1'b1) ? v + buffer_offset(v) : 0.0;
+      compare();
+      #(STEP_NS);
+    end
+  end
+
+  // COMPARATOR
+  // Trips at the reference plus its offset and half the hysteresis; the crossing is placed inside the step.
+  logic state = 1'b0;
+
+  function automatic real after(input real crossing_ns);
+    return (1e9 * delay_s > crossing_ns) ? 1e9 * delay_s - crossing_ns : 0.0;
+  endfunction
+
+  task automatic compare();
+    real reference, rising, falling, crossing_ns;
+    reference = win_sel ? window_high + offset_high : window_low + offset_low;
+    rising  = reference + hysteresis / 2;
+    falling = reference - hysteresis / 2;
+    if (cmp_en !== 1'b1 || en !== 1'b1) begin
+      if (state) begin
+        state = 1'b0;
+        cmp_out <= 1'b0;
+      end
+    end else if (!state && ramp_out > rising) begin
+      state = 1'b1;
+      crossing_ns = (previous_out < rising) ? STEP_NS * (ramp_out - rising) / (ramp_out - previous_out) : 0.0;
+      cmp_out <= #(after(crossing_ns)) 1'b1;
+    end else if (state && ramp_out < falling) begin
+      state = 1'b0;
+      crossing_ns = (previous_out > falling) ? STEP_NS * (falling - ramp_out) / (previous_out - ramp_out) : 0.0;
+      cmp_out <= #(after(crossing_ns)) 1'b0;
+    end
+  endtask
+
+  initial cmp_out = 1'b0;
+
+endmodule
+
+
+module skiramp_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       ramp_run,
+  input  logic [3:0] start_code,
+  input  logic       cal_req,
+  input  logic       trim_force,
+  input  logic [5:0] trim_in,
+  output logic       cal_busy,
+  output logic       cal_done,
+  output logic       cal_fail,
+  output logic [5:0] trim_code,
+  output logic [9:0] cal_count,
+  output real        ramp_out
+);
+
+  logic [3:0] start_sel;
+  logic       int_rst, win_sel, cmp_en, cmp_out;
+
+  skiramp_ctrl ctrl (
+    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .cmp_out,
+    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count
+  );
+
+  skiramp_analog analog (
+    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .ramp_out, .cmp_out
+  );
+
+endmodule
