@@ -158,3 +158,85 @@ Per-code slope data disagreed with the transistor ramp under mismatch
   the Rtrim current per code is read from the closed reset switch, which carries all of it, and
   the capacitance from one ramp at code 24. Data and transistor ramp then agree within 0.01% at
   tt, over five mismatch samples.
+
+Model and calibration
+---------------------
+
+Comparator trip read from too short an approach
+  The first comparator deck ramped 22 mV up to each tap. At the 512 mV tap the comparator had not
+  reached its steady lag and tripped 1.9 mV earlier than from further below, so the model saw an
+  offset that moved between the taps and widened the window by 0.37%. The search always reaches
+  the 512 mV tap from the start level (72 mV or more below), and the 1024 mV tap from 512 mV
+  below. The deck's ramps now start 44 mV or more below each tap, where the trip no longer moves
+  (the same to 0.01 mV from 52 and 72 mV below at tt).
+
+Comparator deck missed trips under mismatch
+  Ramps that spanned 15 mV either side of a tap held the offsets at tt, but two of five mismatch
+  samples tripped outside them (offsets up to 15 mV). The ramps now span 50 mV either side.
+
+Comparator deck stalled in one mismatch sample
+  With a 10 ns step limit, the fifth tt sample stopped with "timestep too small" at the 1024 mV
+  trip. A 5 ns limit runs every sample, at 43 s instead of 25 s.
+
+Per-code currents took three minutes
+  The cal bench ran 64 operating points from scratch, one per trim code, and each needed gmin
+  stepping (about 3 s each). The code now comes from one swept source through behavioural bit
+  sources, so each point of a DC sweep starts from the last. The same sweep reads the start levels
+  and, with the integrator held by a source across Cint, the level terms and the buffer's error.
+  The block runs took 187 s before and about 80 s after, at tt.
+
+Block data file unreadable in Icarus
+  The model read each key into a string variable, which Icarus left empty, and a line of 64 values
+  failed at the seventeenth. The file now holds one value a line, and the key is read into a
+  vector.
+
+Search on the model took 39 s
+  The model stepped every 1 ns and searched the buffer table from its start at every step. It now
+  steps every 5 ns, places each comparator crossing inside its step, and searches the table by
+  halving. The search and the 1024-clock ramp take 3 s.
+
+Planted window fault at the 1024 mV tap caught by 0.005%
+  With the selector's 1024 mV input on tap 127 (a 504 mV window) the search on the model trimmed
+  the slope to -1.505% at tt, -1.13% at ss_cold and -1.42% at ff_hot. The search's half-step
+  residual moves a 1.56% window error by up to 0.4%, so slope_cal caught that fault at tt by
+  0.005% only. The planted fault puts the 512 mV input on tap 63 instead (a 520 mV window), which
+  reads +1.91% at tt, +1.95% at ss_cold and +1.37% at ff_hot (``signoff sim ... cal --samples 0``
+  on a patched copy).
+
+Logic flow
+----------
+
+Yosys's own reader rejected the logic RTL
+  ORFS reads the RTL with Yosys's read_verilog by default, which stopped with a syntax error at
+  the return statement of the distance function in rtl/skiramp_ctrl.sv. The RTL is legal
+  SystemVerilog and stays as it is. The flow now reads it with the slang frontend, whose Yosys
+  plugin is loaded through YOSYS_FLAGS because ORFS does not load it by itself.
+
+cmp_out counted as unconstrained
+  With only a max delay on cmp_out, check_setup reported the port without an input delay and the
+  first synchroniser flop's D pin as an unconstrained endpoint, although the bound was timed.
+  cmp_out now has an input delay of 0 ns on clk, and the 10 ns max delay still replaces its setup
+  check (9.7 ns of slack at slow). The flow bench fails on any check_setup finding.
+
+Logic bench
+-----------
+
+The tie case found no tie
+  RC 0.975 of typical gave no whole-count tie between k and k + 1. The bench's own count
+  prediction was swept over RC, and RC 0.9948 from start code 15 gives 510 and 514 at codes 23
+  and 24, where the RTL must keep 23.
+
+Slope check against 20 V/ms failed a correct RTL
+  With the table's comparator offsets of 4 and 6 mV the window reads 514 mV, so the code that the
+  RTL rightly keeps lies +0.82% from 20 V/ms against a limit of 0.63% (half a step and one
+  count). The bench checks the slope against the one that reads 512 counts across the model's
+  window and prints the error against 20 V/ms beside it. The window's own error is the cal
+  bench's.
+
+Slope check failed past the ends of the trim range
+  The cal_fail cases at kept counts of 505 and 519 read -1.39% against 0.72%, because no code
+  comes within half a step there. The slope is checked only on tables that the trim covers.
+
+Icarus built the model twice
+  Without a named top, iverilog also elaborated skiramp_model as a second root, with a second
+  copy of the RTL and the model. scripts/logic.py names the top.

@@ -31,7 +31,7 @@ BENCHES = [
     ("psrr", "rail rejection, trim switch gates"),
     ("noise", "integrator and buffer noise"),
     ("supply", "rail current"),
-    ("cal", "string, comparator, search and logic at the chosen code"),
+    ("cal", "block data, search on the model, macro at the chosen code"),
 ]
 
 WORKERS = 3
@@ -134,8 +134,8 @@ def report(results):
         "``make crossings``, which runs ``signoff sim`` on a copy of signoff/skiramp.toml with these",
         "corners added. Each section names the blocks that ran on their schematics; the integrator",
         "core ran extracted from build/layout/core.gds. Failures are kept as they came. The own rows",
-        "trim_code0_low and trim_code63_high hold at tt alone, and the rows of the model, which is",
-        "not built yet, are printed as not measured.",
+        "trim_code0_low and trim_code63_high hold at tt alone. The cal bench takes the model's",
+        "parameters from block runs at each crossing, so its model rows are judged there too.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
