@@ -24,5 +24,7 @@ noise v(ramp_out) Vavdd dec 50 10k 1Meg
 setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo "out_uvrms = $&out_uvrms"
+set wr_vecnames
+wrdata noise.dat noise1.onoise_spectrum
 .endc
 .end
