@@ -46,29 +46,29 @@ Findings
      - start_code written during a search steps the ramp inside a window and corrupts a trial.
      - serious
      - start_code is latched for the length of a search and taken only between ramps.
-     - Icarus case ``start_code_in_window``
+     - logic bench case ``start_code_in_window``
    * - R5
      - A wrong trial decision goes unflagged (chatter stops the count early).
      - serious
      - Stop edge accepted only after two low samples since the reference moved, comparator
        hysteresis, final trials at k and k+1, cal_fail outside 505 to 519.
-     - Icarus cases ``chatter``, ``out_of_range``, ``upper_final``; whole bench prints the
-       kept count
+     - logic bench cases ``chatter``, ``out_of_range``, ``final_upper`` and ``cal_fail_505`` to
+       ``cal_fail_520``; whole bench prints the kept count
    * - R6
      - The window counter wraps and a very slow ramp reads as fast.
      - moderate
      - The counter saturates at 1023, and a separate 2048-clock timeout ends a trial as slow.
-     - Icarus cases ``slow`` and ``timeout``
+     - logic bench cases ``slow`` and ``stuck_ramp``
    * - R7
      - Gating the logic clock blocks cal_req.
      - moderate
      - Clock gate enabled by cal_busy or not ramp_run; cal_req is sampled between ramps.
-     - Icarus case ``cal_req``
+     - logic bench case ``cal_req``
    * - R8
      - trim_force does not skip the search, so every forced run pays for one.
      - moderate
      - No search runs while trim_force is high; trim_code takes trim_in at once.
-     - Icarus case ``trim_force``; the cal bench ramps at its code with trim_force
+     - logic bench case ``trim_force``
    * - R9
      - The mid-scale hold resonates at 1.6 Hz, inside a sweep that starts low.
      - moderate
@@ -78,15 +78,16 @@ Findings
      - The slope budget reaches 1.5% at ss_cold.
      - moderate
      - Final trials keep the code nearer 512, segments of 27.6 um2, missing lines budgeted.
-     - cal bench at every corner; whole bench at tt
+     - cal bench (search on the model) at every corner and five mismatch samples at tt; whole
+       bench at tt
    * - S1
      - Releasing rst_n with ramp_run high stops the gated clock before the search starts, and
        a ramp_run already high at the end of a search ramps on from the last trial level.
      - serious
      - cal_busy resets to 1. It falls only after the search or forced load and 40 clocks (2 us)
        of integrator reset.
-     - Icarus cases ``release_with_ramp_run`` and ``run_at_search_end``; the whole and cal
-       benches release rst_n with ramp_run already high
+     - logic bench cases ``release_with_ramp_run`` and ``run_at_search_end``; the whole bench
+       and the cal bench's search on the model release rst_n with ramp_run already high
    * - S2
      - With the centre at 1.04 times typical, code 63 reaches only 1.301 times the typical
        resistance, so an RC 25% low stays 2.5% fast. The span row cannot see it.
@@ -162,23 +163,27 @@ Findings
      - The trim circuit fault was dropped. The layout fault is a row of trim units drawn 0.23 um
        long, within LVS's size match, which fails the core's trim step row. A circuit fault in
        the buffer, which stays schematic, ties the output pull-down's gate to en and fails
-       powerdown_level.
-     - faults checks of signoff/skiramp_core.toml and signoff/skiramp.toml; the fault that must
-       move a model figure and the logic fault are not built yet and stand in ``signoff/pending``
+       powerdown_level. The fault that must move a model figure acts on the window.
+     - faults checks of signoff/skiramp_core.toml and signoff/skiramp.toml, which also plant a
+       window tap one segment low in the string's generator (fails slope_cal on the model) and a
+       tie rule that keeps k + 1 in the RTL (fails logic_bench)
    * - L3
      - start_code and trim_in reach the DAC on the clock edge that releases a ramp, up to 2.7 mV
        off.
      - serious
      - Codes are taken on the first clock after ramp_run falls, through a flop on the free
        clock. The reset between ramps must last at least 2 us (40 clocks).
-     - Icarus case ``code_before_release``
+     - logic bench case ``code_before_release``
    * - L4
      - The clock gate does not reach the kit's gating cell in the stock flow.
      - serious
-     - Not built yet: the wrapper around sg13g2_lgcp_1 and the flow script.
-     - listed in ``signoff/pending``
+     - The RTL instantiates sg13g2_lgcp_1 in rtl/skiramp_clock_gate.sv (a behavioural latch in
+       simulation), and the flow passes the do-not-use list without it.
+     - flow bench: one gating cell and 80 of the 81 flops behind it in the routed netlist (the
+       81st takes the codes on the free clock)
    * - L5
      - The logic bench's best-code check fails a correct RTL on count ties.
      - moderate
-     - Not built yet: the logic bench around the model.
-     - listed in ``signoff/pending``
+     - The logic bench predicts each code's whole-clock count from its table and keeps the
+       nearer count to 512, k on a tie.
+     - logic bench case ``final_tie`` (510 and 514 at codes 23 and 24, 23 kept)

@@ -74,12 +74,17 @@ def supply(folder):
     figure("idd_ma", 1e3 * measure.mean_current(time, current, 10e-6, 70e-6))
 
 
-def trim(folder):
+def trim_resistance(folder):
+    """Rtrim at codes 0 to 63 from the deck's excess over the nominal unit count."""
     table = read_table(folder / "trim.dat")
     codes = column(table, "code")
     if not np.array_equal(codes, np.arange(64)):
         raise measure.MeasureError("trim data does not hold codes 0 to 63 in order")
-    resistance = column(table, "excess") + (94 + codes) * 10.88e3
+    return column(table, "excess") + (94 + codes) * 10.88e3
+
+
+def trim(folder):
+    resistance = trim_resistance(folder)
     for name, value in measure.trim_figures(resistance).items():
         figure(name, value)
 
