@@ -64,8 +64,8 @@ OTA phase margin of 57.5 to 59.1 deg at ff_hot and ss with bcs passives
   the faster corners. A 30-square resistor first gave 78 deg or more at every corner and
   crossing, but the start error below needed a smaller Miller capacitor, and the resistor was
   then set again (26 squares: 80 deg or more on the schematic at every corner and crossing;
-with the core extracted, 79.1 deg or more in the CI run and 78.3 deg or more in ``make
-crossings``).
+  with the core extracted, 79.1 deg or more in the CI run and 78.3 deg or more in ``make
+  crossings``).
 
 Start error of 0.445 to 0.467 mV against 0.5 mV
   The start bench now reads x as well. x sat 0.46 mV lower while ramping than while held, and
@@ -73,7 +73,7 @@ Start error of 0.445 to 0.467 mV against 0.5 mV
   0.02 mV. The lag is the slope over the OTA's gm1/Cc. Cc went from 4.1 to 1.9 pF, which needed
   the output pole higher: the output stage went to 40 uA with a 64u/2u drive device (W/L 32,
   the same Vdsat). The lag is now 0.21 to 0.23 mV with the core extracted (CI run and ``make
-crossings``).
+  crossings``).
 
 ramp_out floated to 3.25 V with rst_n low
   With the bias off, the buffer's mirror gate floated and its output source pulled the output

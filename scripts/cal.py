@@ -199,8 +199,8 @@ def main():
         cosim.write_spiceinit(folder)
         (folder / "setup.inc").write_text(f".include {cosim.corner_file('SIGNOFF_HEADER')}\n"
                                           f".include {cosim.corner_file('SIGNOFF_NETLIST')}\n")
-        cpu, _ = cosim.run_ngspice_deck(folder, "cal_blocks.sp")
-        cpu += cosim.run_ngspice_deck(folder, "cal_comparator.sp")[0]
+        # the two block runs are independent, so they run side by side
+        cpu = cosim.run_ngspice_decks(folder, ["cal_blocks.sp", "cal_comparator.sp"])
         data = block_data(folder)
         write_blocks(folder / "blocks.dat", data)
 

@@ -76,6 +76,39 @@ def run_ngspice_deck(folder, deck_name):
     return _run(folder, deck)
 
 
+def run_ngspice_decks(folder, deck_names):
+    """Runs decks of benches/ side by side in folder, one ngspice process each; returns their CPU time."""
+    decks = [ROOT / "benches" / name for name in deck_names]
+    for deck in decks:
+        if not deck.is_file():
+            raise SimulationError(f"no deck {deck}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    processes = []
+    for deck in decks:
+        log = open(folder / (deck.stem + ".log"), "w")
+        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                                      stderr=subprocess.STDOUT, text=True)))
+    codes = []
+    for deck, log, process in processes:
+        codes.append(process.wait())
+        log.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for (deck, _, _), code in zip(processes, codes):
+        check_log(folder / (deck.stem + ".log"), deck.name, code)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def check_log(log, deck_name, returncode):
+    """Fails on a non-zero exit or on an error line in an ngspice log."""
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if (line.lower().startswith(("error", "fatal")) and TIME_REVERSAL not in line)
+              or "simulation interrupted" in line.lower() or "timestep too small" in line.lower()]
+    if returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed on {deck_name} (see {log}): {' | '.join(failed[:3])}")
+    return text
+
+
 def _run(folder, deck):
     deck_name = deck.name
     log = folder / (deck.stem + ".log")
@@ -83,12 +116,7 @@ def _run(folder, deck):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    failed = [line for line in text.splitlines()
-              if (line.lower().startswith(("error", "fatal")) and TIME_REVERSAL not in line)
-              or "simulation interrupted" in line.lower() or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"ngspice failed on {deck_name} (see {log}): {' | '.join(failed[:3])}")
+    text = check_log(log, deck_name, result.returncode)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return cpu, text.count(TIME_REVERSAL)
 

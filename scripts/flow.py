@@ -17,7 +17,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 STDCELL_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "skiramp_ctrl"
-CORES = 2
+CORES = 4   # the flow runs last in the sign-off, when the other benches have freed their cores
 STA_TIMEOUT_S = 600
 
 CORNER_LIBS = {

@@ -75,3 +75,34 @@ def test_deck_without_corner_files_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(cosim.SimulationError):
         cosim.whole_deck(10e-6)
+
+
+# NGSPICE LOGS
+
+def test_clean_log_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: test\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 20\n")
+    assert "Data Rows" in cosim.check_log(log, "run.sp", 0)
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Error: incomplete or empty netlist\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.8e-05\n", 0),
+    ("No. of Data Rows : 20\n", 1),
+])
+def test_failed_run_fails(tmp_path, text, code):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(cosim.SimulationError):
+        cosim.check_log(log, "run.sp", code)
+
+
+def test_time_reversal_is_not_an_error(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Error: d_cosim time reversal at 1e-6\n")
+    cosim.check_log(log, "run.sp", 0)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(cosim.SimulationError):
+        cosim.run_ngspice_decks(tmp_path, ["no_such_deck.sp"])

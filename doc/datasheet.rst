@@ -1,0 +1,423 @@
+skiramp ramp generator
+======================
+
+skiramp is a self-trimming ramp generator hard macro on IHP SG13G2 for the comparators of 64
+column single-slope ADCs. It makes a ramp of 1 mV per 50 ns clock (20 V/ms) over 1.024 V into
+5 pF, from a start level that the start code sets between 320 and 440 mV. At power-up a 6-bit
+search trims the integrating resistor by counting clocks while the ramp crosses a 512 mV window,
+and the slope then lies within 1.5% of 20 V/ms at every corner. The integrator and the buffer are
+designed for low noise between 10 kHz and 100 kHz, where ramp noise shows as horizontal lines,
+and nothing in the macro switches while a ramp runs.
+
+Every figure below names its source. "Extracted core" means the integrator core (OTA, Cint, trim
+array and reset switch) simulated from its drawn and extracted layout, with the bias, string,
+buffer, comparator and level shifters on their schematics with estimated wire loads. "Model"
+means the real-number model of model/skiramp_model.sv with the unchanged RTL, whose parameters
+come from transistor runs of the same netlists at the same corner. The run is ``signoff run
+signoff/skiramp.toml`` as .ci/run makes it on a clean clone (the CI run), and the core's own rows
+come from ``signoff run signoff/skiramp_core.toml`` in the same run.
+
+Block diagram
+-------------
+
+::
+
+   vref ──┬── string: 128 x 8 mV rppd ─────────────────────────────────────────┐
+          │     vs  = 320 + 8 x start_code mV ─────────► OTA (+)               │
+          │     vlo = vs - 256 mV ──► Rtrim (94 + code units) ──┐              │
+          │     vwin = 512 or 1024 mV ──► comparator (-)        x ──► OTA (-)  │
+          │                     Cint 10 pF from x to vint, reset switch across it
+          │                                  vint ──► buffer ──► ramp_out ──► 5 pF
+          │                                                   └──► comparator (+)
+   clk, rst_n, ramp_run, start_code, cal_req, trim_force, trim_in
+          └──► calibration logic (1.2 V) ──► level shifters ──► switches and enables
+
+The resistor returns to a second wiper of the start DAC, 256 mV below the start tap, so the
+current into Cint does not depend on the start level. One comparator times both window edges
+against a switched reference, so its offset and delay cancel in the count. The comparator is
+powered down outside calibration, and the logic's clock is gated off while ramp_run is high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - dvdd, dvss
+     - supply
+     - 1.2 V
+     - logic supply
+   * - vref
+     - input
+     - 1.024 V
+     - reference, source impedance at most 10 ohm
+   * - clk
+     - input
+     - 1.2 V
+     - 20 MHz clock
+   * - rst_n
+     - input
+     - 1.2 V
+     - low resets the logic and powers the analog down; its release starts the search
+   * - ramp_run
+     - input
+     - 1.2 V
+     - high runs the ramp, low holds the start level; ignored while cal_busy is high
+   * - start_code[3:0]
+     - input
+     - 1.2 V
+     - start level 320 + 8 x code mV, taken on the first clock after ramp_run falls and held
+       during a search
+   * - cal_req
+     - input
+     - 1.2 V
+     - a rising edge sampled between ramps starts a new search
+   * - trim_force, trim_in[5:0]
+     - input
+     - 1.2 V
+     - while trim_force is high no search runs, and trim_in is the code, taken as start_code is
+   * - ramp_out
+     - output
+     - 0.32 to 1.54 V
+     - the ramp, into 5 pF; pulled to avss while rst_n is low
+   * - cal_busy, cal_done, cal_fail
+     - output
+     - 1.2 V
+     - search status
+   * - trim_code[5:0], cal_count[9:0]
+     - output
+     - 1.2 V
+     - code in use, and the window count of the kept code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - avdd
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - vref
+     - 1.024 V through at most 10 ohm
+   * - clk
+     - 20 MHz, edges of 1 ns or less
+   * - Load on ramp_out
+     - 5 pF
+   * - Reset between ramps (ramp_run low)
+     - at least 2 us (40 clocks)
+
+The corners are tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss transistors, wcs passives, 3.0 V,
+-40 C, dvdd 1.08 V) and ff_hot (ff transistors, bcs passives, 3.6 V, 85 C, dvdd 1.32 V).
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, typical (tt) and greatest value over the three corners of the CI run.
+Mismatch figures are over the samples that the run draws at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 12 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Ramp slope after the power-up search, error against 20 V/ms
+     - -0.122
+     - +0.173
+     - +0.173
+     - %
+     - within 1.5
+     - model, cal bench
+   * - The same, 5 mismatch samples at tt
+     - -0.265
+     -
+     - +0.145
+     - %
+     - within 1.5
+     - model, cal bench
+   * - Ramp slope at the searched code over 128 clocks
+     - -0.138
+     - +0.173
+     - +0.173
+     - %
+     - within 1.5
+     - extracted core, cal bench
+   * - The same, 5 mismatch samples at tt
+     - -0.266
+     -
+     - +0.144
+     - %
+     - within 1.5
+     - extracted core, cal bench
+   * - Power-up search and ramp with the RTL in d_cosim, tt only
+     -
+     - +0.199
+     -
+     - %
+     - within 1.5
+     - extracted core, whole bench
+   * - Model against transistors, slope at the searched code
+     - -0.015
+     - +0.0003
+     - +0.016
+     - %
+     - within 0.5
+     - model and extracted core, cal bench
+   * - INL over 128 clocks, best-fit line
+     - 0.0003
+     - 0.0010
+     - 0.0036
+     - mV
+     - 0.5
+     - extracted core, inl128 bench
+   * - INL over 1024 clocks, best-fit line
+     - 0.0034
+     - 0.0042
+     - 0.0051
+     - mV
+     - 1
+     - model, cal bench
+   * - INL over the same 1024 clocks on transistors
+     - 0.0027
+     - 0.0033
+     - 0.0042
+     - mV
+     -
+     - extracted core, cal bench
+   * - Output noise, 10 kHz to 1 MHz, at mid-scale
+     - 30.7
+     - 36.1
+     - 40.8
+     - uVrms
+     - 150 (stretch 80)
+     - extracted core, noise bench (.noise estimate)
+   * - Rejection of avdd at 100 kHz, worst of 64 codes
+     - 51.85
+     - 52.12
+     - 52.24
+     - dB
+     - at least 40
+     - extracted core, psrr bench
+   * - The same, 10 mismatch samples at tt
+     - 52.10
+     -
+     - 52.11
+     - dB
+     - at least 40
+     - extracted core, psrr bench
+   * - Phase margin of the integrator OTA
+     - 79.1
+     - 84.6
+     - 88.8
+     - deg
+     - at least 55
+     - extracted core, stability bench
+   * - Phase margin of the buffer with 5 pF
+     - 70.1
+     - 72.9
+     - 74.9
+     - deg
+     - at least 55
+     - extracted core, stability bench
+   * - Start level error 2 us after reset release
+     - 0.205
+     - 0.214
+     - 0.214
+     - mV
+     - 0.5
+     - extracted core, start bench
+   * - Bias start-up after a 100 us avdd ramp
+     - 0
+     - 0
+     - 0
+     - us
+     - 2
+     - extracted core, startup bench
+   * - Mean avdd current over a ramp cycle
+     - 0.184
+     - 0.241
+     - 0.322
+     - mA
+     - 0.5 at tt
+     - extracted core, supply bench
+   * - Trim span over its centre value
+     - 50.157
+     - 50.166
+     - 50.176
+     - %
+     - at least 50
+     - extracted core, trim bench
+   * - Largest trim step over the centre value
+     - 0.7963
+     - 0.7964
+     - 0.7965
+     - %
+     - 0.8
+     - extracted core, trim bench
+   * - Smallest trim step, 30 mismatch samples at tt
+     - 0.766
+     -
+     - 0.795
+     - %
+     - above 0
+     - extracted core, trim bench
+   * - Integrating capacitance, from one ramp
+     - 9.02
+     - 10.01
+     - 11.00
+     - pF
+     -
+     - extracted core, cal bench
+
+Calibration
+-----------
+
+When rst_n is released the logic latches start_code, waits 64 clocks for the analog blocks to
+settle, and runs six trial ramps, MSB first, then two more at the kept code k and at k + 1. A
+trial starts with 40 clocks of integrator reset. The count starts on the comparator's first rising
+edge against the 512 mV tap, which also moves the reference to 1024 mV, and stops on its next
+rising edge once the comparator has been seen low for two clocks. A bit is kept while the count is
+at most 512, and of k and k + 1 the code whose count lies nearer 512 is kept (k on a tie). The
+window counter saturates at 1023, and a trial that has not crossed both taps within 2048 clocks
+counts as slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Search length from the release of rst_n
+     - 282 us at start code 8 (extracted core, whole bench at tt); 259 to 272 us at start
+       code 15 (model, cal bench)
+   * - cal_fail
+     - set when the kept count lies outside 505 to 519
+   * - Count per code
+     - 3.5 to 5.1 counts, larger codes give slower ramps
+   * - Reset between ramps
+     - at least 2 us (40 clocks), in which start_code and trim_in are taken
+   * - trim_force
+     - trim_code takes trim_in at once and cal_done rises; no trial runs
+
+cal_busy stays high from reset until the search, or the forced load, and 2 us of integrator
+reset are over. A ramp_run already high then starts the ramp as cal_busy falls. A code written
+one clock before ramp_run rises reaches the string only at the next reset, so a code change never
+steps the start level while the reset switch opens.
+
+Power-down
+----------
+
+While rst_n is low the bias, both amplifiers and the comparator carry no current, the buffer pulls
+ramp_out to avss and its mirror to avdd, and the logic is held in reset. ramp_out then reads
+0.91 uV or less and the macro draws 2.9 to 11.4 nA from avdd (extracted core, start and supply
+benches).
+
+Trim
+----
+
+The code k sets Rtrim to 94 + k units of about 10.9 kohm, so a larger code gives a slower ramp.
+The span over the centre value is 63/125.5 (50.2%) in equal steps of 0.797%, and the centre sits
+at 1.067 times the typical resistance so that the trim corrects RC from 25% low to 25% high.
+
+.. image:: trim.png
+
+Code 0 gives 0.799 and code 63 gives 1.335 times the typical resistance at tt. With its
+passives the ss_cold corner needs a low code (the search chose 4) and ff_hot a high one (49). At
+the crossing of wcs passives with 85 C and 3.0 V the search chose code 2 on the schematic core
+(doc/crossings.rst), which leaves 2 codes (1.6% of slope) of margin at that end. Under mismatch the
+largest step reads 0.798% to 0.828% over 30 samples at each corner; the locked rows hold the step
+at each corner's typical values only.
+
+Noise
+-----
+
+The noise is a ``.noise`` estimate with the output held at mid-scale by an ideal 0.512 V source
+and a 1 GH inductor across Cint, because ngspice has no periodic noise analysis. The integrated
+figure from 10 kHz to 1 MHz is in the table above.
+
+.. image:: noise.png
+
+Loop gains
+----------
+
+Both loops are opened with a series probe at mid-scale, with 5 pF on ramp_out. The OTA's phase
+starts near +90 degrees at 100 Hz because of the mid-scale hold, and the margin is taken where
+the gain falls through unity in the MHz range.
+
+.. image:: loops.png
+
+Model against transistors
+-------------------------
+
+The model follows its equations: dv/dt = I(k, v)/C with I(k, v) = I(k) (1 + a (v - 0.9) +
+b (v - 0.9)^2), ramp_out = v + e(v) with the buffer's error e(v) from a table, the start level
+held at the start wiper plus the OTA's offset, and a comparator that trips at its tap plus its
+offset and half its hysteresis after its delay, seen by the RTL through its two flops. The cal
+bench takes each parameter from transistor runs at the same corner or sample: the current at the
+64 codes and the start levels from DC sweeps, a, b and e(v) from the integrator held at 116
+levels between 0.35 and 1.5 V, Cint from one ramp, and the comparator from ramps at 10 and
+20 V/ms across both taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter at tt
+     - Value
+   * - Cint
+     - 10.01 pF
+   * - a, b
+     - -1.1e-4 /V, 4.0e-5 /V^2
+   * - Window taps
+     - 511.84 mV apart
+   * - Comparator offset at 512 and 1024 mV
+     - 5.08 and 5.05 mV
+   * - Comparator delay at 20 V/ms
+     - 200 ns
+
+The model's slope at the searched code lies within 0.016% of the transistors' at every corner
+and within 0.0004% over the mismatch samples. The plot shows both 1024-clock ramps against their
+own best-fit lines at tt. The model's bow follows the transistors' in shape and is 0.001 mV
+larger, and both INLs stay near 0.005 mV, 200 times under the 1 mV limit. The delay and the
+split between offset and hysteresis depend on the ramp rates chosen to measure them; the count
+depends only on the rising trip at 20 V/ms at each tap, which the model reproduces.
+
+.. image:: model.png
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The integrator core measures 243 x 162 um. The OTA's input pair and mirror are common-centroid
+with end dummies, Cint is a 2 x 2 block of cap_cmim with its bottom plate on vint, and the 157
+trim units stand in rows with a dummy at each end. The core is clean in the kit's DRC deck and
+matched by LVS (the kit's density and antenna rules were not run on it).
+
+Open items
+----------
+
+These stand in ``signoff/pending``:
+
+- The core is 243 x 162 um against the plan's 200 x 150 um.
+- The whole bench took 661 s of CPU in the CI run against the plan's 10 minutes, because every
+  finger of the drawn OTA is its own device in the extraction.
+- A second ramp for a dual-gain column is later work.

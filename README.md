@@ -20,9 +20,10 @@ Every block is designed on the kit's sg13_hv devices, rppd and cap_cmim. The int
 (OTA, Cint, trim array and reset switch) is drawn by a klayout.db script, clean in the kit's DRC
 deck, matched by LVS and extracted; every bench that includes the integrator simulates that
 extraction. The bias, string, buffer, comparator and level shifters are schematics with estimated
-wire loads. The real-number model, the logic bench around it, the logic's OpenROAD flow and the
-datasheet are not built yet, so `signoff run` ends in SIGNOFF OPEN, not SIGNOFF PASS: what is open
-stands in `signoff/pending`.
+wire loads. The power-up search runs on a real-number model of the analog blocks around the
+unchanged RTL, whose parameters the cal bench takes from transistor runs at each corner and
+mismatch sample. The logic has a self-checking bench around the model and goes through the kit's
+stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -51,7 +52,8 @@ stands in `signoff/pending`.
 | comparator | analog/comparator.sp | | PMOS-input preamplifier, gain stage, 4 to 5 mV hysteresis, output on 1.2 V |
 | lshift | analog/lshift.sp | | cross-coupled 1.2 V to avdd shifter, true and complement outputs |
 | integrator, skiramp | analog/integrator.sp, analog/skiramp.sp | | the levels above, included by the benches |
-| skiramp_ctrl | rtl/skiramp_ctrl.sv | | sequencer, SAR with two final trials, saturating counter, timeout, clock gate |
+| skiramp_ctrl | rtl/skiramp_ctrl.sv, rtl/skiramp_clock_gate.sv | flow/ (OpenROAD) | sequencer, SAR with two final trials, saturating counter, timeout, clock gate on the kit's sg13g2_lgcp_1 |
+| model | model/skiramp_model.sv | | real-number integrator, buffer, string and comparator around the RTL |
 
 ![Integrator core, 243 x 162 um](doc/core_layout.png)
 
@@ -68,10 +70,12 @@ Two configurations are signed off, both by `.ci/run`:
   core_trim_span 50.157% to 50.176% and core_trim_step 0.79629% to 0.79653% over the corners,
   against at least 50% and at most 0.8%. The kit's density and antenna rules were not run on the
   core: the sign-off runs density only on cells marked for it, and no antenna rules.
-- `signoff run signoff/skiramp.toml`: the whole macro. Each figure in the table comes from that
-  run, with the integrator core extracted and the other blocks on their schematics; it takes the
+- `signoff run signoff/skiramp.toml`: the whole macro, every row of the specification, the
+  logic bench, the flow and the planted faults. Each figure in the table comes from the CI run,
+  with the integrator core extracted and the other blocks on their schematics; it takes the
   mismatch samples at tt. The mismatch figures at ss_cold and ff_hot come from one `signoff sim
-  signoff/skiramp.toml BENCH --corner C --samples N` run of each bench, which CI does not repeat.
+  signoff/skiramp.toml BENCH --corner C --samples N` run of each bench made before the model was
+  built, which CI does not repeat.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point held by an
@@ -81,10 +85,16 @@ passives, 3.0 and 3.6 V, -40 and 85 C) are in doc/crossings.rst.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.20% (code 23, count 510) | not run (tt only) | not run (tt only) |
-| Slope at the searched code over 128 clocks (cal) | within 1.5% | +0.20% (code 23, count 511) | -0.10% (code 4, count 512) | -0.03% (code 49, count 512) |
-| The same, 5 mismatch samples at each corner (cal) | within 1.5% | -0.31% to +0.24% | -0.29% to +0.45% (codes 3 to 4) | -0.22% to +0.18% (codes 48 to 50) |
-| INL of a 128-code ramp (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
+| Slope after the search on the model (cal) | within 1.5% | +0.173% (code 23, count 511) | -0.122% (code 4, count 513) | -0.047% (code 49, count 512) |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.265% to +0.145% (codes 23 to 24) | | |
+| Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.173% | -0.138% | -0.031% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.266% to +0.144% | | |
+| Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0003% | +0.016% | -0.015% |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0004% to +0.0003% | | |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.199% (code 23, count 510) | not run (tt only) | not run (tt only) |
+| INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
+| INL of the 1024-code ramp, model (cal) | 1 mV | 0.0042 mV | 0.0034 mV | 0.0051 mV |
+| The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0027 mV | 0.0042 mV |
 | Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.1 uVrms | 30.7 uVrms | 40.8 uVrms |
 | Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.12 dB | 51.85 dB | 52.24 dB |
 | The same, 10 mismatch samples (psrr) | 40 dB | 52.10 to 52.11 dB | 51.82 to 51.84 dB | 52.22 to 52.23 dB |
@@ -100,34 +110,61 @@ passives, 3.0 and 3.6 V, -40 and 85 C) are in doc/crossings.rst.
 | Smallest trim step, 30 mismatch samples (trim) | above 0 | 0.766% | 0.766% | 0.766% |
 | Code 0 and code 63 over the typical resistance (trim) | at most 0.80, at least 1.333 | 0.799, 1.335 | | |
 
-On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads 0.798% to 0.828% at
-tt (CI run), 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at ff_hot (`signoff sim
-signoff/skiramp.toml trim --corner C --samples 30`). The locked rows hold the step at each
-corner's typical values, and none holds it under mismatch. A step of 0.83% widens the search's
-half-step quantisation from 0.40% to 0.415% of slope, against the 1.5% limit. Under the same
-mismatch the smallest step stays at 0.766% or more and the span at 50.13% or more at all three
-corners.
+The logic rows hold at one corner, because RTL simulation and the flow have none of their own:
 
-The whole bench searched for 282 us of simulated time at tt. It took 664 and 681 s of CPU in two CI runs,
-with the other benches sharing the 8 cores, and 587 s run alone (`make whole`, which also drew
-doc/whole_tt.png), against the plan's budget of 10 minutes; on the schematic core it took 191 s.
-Both CI runs are over that budget, which stands in `signoff/pending` as whole_cpu.
+| Figure (bench) | Limit | Result |
+|---|---|---|
+| Failed cases of the self-checking bench around the model, 20 cases (logic) | 0 | 0 |
+| Unknown output bits after reset, Icarus (logic) | 0 | 0 |
+| Route violations, stock OpenROAD flow (flow) | 0 | 0 |
+| Setup and hold slack at the slow corner, 5% derate (flow) | at least 0 | 9.13 ns, 0.335 ns |
+| Setup and hold slack at the fast corner, 5% derate (flow) | at least 0 | 9.52 ns, 0.108 ns |
+| Gating cells, and flops behind them, in the routed netlist (flow) | | 1 sg13g2_lgcp_1, 80 of 81 flops |
 
-The cal bench searches on per-code slope data taken from the macro itself
-(the Rtrim current per code through the closed reset switch, and the capacitance from one ramp),
-then ramps the whole macro with the RTL at the chosen code; the search on the real-number model
-is not built yet. The start error is the settled ramp extrapolated back to its release (less the
-buffer's own delay) against the held level; the start bench also reads x, which shows that nearly
-all of it is the integrator loop's lag (0.21 to 0.23 mV at 20 V/ms in the CI run) and under
-0.02 mV the reset pedestal.
+The 81st flop takes the codes when ramp_run falls and runs on the free clock. The flow's slack
+step reads the flow's own single-corner extraction, not max RC at slow and min RC at fast.
 
-The cal bench was run once on the extracted core with wcs passives at 85 C and 3.0 V (`make
-crossings`, doc/crossings.rst). With ss transistors the search chose code 2 and the ramp read
--0.21% over 128 clocks; with ff transistors, code 2 and -0.19%. Code 2 is where the schematic
-core landed too, so the drawn core took none of the margin to the end of the range, which stays
-2 codes (1.6% of slope).
+The cal bench takes the model's parameters from runs of the macro's own netlists at its corner
+or sample: the Rtrim current at each code and the start levels from DC sweeps with the
+integrator held by a source across Cint, the level terms a and b (I(k, v) = I(k) (1 + a (v - 0.9)
++ b (v - 0.9)^2)) from 116 held levels between 0.35 and 1.5 V, the buffer's error from the same
+sweep, Cint from one ramp, and the comparator's trip levels at both taps, its hysteresis and its
+delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search on the model with the RTL
+and a 1024-clock ramp at the chosen code, and the macro on transistors ramps at the same code
+for 1024 clocks (no logic). At tt the model reads Cint 10.01 pF, a = -1.1e-4/V, b = 4e-5/V^2,
+window taps 511.84 mV apart and a comparator delay of 200 ns. The level terms and the buffer's
+error are small, so both INLs stay near 0.005 mV; the model's slope agrees with the transistors'
+within 0.016% at every corner.
 
-![Power-up search and first ramp at tt, integrator core extracted](doc/whole_tt.png)
+The whole bench searched for 282 us of simulated time at tt and took 661 s of CPU in the CI run,
+with the other benches sharing the 8 cores, against the plan's budget of 10 minutes; on the
+schematic core it took 191 s alone. Both netlists take the same number of time points (24,606
+and 24,721), and each costs about three times as much on the extracted core, which carries 190
+MOS devices against 73 on the schematic: every finger of the common-centroid OTA comes out as its
+own device, the input pair alone as 24. The overrun stands in `signoff/pending` as whole_cpu.
+
+Four faults are planted, each a patch applied to a copy by `signoff run`:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| trim row drawn with units 0.23 um long | tests/faults/trim_row_long_units.patch | core_trim_step (core configuration) |
+| buffer pull-down gate on en instead of enb | tests/faults/pulldown_gate_on_en.patch | powerdown_level |
+| window's 512 mV input on tap 63, a 520 mV window | tests/faults/window_tap_one_low.patch | slope_cal (model) |
+| final choice keeps k + 1 on a tie | tests/faults/final_tie_upper.patch | logic_bench |
+
+On extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
+0.798% to 0.828% at tt (CI run), 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at ff_hot
+(`signoff sim signoff/skiramp.toml trim --corner C --samples 30`). The locked rows hold the step
+at each corner's typical values, and none holds it under mismatch. A step of 0.83% widens the
+search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5% limit. Under the
+same mismatch the smallest step stays at 0.766% or more and the span at 50.13% or more at all
+three corners.
+
+The start error is the settled ramp extrapolated back to its release (less the buffer's own
+delay) against the held level; the start bench also reads x, which shows that nearly all of it
+is the integrator loop's lag (0.21 to 0.23 mV at 20 V/ms) and under 0.02 mV the reset pedestal.
+
+![Power-up search and first ramp at tt, integrator core extracted, CI run](doc/whole_tt.png)
 
 ## Ports
 
@@ -167,10 +204,12 @@ Two commands do all the set-up on a fresh machine:
 
 `make layout` draws the core into build/layout/core.gds and prints each trim group's bypass bus
 resistance; `make layout-png` redraws doc/core_layout.png. `make sim BENCH=psrr CORNER=ss_cold`
-runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings
-of the ranges and rewrites doc/crossings.rst (about 15 minutes, outside CI). `make test` runs the
-project's own tests: the measurement code against known signals and the Icarus bench of the
-logic.
+runs one bench at one corner. `make logic` runs the logic bench and reset test, and `make flow`
+the OpenROAD flow (about 6 minutes, built under build/flow). `make crossings` runs each block's
+shortest bench at the crossings of the ranges and rewrites doc/crossings.rst (outside CI).
+`python3 scripts/plot_datasheet.py build/signoff/skiramp/spec doc` redraws the datasheet's plots
+from a sign-off run. `make test` runs the project's own tests: the measurement, model-parameter,
+flow-report and logic-log code against known inputs, and one run of the logic bench.
 
 ## Layout of the repository
 
@@ -178,9 +217,11 @@ logic.
 |---|---|
 | analog/ | one subcircuit a file |
 | layout/ | the klayout.db scripts of the core and its picture |
-| rtl/ | the calibration logic |
-| benches/ | ngspice decks and their shared includes |
-| scripts/ | measurement, co-simulation, trim search, crossings and netlist generators |
+| rtl/ | the calibration logic and its clock-gate wrapper |
+| model/ | the real-number model of the analog blocks |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic |
+| benches/ | ngspice decks, their shared includes, and the SystemVerilog benches of the search and the logic |
+| scripts/ | measurement, co-simulation, model parameters, logic and flow benches, plots, crossings and netlist generators |
 | signoff/ | both configurations, the locked limits (copied, never edited) and the pending list |
 | tests/ | own tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | design review, design notes, crossings and plots |
+| doc/ | datasheet, design review, design notes, crossings and plots |
