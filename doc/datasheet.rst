@@ -312,7 +312,8 @@ counts as slow.
    * - cal_fail
      - set when the kept count lies outside 505 to 519
    * - Count per code
-     - 3.5 to 5.1 counts, larger codes give slower ramps
+     - 512 / (94 + k) counts, 3.6 to 5.2 at the codes that the search chose; larger codes give
+       slower ramps
    * - Reset between ramps
      - at least 2 us (40 clocks), in which start_code and trim_in are taken
    * - trim_force
