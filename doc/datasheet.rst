@@ -343,8 +343,9 @@ at 1.067 times the typical resistance so that the trim corrects RC from 25% low 
 
 Code 0 gives 0.799 and code 63 gives 1.335 times the typical resistance at tt. With its
 passives the ss_cold corner needs a low code (the search chose 4) and ff_hot a high one (49). At
-the crossing of wcs passives with 85 C and 3.0 V the search chose code 2 on the schematic core
-(doc/crossings.rst), which leaves 2 codes (1.6% of slope) of margin at that end. Under mismatch the
+the crossing of wcs passives with 85 C and 3.0 V the search on the model chose code 2, with ss
+and with ff transistors (extracted core, ``make crossings``, doc/crossings.rst), which leaves 2
+codes (1.6% of slope) of margin at that end. Under mismatch the
 largest step reads 0.798% to 0.828% over 30 samples at each corner; the locked rows hold the step
 at each corner's typical values only.
 

@@ -160,6 +160,12 @@ search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5% 
 same mismatch the smallest step stays at 0.766% or more and the span at 50.13% or more at all
 three corners.
 
+At the crossings (`make crossings`, doc/crossings.rst, 54 runs on the extracted core, none
+failed) the cal bench's model rows hold too. With wcs passives at 85 C and 3.0 V the search on the
+model chose code 2 with ss transistors (-0.22% on the model, -0.24% on transistors) and with ff
+transistors (-0.20%, -0.22%), the same code as on the schematic core, which leaves 2 codes
+(1.6% of slope) of margin at that end of the range.
+
 The start error is the settled ramp extrapolated back to its release (less the buffer's own
 delay) against the held level; the start bench also reads x, which shows that nearly all of it
 is the integrator loop's lag (0.21 to 0.23 mV at 20 V/ms) and under 0.02 mV the reset pedestal.
