@@ -62,7 +62,8 @@ array's 157 rppd units of 1 x 42 um take half of it (see `signoff/pending`).
 
 ## Results
 
-Two configurations are signed off, both by `.ci/run`:
+Two configurations are signed off, both by `.ci/run`, and both end in SIGNOFF PASS. The CI run
+on a clean clone with an empty HOME took 27.4 minutes on 8 cores, tests included:
 
 - `signoff run signoff/skiramp_core.toml`: the drawn core alone, DRC, LVS, a capacitance-only
   extraction and the trim rows of the core (coretrim bench) at the three corners. This run ends in
@@ -136,9 +137,10 @@ window taps 511.84 mV apart and a comparator delay of 200 ns. The level terms an
 error are small, so both INLs stay near 0.005 mV; the model's slope agrees with the transistors'
 within 0.016% at every corner.
 
-The whole bench searched for 282 us of simulated time at tt and took 661 s of CPU in the CI run,
-with the other benches sharing the 8 cores, against the plan's budget of 10 minutes; on the
-schematic core it took 191 s alone. Both netlists take the same number of time points (24,606
+The whole bench searched for 282 us of simulated time at tt and took 526 s of CPU in the CI run
+(661 s in a sign-off run just before it, 664 and 681 s in two earlier CI runs), with the other
+benches sharing the 8 cores, against the plan's budget of 10 minutes; on the schematic core it
+took 191 s alone. Both netlists take the same number of time points (24,606
 and 24,721), and each costs about three times as much on the extracted core, which carries 190
 MOS devices against 73 on the schematic: every finger of the common-centroid OTA comes out as its
 own device, the input pair alone as 24. The overrun stands in `signoff/pending` as whole_cpu.
