@@ -186,9 +186,10 @@ def run_search(folder):
 def ramp_figures(table, release, name="ramp_out"):
     """Slope error over 128 clocks and best-fit INL over 1024 clocks, both from 2 us after release."""
     time, value = measure.column(table, "time"), measure.column(table, name)
+    slope, _ = measure.fit_line(*measure.clock_samples(time, value, release + SETTLE_S, FIT_CLOCKS))
     return {
-        "slope_err_pct": measure.slope_error_pct(time, value, release + SETTLE_S, FIT_CLOCKS),
-        "slope": measure.fit_line(*measure.clock_samples(time, value, release + SETTLE_S, FIT_CLOCKS))[0],
+        "slope_err_pct": 100.0 * (slope / measure.TARGET_SLOPE - 1.0),
+        "slope": slope,
         "inl_mv": measure.inl_mv(time, value, release + SETTLE_S, FULL_CLOCKS),
     }
 

@@ -29,8 +29,9 @@ class SimulationError(Exception):
     pass
 
 
-def run_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "cosim"))
+def run_folder(default=ROOT / "build" / "cosim"):
+    """The sign-off's run folder, or default when the script runs by itself."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -68,20 +69,21 @@ def run_ngspice(folder, deck_name, deck_text):
     return _run(folder, folder / deck_name)
 
 
-def run_ngspice_deck(folder, deck_name):
-    """Runs a deck of benches/ in folder, which holds the files that the deck includes by name."""
+def bench_deck(deck_name):
     deck = ROOT / "benches" / deck_name
     if not deck.is_file():
         raise SimulationError(f"no deck {deck}")
-    return _run(folder, deck)
+    return deck
+
+
+def run_ngspice_deck(folder, deck_name):
+    """Runs a deck of benches/ in folder, which holds the files that the deck includes by name."""
+    return _run(folder, bench_deck(deck_name))
 
 
 def run_ngspice_decks(folder, deck_names):
     """Runs decks of benches/ side by side in folder, one ngspice process each; returns their CPU time."""
-    decks = [ROOT / "benches" / name for name in deck_names]
-    for deck in decks:
-        if not deck.is_file():
-            raise SimulationError(f"no deck {deck}")
+    decks = [bench_deck(name) for name in deck_names]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     processes = []
     for deck in decks:

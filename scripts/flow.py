@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import cosim
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW_DIR = ROOT / "flow"
 WORK_HOME = ROOT / "build" / "flow"
@@ -38,12 +40,6 @@ class FlowError(Exception):
 
 def stage_folder(kind):
     return WORK_HOME / kind / PLATFORM / DESIGN / "base"
-
-
-def log_folder():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else WORK_HOME / "bench"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def run_logged(command, log, cwd, env=None, timeout=None):
@@ -218,7 +214,7 @@ def gating_figures(instances):
 # BENCH
 
 def main():
-    logs = log_folder()
+    logs = cosim.run_folder(WORK_HOME / "bench")
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import re
 import resource
 import subprocess
@@ -8,9 +7,10 @@ import sys
 import time
 from pathlib import Path
 
+import cosim
+
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "skiramp_clock_gate.sv", ROOT / "rtl" / "skiramp_ctrl.sv",
-           ROOT / "model" / "skiramp_model.sv"]
+SOURCES = cosim.RTL_FILES + [ROOT / "model" / "skiramp_model.sv"]
 BENCHES = {"logic_bench": ROOT / "benches" / "logic_bench.sv", "logic_reset": ROOT / "benches" / "logic_reset.sv"}
 TABLE = ROOT / "tests" / "cases" / "logic_blocks_tt.dat"
 RUN_TIMEOUT_S = 240
@@ -29,12 +29,6 @@ SIMULATOR_ERROR = re.compile(r"^(ERROR|FATAL):", re.M)
 
 class LogicError(Exception):
     pass
-
-
-def log_folder():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 # LOGS
@@ -128,7 +122,7 @@ def simulate(top, image, folder):
 
 
 def main():
-    folder = log_folder()
+    folder = cosim.run_folder(ROOT / "build" / "logic")
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
