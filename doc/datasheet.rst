@@ -420,6 +420,6 @@ Open items
 These stand in ``signoff/pending``:
 
 - The core is 243 x 162 um against the plan's 200 x 150 um.
-- The whole bench took 526 s of CPU in the CI run against the plan's 10 minutes, because every
+- The whole bench took 481 to 526 s of CPU in the CI runs against the plan's 10 minutes, because every
   finger of the drawn OTA is its own device in the extraction.
 - A second ramp for a dual-gain column is later work.

@@ -185,6 +185,11 @@ Per-code currents took three minutes
   and, with the integrator held by a source across Cint, the level terms and the buffer's error.
   The block runs took 187 s before and about 80 s after, at tt.
 
+Capacitance fit ran past the end of its ramp
+  The first blocks deck stopped its ramp at 7.5 us, while the fit of 100 clocks from 2 us after
+  the 2 us release needs 9 us. The clock sampling refused it, and the transient now runs to
+  9.5 us.
+
 Block data file unreadable in Icarus
   The model read each key into a string variable, which Icarus left empty, and a line of 64 values
   failed at the seventeenth. The file now holds one value a line, and the key is read into a

@@ -138,7 +138,8 @@ error are small, so both INLs stay near 0.005 mV; the model's slope agrees with 
 within 0.016% at every corner.
 
 The whole bench searched for 282 us of simulated time at tt and took 526 s of CPU in the CI run
-(661 s in a sign-off run just before it, 664 and 681 s in two earlier CI runs), with the other
+of 572165d and 481 s in that of 31c43f6 (661 s in a local sign-off run, 664 and 681 s in two
+earlier CI runs), with the other
 benches sharing the 8 cores, against the plan's budget of 10 minutes; on the schematic core it
 took 191 s alone. Both netlists take the same number of time points (24,606
 and 24,721), and each costs about three times as much on the extracted core, which carries 190
