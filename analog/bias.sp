@@ -1,4 +1,4 @@
-.subckt bias avdd avss en enb ib_ota ib_buf ib_cmp
+.subckt bias avdd avss en enb hgen ib_ota ib_buf ib_hg ib_cmp
 
 * CORE
 Xpdiode vbp vbp avdd avdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; long L against rail coupling
@@ -14,10 +14,14 @@ Xset3 rmid3 avss avss rppd w=1u l=27.7u ; sets the core current
 Xota ib_ota vbn avss avss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1 unit
 Xbuf ib_buf vbn avss avss sg13_hv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 units
 Xcmp ib_cmp vbn avss avss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1 unit
+Xhg hg_tail vbn avss avss sg13_hv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 units, as for the first buffer
+* The second buffer's off switch ties its bias line to avdd, so its branch opens here while hgen is low.
+Xhg_on ib_hg hgen hg_tail avss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series switch, a few mV at 10 uA
 * estimated wire load of each line across the macro
 Cwire_ib_ota ib_ota avss 100f
 Cwire_ib_buf ib_buf avss 100f
 Cwire_ib_cmp ib_cmp avss 100f
+Cwire_ib_hg ib_hg avss 100f
 
 * START-UP
 * kick pulls vbp down into vbn while the core carries no current, and is held off once vbn rises.

@@ -1,4 +1,10 @@
-.subckt comparator avdd avss dvdd dvss inp inn out ib en enb
+.subckt comparator avdd avss dvdd dvss ramp ramp_hg inn out ib en enb sel selb
+
+* INPUT SELECTOR
+* Both ramps pass one identical switch, so the trip levels seen on either ramp differ only by the pair's
+* common-mode shift.
+XMsel_out ramp selb inp avss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gate load only, 2 V of drive at the 1024 mV tap
+XMsel_hg ramp_hg sel inp avss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to XMsel_out
 
 * BIAS
 XMbias pbias pbias avdd avdd sg13_hv_pmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; diode for the 5 uA at ib, long L for mirror accuracy

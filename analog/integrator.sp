@@ -1,4 +1,4 @@
-.subckt integrator avdd avss vs vlo x vint ib t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b rst rstb
+.subckt integrator avdd avss vs vlo x vint ib t0b t1b t2b t3b t4b t5b rst rstb
 Xcore avdd avss vs vlo x vint vint ib t0b t1b t2b t3b t4b t5b rst rstb core
 
 * estimated wire load

@@ -1,10 +1,11 @@
-skiramp loop gain of the integrator OTA and the output buffer
+skiramp loop gain of the integrator OTA and both output buffers
 .include benches/supplies.inc
 
 * The macro is wired here from its blocks, because each loop is opened by a series probe (Tian).
 
-* CONTROLS: start code 8, trim code 24, ramping, comparator off
+* CONTROLS: start code 8, trim code 24, ramping, both buffers on, comparator off
 Xlsen dvdd 0 avdd 0 dvdd enh enbh lshift
+Xlshg dvdd 0 avdd 0 dvdd hgh hgbh lshift
 Xlss0 dvdd 0 avdd 0 0 s0 s0b lshift
 Xlss1 dvdd 0 avdd 0 0 s1 s1b lshift
 Xlss2 dvdd 0 avdd 0 0 s2 s2b lshift
@@ -17,18 +18,24 @@ Xlst4 dvdd 0 avdd 0 dvdd t4 t4b lshift
 Xlst5 dvdd 0 avdd 0 0 t5 t5b lshift
 Xlsrst dvdd 0 avdd 0 0 rsth rstbh lshift
 Xlswin dvdd 0 avdd 0 0 winh winbh lshift
+Xlswinhg dvdd 0 avdd 0 0 winhgh winhgbh lshift
 Xlscmp dvdd 0 avdd 0 0 cmph cmpbh lshift
+Xlssel dvdd 0 avdd 0 0 selh selbh lshift
 
 * ANALOG
-Xbias avdd 0 enh enbh ibota ibbuf ibcmp bias
-Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh vs vlo vwin refdac
+Xbias avdd 0 enh enbh hgh ibota ibbuf ibhg ibcmp bias
+Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh winhgh winhgbh vs vlo vwin refdac
 Xcore avdd 0 vs vlo x otaout vint ibota t0b t1b t2b t3b t4b t5b rsth rstbh core
+Xdiv vint hg rsth rstbh 0 hgdiv
 Xbuf avdd 0 vint bufout bufdrive ibbuf enh enbh buffer
-Xcmp avdd 0 dvdd 0 bufout vwin cmp ibcmp cmph cmpbh comparator
+Xbufhg avdd 0 hg hgout hgdrive ibhg hgh hgbh buffer
+Xcmp avdd 0 dvdd 0 bufout hgout vwin cmp ibcmp cmph cmpbh selh selbh comparator
 Cwvint vint 0 30f
 Cwout bufout 0 100f
+Cwhg hgout 0 100f
 Cwwin vwin 0 30f
 Cload bufout 0 5p
+Cloadhg hgout 0 5p
 
 * LOOP PROBES: voltage in series from drive to load, current into the drive node
 * Each loop opens at an amplifier output, where the load takes enough current for the current run.
@@ -36,10 +43,15 @@ Vprobeota vint otaout dc 0 ac 0
 Iprobeota 0 otaout dc 0 ac 0
 Vprobebuf bufout bufdrive dc 0 ac 0
 Iprobebuf 0 bufdrive dc 0 ac 0
+Vprobehg hgout hgdrive dc 0 ac 0
+Iprobehg 0 hgdrive dc 0 ac 0
 
-* mid-scale hold across Cint
+* MID-SCALE HOLDS
+* Cint through 1 GH at 0.512 V, and hg, which has no DC path with the reset open, at vs + (vint - vs) / 4
 Vhold hold x 0.512
 Lhold vint hold 1G
+Bhghold hghold 0 V=v(vs) + 0.25 * (v(vint) - v(vs))
+Lhghold hg hghold 1G
 
 .control
 set wr_vecnames
@@ -75,5 +87,21 @@ ac dec 40 100 1G
 let current_re = -real(i(Vprobebuf))
 let current_im = -imag(i(Vprobebuf))
 wrdata buffer_current.dat current_re current_im
+alter @Iprobebuf[acmag] = 0
+
+alter @Vprobehg[acmag] = 1
+ac dec 40 100 1G
+let drive_re = real(v(hgdrive))
+let drive_im = imag(v(hgdrive))
+let load_re = real(v(hgout))
+let load_im = imag(v(hgout))
+wrdata buffer_hg_voltage.dat drive_re drive_im load_re load_im
+alter @Vprobehg[acmag] = 0
+
+alter @Iprobehg[acmag] = 1
+ac dec 40 100 1G
+let current_re = -real(i(Vprobehg))
+let current_im = -imag(i(Vprobehg))
+wrdata buffer_hg_current.dat current_re current_im
 .endc
 .end

@@ -29,10 +29,11 @@ SEGMENTS = {
     "slow_low": (14e-6, 24e-6, 1),
     "up_high": (26e-6, 31.5e-6, 1),
 }
-TAP_TIMES = {"window_low": 2.9e-6, "window_high": 25.9e-6}
+TAP_TIMES = {"window_low": 2.9e-6, "window_high": 25.9e-6, "window_hg": 32.9e-6}
+HG_RATIO = 4             # ramp_out's slope over ramp_hg's
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-SEARCH_FIGURES = ("code", "count", "done", "fail", "search_us", "release_s", "outside_table")
+SEARCH_FIGURES = ("code", "count", "done", "fail", "count_hg", "fail_hg", "search_us", "release_s", "outside_table")
 
 
 # BLOCK DATA
@@ -88,7 +89,9 @@ def block_data(folder):
     held_level = measure.column(held, "v(xdut.vint)")
     a, b = level_terms(held_level, measure.column(held, "i(Vhold)"))
     buffer_error = measure.column(held, "v(ramp_out)") - held_level
-    if np.any(np.diff(held_level) <= 0):
+    held_hg = measure.column(held, "v(xdut.xper.hg)")
+    buffer_hg_error = measure.column(held, "v(ramp_hg)") - held_hg
+    if np.any(np.diff(held_level) <= 0) or np.any(np.diff(held_hg) <= 0):
         raise measure.MeasureError("held levels are not increasing")
 
     starts = sweep(folder, "start.dat", 16)
@@ -98,13 +101,20 @@ def block_data(folder):
     # current per code at the centre level
     current = current / level_factor(reset_level, a, b)
 
+    # Cint from vint's ramp, and the divider's gain g from hg's ramp over the same 128 clocks
     ramp = measure.read_table(folder / "ramp.dat")
-    instants, samples = measure.clock_samples(measure.column(ramp, "time"), measure.column(ramp, "v(xdut.vint)"),
-                                              BLOCKS_RELEASE_S + SETTLE_S, 100)
+    ramp_time = measure.column(ramp, "time")
+    instants, samples = measure.clock_samples(ramp_time, measure.column(ramp, "v(xdut.vint)"),
+                                              BLOCKS_RELEASE_S + SETTLE_S, FIT_CLOCKS)
     slope, _ = measure.fit_line(instants, samples)
     capacitance = current[RAMP_CODE] * float(np.mean(level_factor(samples, a, b))) / slope
     if not 5e-12 < capacitance < 15e-12:
         raise measure.MeasureError(f"integrating capacitance out of range: {capacitance:.3g} F")
+    hg_slope, _ = measure.fit_line(*measure.clock_samples(ramp_time, measure.column(ramp, "v(xdut.xper.hg)"),
+                                                          BLOCKS_RELEASE_S + SETTLE_S, FIT_CLOCKS))
+    gain_hg = hg_slope / slope
+    if not 0.2 < gain_hg < 0.3:
+        raise measure.MeasureError(f"divider gain out of range: {gain_hg:.4g}")
 
     comparator = measure.read_table(folder / "comparator.dat")
     time = measure.column(comparator, "time")
@@ -123,7 +133,10 @@ def block_data(folder):
         "current": current,
         "start": start_level,
         "buffer": (held_level, buffer_error),
+        "buffer_hg": (held_hg, buffer_hg_error),
         "capacitance": capacitance,
+        "gain_hg": gain_hg,
+        "window_hg": tap["window_hg"],
         "level_a": a,
         "level_b": b,
         "ota_offset": ota_offset,
@@ -140,8 +153,10 @@ def write_blocks(path, data):
     lines = [f"current {code} {value:.9e}" for code, value in enumerate(data["current"])]
     lines += [f"start {code} {value:.9e}" for code, value in enumerate(data["start"])]
     lines += [f"buffer {level:.9e} {error:.9e}" for level, error in zip(*data["buffer"])]
+    lines += [f"buffer_hg {level:.9e} {error:.9e}" for level, error in zip(*data["buffer_hg"])]
     lines += [f"{key} {data[key]:.9e}" for key in ("capacitance", "level_a", "level_b", "ota_offset", "window_low",
-                                                   "window_high", "offset_low", "offset_high", "hysteresis", "delay")]
+                                                   "window_high", "offset_low", "offset_high", "hysteresis", "delay",
+                                                   "gain_hg", "window_hg")]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -183,12 +198,12 @@ def run_search(folder):
 
 # RAMPS
 
-def ramp_figures(table, release, name="ramp_out"):
+def ramp_figures(table, release, name="ramp_out", target=measure.TARGET_SLOPE):
     """Slope error over 128 clocks and best-fit INL over 1024 clocks, both from 2 us after release."""
     time, value = measure.column(table, "time"), measure.column(table, name)
     slope, _ = measure.fit_line(*measure.clock_samples(time, value, release + SETTLE_S, FIT_CLOCKS))
     return {
-        "slope_err_pct": 100.0 * (slope / measure.TARGET_SLOPE - 1.0),
+        "slope_err_pct": 100.0 * (slope / target - 1.0),
         "slope": slope,
         "inl_mv": measure.inl_mv(time, value, release + SETTLE_S, FULL_CLOCKS),
     }
@@ -210,8 +225,12 @@ def main():
         (folder / "code.inc").write_text(f".param start_code={START_CODE} trim_code={code}\n")
         cpu += cosim.run_ngspice_deck(folder, "cal_ramp.sp")[0]
 
-        model = ramp_figures(measure.read_table(folder / "model_ramp.dat"), search["release_s"])
-        transistors = ramp_figures(measure.read_table(folder / "ramp1024.dat"), RAMP_RELEASE_S, "v(ramp_out)")
+        model_ramp = measure.read_table(folder / "model_ramp.dat")
+        model = ramp_figures(model_ramp, search["release_s"])
+        model_hg = ramp_figures(model_ramp, search["release_s"], "ramp_hg", measure.TARGET_SLOPE / HG_RATIO)
+        ramp = measure.read_table(folder / "ramp1024.dat")
+        transistors = ramp_figures(ramp, RAMP_RELEASE_S, "v(ramp_out)")
+        transistors_hg = ramp_figures(ramp, RAMP_RELEASE_S, "v(ramp_hg)", measure.TARGET_SLOPE / HG_RATIO)
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"cal: {error}")
     cosim.print_figures({
@@ -224,6 +243,15 @@ def main():
         "model_diff_pct": 100 * (model["slope"] / transistors["slope"] - 1),
         "tr_slope_err_pct": transistors["slope_err_pct"],
         "tr_inl_mv": transistors["inl_mv"],
+        "search_count_hg": search["count_hg"],
+        "search_fail_hg": search["fail_hg"],
+        "hg_gain_ratio_pct": 100 * (transistors["slope"] / transistors_hg["slope"] / HG_RATIO - 1),
+        "hg_model_slope_err_pct": model_hg["slope_err_pct"],
+        "hg_model_inl_mv": model_hg["inl_mv"],
+        "hg_model_diff_pct": 100 * (model_hg["slope"] / transistors_hg["slope"] - 1),
+        "hg_tr_slope_err_pct": transistors_hg["slope_err_pct"],
+        "hg_tr_inl_mv": transistors_hg["inl_mv"],
+        "gain_hg": data["gain_hg"],
         "capacitance_pf": 1e12 * data["capacitance"],
         "level_a": data["level_a"],
         "level_b": data["level_b"],

@@ -16,9 +16,10 @@ LOGIC_HIGH = 0.6   # threshold of the bridges into the logic, half of 1.2 V
 
 # RTL ports after clk in declaration order, each bus MSB first
 INPUTS = ["rst_n", "ramp_run", "sc3", "sc2", "sc1", "sc0", "cal_req", "trim_force",
-          "ti5", "ti4", "ti3", "ti2", "ti1", "ti0", "cmp_d"]
-OUTPUTS = ["busy", "done", "fail", "tc5", "tc4", "tc3", "tc2", "tc1", "tc0", "ss3", "ss2", "ss1", "ss0",
-           "irst", "wsel", "cen"] + [f"cnt{bit}" for bit in range(9, -1, -1)]
+          "ti5", "ti4", "ti3", "ti2", "ti1", "ti0", "hg_en", "cmp_d"]
+OUTPUTS = (["busy", "done", "fail", "tc5", "tc4", "tc3", "tc2", "tc1", "tc0", "ss3", "ss2", "ss1", "ss0",
+            "irst", "wsel", "cen"] + [f"cnt{bit}" for bit in range(9, -1, -1)]
+           + ["hgon", "whg", "csel"] + [f"cnthg{bit}" for bit in range(9, -1, -1)] + ["failhg"])
 
 
 # A rejected analog step can fall behind the Icarus time; the shim reports it and keeps its state.
@@ -127,9 +128,9 @@ def level(value, high):
     return f"{high}" if value else "0"
 
 
-def whole_deck(stop_s, start_code=8, trim_force=False, trim_in=0, vvp="skiramp_ctrl.vvp"):
+def whole_deck(stop_s, start_code=8, trim_force=False, trim_in=0, hg_en=True, vvp="skiramp_ctrl.vvp"):
     """Release at 0.5 us with ramp_run already high: the search (or forced load) runs, then the ramp."""
-    static = {"ramp_run": 1, "cal_req": 0, "trim_force": int(trim_force)}
+    static = {"ramp_run": 1, "cal_req": 0, "trim_force": int(trim_force), "hg_en": int(hg_en)}
     static.update({f"sc{bit}": (start_code >> bit) & 1 for bit in range(4)})
     static.update({f"ti{bit}": (trim_in >> bit) & 1 for bit in range(6)})
     sources = "\n".join(f"V{name} {name}_a 0 {level(value, '{vdd_lv}')}" for name, value in static.items())
@@ -138,11 +139,13 @@ def whole_deck(stop_s, start_code=8, trim_force=False, trim_in=0, vvp="skiramp_c
 .include {corner_file('SIGNOFF_HEADER')}
 .include {corner_file('SIGNOFF_NETLIST')}
 .include {ROOT}/analog/integrator.sp
+.include {ROOT}/analog/periphery.sp
 .include {ROOT}/analog/skiramp.sp
 .include {ROOT}/benches/supplies.inc
 
-Xdut avdd 0 dvdd 0 vref ramp_out rst_n_a ss0_a ss1_a ss2_a ss3_a tc0_a tc1_a tc2_a tc3_a tc4_a tc5_a irst_a wsel_a cen_a cmp skiramp
+Xdut avdd 0 dvdd 0 vref ramp_out ramp_hg rst_n_a hgon_a ss0_a ss1_a ss2_a ss3_a tc0_a tc1_a tc2_a tc3_a tc4_a tc5_a irst_a wsel_a whg_a cen_a csel_a cmp skiramp
 Cload ramp_out 0 5p
+Cloadhg ramp_hg 0 5p
 
 * BENCH INPUTS: rst_n also powers the analog down through its own level shifter
 Vrst_n rst_n_a 0 pwl(0 0 0.5u 0 0.50015u {{vdd_lv}})
@@ -161,11 +164,11 @@ aout [{' '.join(OUTPUTS)}] [{' '.join(name + '_a' for name in OUTPUTS)}] out_of_
 .model out_of_logic dac_bridge out_low=0 out_high={{vdd_lv}} t_rise=150p t_fall=150p
 
 .control
-save v(ramp_out) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+save v(ramp_out) v(ramp_hg) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
 tran 10n {stop_s:.6g} 0 20n
 set wr_vecnames
 set wr_singlescale
-wrdata whole.dat v(ramp_out) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+wrdata whole.dat v(ramp_out) v(ramp_hg) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
 .endc
 .end
 """
@@ -200,14 +203,19 @@ def ramp_figures(table):
     end, release = ramp_release(table)
     time = measure.column(table, "time")
     error = measure.slope_error_pct(time, measure.column(table, "v(ramp_out)"), release + 2e-6)
+    hg_error = measure.slope_error_pct(time, measure.column(table, "v(ramp_hg)"), release + 2e-6,
+                                       target=measure.TARGET_SLOPE / 4)
     last = len(time) - 1
     return {
         "search_us": end * 1e6,
         "slope_err_pct": error,
+        "hg_slope_err_pct": hg_error,
         "code": bus(table, "tc", 6, last),
         "count": bus(table, "cnt", 10, last),
+        "count_hg": bus(table, "cnthg", 10, last),
         "cal_done": int(measure.column(table, "v(done_a)")[last] > LOGIC_HIGH),
         "cal_fail": int(measure.column(table, "v(fail_a)")[last] > LOGIC_HIGH),
+        "cal_fail_hg": int(measure.column(table, "v(failhg_a)")[last] > LOGIC_HIGH),
     }
 
 

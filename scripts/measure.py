@@ -63,10 +63,10 @@ def fit_line(instants, values):
     return slope, offset
 
 
-def slope_error_pct(time, value, start, count=128):
+def slope_error_pct(time, value, start, count=128, target=TARGET_SLOPE):
     instants, samples = clock_samples(time, value, start, count)
     slope, _ = fit_line(instants, samples)
-    return 100.0 * (slope / TARGET_SLOPE - 1.0)
+    return 100.0 * (slope / target - 1.0)
 
 
 def inl_mv(time, value, start, count=128):

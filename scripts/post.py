@@ -19,39 +19,98 @@ def figure(name, value):
 
 def inl128(folder):
     table = read_table(folder / "inl128.dat")
-    figure("inl_mv", measure.inl_mv(column(table, "time"), column(table, "v(ramp_out)"), start=7e-6))
+    time = column(table, "time")
+    figure("inl_mv", measure.inl_mv(time, column(table, "v(ramp_out)"), start=7e-6))
+    figure("hg_inl_mv", measure.inl_mv(time, column(table, "v(ramp_hg)"), start=7e-6))
+
+
+# Start bench events: power-up at 1 us; ramp A released at 10 us and reset at 61.2 us; hgen rising at
+# 65 us in that reset; code 0 from 68 us, ramp B from 70 us and the return to code 15 at 108.4 us.
+POWER_UP_S = 1e-6
+RELEASE_S = 10e-6
+RAMP_END_S = 61.2e-6
+HGEN_RISE_S = 65e-6
+CHECK_END_S = 108.4e-6
+HELD_S = (8e-6, 10e-6)
+SETTLE_S = 2e-6
+CHECK_RESET_S = 4e-6      # reset after the check trial
+
+
+def release_error(time, out, inside, release):
+    """Error of a ramp's settled line at its release (less its buffer's delay) against the held level.
+
+    The buffer lags a ramp by slope times its delay, so the delay comes from that lag.
+    """
+    held = measure.held_level(time, out, *HELD_S)
+    lag_held = measure.held_level(time, inside - out, *HELD_S)
+    lag_ramp = measure.held_level(time, inside - out, release + 10e-6, release + 12e-6)
+    _, samples = measure.clock_samples(time, out, release + SETTLE_S, 128)
+    slope = (samples[-1] - samples[0]) / (128 * CLOCK)
+    delay = (lag_ramp - lag_held) / slope
+    return measure.start_error_mv(time, out, release, delay, release + SETTLE_S, 128, held), delay
+
+
+def reset_time_constant(time, difference, start, stop, high, low):
+    """Time constant of the exponential decay of difference between start and stop, fitted on the samples
+    after it has last been above high and before it first falls under low."""
+    inside = (time > start) & (time < stop)
+    time, magnitude = time[inside], np.abs(difference[inside])
+    above = np.flatnonzero(magnitude > high)
+    if len(above) == 0:
+        raise measure.MeasureError(f"the difference never exceeds {high:.3g} after {start:.4g} s")
+    below = np.flatnonzero(magnitude[above[-1]:] < low)
+    if len(below) == 0:
+        raise measure.MeasureError(f"the difference never falls under {low:.3g} before {stop:.4g} s")
+    fit = slice(above[-1] + 1, above[-1] + below[0])
+    if fit.stop - fit.start < 3:
+        raise measure.MeasureError("fewer than three samples in the decay")
+    slope, _ = np.polyfit(time[fit], np.log(magnitude[fit]), 1)
+    if slope >= 0:
+        raise measure.MeasureError("the difference does not decay")
+    return -1.0 / slope
 
 
 def start(folder):
     table = read_table(folder / "start.dat")
-    time, out, vint = column(table, "time"), column(table, "v(ramp_out)"), column(table, "v(xdut.vint)")
+    time = column(table, "time")
+    out, hg_out = column(table, "v(ramp_out)"), column(table, "v(ramp_hg)")
+    vint, hg = column(table, "v(xdut.vint)"), column(table, "v(xdut.xper.hg)")
 
-    # power-down until 1 us, ramp released at 10 us, reset again at 61.2 us
-    powerdown = measure.peak_level(time, out, 0.2e-6, 1e-6)
-    powerup = measure.settle_error_mv(time, out, 3e-6, 8e-6, 10e-6)
-    after_ramp = measure.settle_error_mv(time, out, 63.2e-6, 70e-6, 72e-6)
+    def error_at(value, instant):
+        return 1e3 * abs(measure.level_at(time, value, instant) - measure.held_level(time, value, *HELD_S))
 
-    # The buffer lags a ramp by slope times its delay, so the delay comes from that lag.
-    held = measure.held_level(time, out, 8e-6, 10e-6)
-    lag_held = measure.held_level(time, vint - out, 8e-6, 10e-6)
-    lag_ramp = measure.held_level(time, vint - out, 20e-6, 22e-6)
-    _, samples = measure.clock_samples(time, out, 12e-6, 128)
-    slope = (samples[-1] - samples[0]) / (128 * CLOCK)
-    delay = (lag_ramp - lag_held) / slope
-    release = measure.start_error_mv(time, out, 10e-6, delay, 12e-6, 128, held)
+    release, delay = release_error(time, out, vint, RELEASE_S)
+    hg_release, hg_delay = release_error(time, hg_out, hg, RELEASE_S)
 
     # The OTA holds x lower by slope over its gain-bandwidth while it ramps, and the output drops with it.
     # What remains of the release error is the reset switch's pedestal.
     x = column(table, "v(xdut.x)")
-    lag = 1e3 * (measure.held_level(time, x, 8e-6, 10e-6) - measure.held_level(time, x, 20e-6, 22e-6))
+    lag = 1e3 * (measure.held_level(time, x, *HELD_S) - measure.held_level(time, x, 20e-6, 22e-6))
 
-    figure("powerdown_mv", 1e3 * powerdown)
-    figure("powerup_mv", powerup)
-    figure("after_ramp_mv", after_ramp)
-    figure("release_mv", release)
+    ramp_out = {
+        "powerup_mv": error_at(out, POWER_UP_S + SETTLE_S),
+        "after_ramp_mv": error_at(out, RAMP_END_S + SETTLE_S),
+        "hgen_mv": error_at(out, HGEN_RISE_S + SETTLE_S),
+        "check_mv": error_at(out, CHECK_END_S + SETTLE_S),
+        "release_mv": release,
+    }
+    ramp_hg = {
+        "hg_powerup_mv": error_at(hg_out, POWER_UP_S + SETTLE_S),
+        "hg_after_ramp_mv": error_at(hg_out, RAMP_END_S + SETTLE_S),
+        "hg_hgen_mv": error_at(hg_out, HGEN_RISE_S + SETTLE_S),
+        "hg_check_mv": error_at(hg_out, CHECK_END_S + CHECK_RESET_S),
+        "hg_release_mv": hg_release,
+    }
+    figure("powerdown_mv", 1e3 * measure.peak_level(time, out, 0.2e-6, POWER_UP_S))
+    figure("hg_powerdown_mv", 1e3 * measure.peak_level(time, hg_out, 0.2e-6, POWER_UP_S))
+    for name, value in {**ramp_out, **ramp_hg}.items():
+        figure(name, value)
     figure("buffer_delay_ns", delay * 1e9)
+    figure("hg_buffer_delay_ns", hg_delay * 1e9)
     figure("loop_lag_mv", lag)
-    figure("settle_mv", max(powerup, after_ramp, release))
+    figure("hg_reset_ns", 1e9 * reset_time_constant(time, hg - vint, RAMP_END_S, RAMP_END_S + SETTLE_S, 30e-3, 0.3e-3))
+    figure("settle_mv", max(ramp_out.values()))
+    figure("hg_settle_mv", max(ramp_hg.values()))
 
 
 def startup(folder):
@@ -72,6 +131,7 @@ def supply(folder):
     time, current = column(table, "time"), column(table, "idd")
     figure("powerdown_ua", 1e6 * measure.mean_current(time, current, 1e-6, 5e-6))
     figure("idd_ma", 1e3 * measure.mean_current(time, current, 10e-6, 70e-6))
+    figure("idd_hg_off_ma", 1e3 * measure.mean_current(time, current, 70e-6, 130e-6))
 
 
 def trim_resistance(folder):
@@ -94,12 +154,13 @@ def psrr(folder):
     codes = column(table, "code")
     if not np.array_equal(codes, np.arange(64)):
         raise measure.MeasureError("psrr data does not hold codes 0 to 63 in order")
-    rejection = {int(code): measure.rejection_db(ripple) for code, ripple in zip(codes, column(table, "ripple"))}
-    for code in (0, 11, 32, 63):
-        figure(f"psrr_code{code}_db", rejection[code])
-    code, value = measure.worst(rejection, min)
-    figure("worst_code", code)
-    figure("psrr_db", value)
+    for prefix, name in (("", "ripple"), ("hg_", "ripple_hg")):
+        rejection = {int(code): measure.rejection_db(ripple) for code, ripple in zip(codes, column(table, name))}
+        for code in (0, 11, 32, 63):
+            figure(f"{prefix}psrr_code{code}_db", rejection[code])
+        code, value = measure.worst(rejection, min)
+        figure(f"{prefix}worst_code", code)
+        figure(f"{prefix}psrr_db", value)
 
 
 def loop(folder, name):
@@ -121,6 +182,7 @@ def loop(folder, name):
 def stability(folder):
     loop(folder, "ota")
     loop(folder, "buffer")
+    loop(folder, "buffer_hg")
 
 
 BENCHES = {"inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,

@@ -6,7 +6,7 @@ import sys
 import cosim
 import measure
 
-STOP_S = 330e-6   # release, search of about 280 us at tt, 2 us of reset, 2 us and 128 clocks of ramp
+STOP_S = 330e-6   # release, search and check trial of about 300 us at start code 15, reset, 2 us and 128 clocks of ramp
 
 
 def main():
@@ -14,7 +14,7 @@ def main():
     try:
         cosim.write_spiceinit(folder)
         vvp = cosim.compile_rtl(folder)
-        cpu, reversals = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, vvp=vvp.name))
+        cpu, reversals = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, start_code=15, vvp=vvp.name))
         figures = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"whole: {error}")
