@@ -24,11 +24,12 @@ def inl128(folder):
     figure("hg_inl_mv", measure.inl_mv(time, column(table, "v(ramp_hg)"), start=7e-6))
 
 
-# Start bench events: power-up at 1 us; ramp A released at 10 us and reset at 61.2 us; hgen rising at
-# 65 us in that reset; code 0 from 68 us, ramp B from 70 us and the return to code 15 at 108.4 us.
+# Start bench events: power-up at 1 us; ramp A released at 10 us and reset at 61.2 us; hgen falling at
+# 63.5 us and rising at 65 us in that reset; code 0 from 68 us, ramp B from 70 us and the return to code 15 at 108.4 us.
 POWER_UP_S = 1e-6
 RELEASE_S = 10e-6
 RAMP_END_S = 61.2e-6
+HGEN_FALL_S = 63.5e-6
 HGEN_RISE_S = 65e-6
 CHECK_END_S = 108.4e-6
 HELD_S = (8e-6, 10e-6)
@@ -102,7 +103,9 @@ def start(folder):
         "hg_release_mv": hg_release,
     }
     figure("powerdown_mv", 1e3 * measure.peak_level(time, out, 0.2e-6, POWER_UP_S))
-    figure("hg_powerdown_mv", 1e3 * measure.peak_level(time, hg_out, 0.2e-6, POWER_UP_S))
+    # ramp_hg is pulled down both in power-down and while hgen alone is low
+    figure("hg_powerdown_mv", 1e3 * max(measure.peak_level(time, hg_out, 0.2e-6, POWER_UP_S),
+                                        measure.peak_level(time, hg_out, HGEN_FALL_S + 1e-6, HGEN_RISE_S)))
     for name, value in {**ramp_out, **ramp_hg}.items():
         figure(name, value)
     figure("buffer_delay_ns", delay * 1e9)
