@@ -17,11 +17,11 @@ Xc2_6 hg avss cap_cmim w=36.39u l=36.39u ; 7.7 fF under C1's unit, so six of the
 * The rppd sets the time constant with the divider's 16 pF, so the short switch's spread over the
 * corners hardly moves it. It is as long as the 200 ns limit allows, because hg follows vint's noise
 * below the path's corner and the release freezes three quarters of it.
-Xpath vint path avss rppd w=1u l=38u ; 9.9 kohm at tt, 10.9 kohm wcs at 85 C, 190 ns with 16 pF at ss, 85 C, 3.0 V
+Xpath vint path avss rppd w=1u l=33u ; 8.6 kohm at tt, 9.5 kohm wcs at 85 C, 190 ns with 17.6 pF wcs at ss, 85 C, 3.0 V
 Xswitch path rst hg avss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.8 to 1.2 kohm, little charge on hg
-* The rppd side of the switch is high impedance for a fast edge, so nearly all of its channel charge lands
-* on hg. The dummy is therefore as large as the switch.
-Xdummy hg rstb hg avss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; equal to the switch
+* The rppd side of the switch is high impedance for a fast edge, so most of its channel charge lands on
+* hg. A half-size dummy left -0.23 mV on hg at tt and a full-size one +0.16 mV.
+Xdummy hg rstb hg avss sg13_hv_nmos w=1.6u l=0.45u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 0.8 of the switch cancels its charge at tt
 
 * estimated wire load
 Cwire_hg hg avss 20f ; hg to the second buffer, between avss shields

@@ -147,6 +147,21 @@ def mean_current(time, current, start, stop):
     return float(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
 
 
+# NOISE
+
+def band_rms(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from low to high, trapezoids on the sweep's points."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if low < frequency[0] or high > frequency[-1] or high <= low:
+        raise MeasureError(f"band {low:.4g}..{high:.4g} Hz lies outside the sweep {frequency[0]:.4g}..{frequency[-1]:.4g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    power = np.interp(grid, frequency, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
 # TRIM
 
 def trim_figures(resistance):

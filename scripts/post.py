@@ -137,6 +137,14 @@ def supply(folder):
     figure("idd_hg_off_ma", 1e3 * measure.mean_current(time, current, 70e-6, 130e-6))
 
 
+def noise(folder):
+    """Noise of both ramps in the band that shows as horizontal lines, from the spectra of the deck."""
+    for prefix, name in (("out", "noise.dat"), ("hg", "noise_hg.dat")):
+        table = read_table(folder / name)
+        figure(f"{prefix}_band_uvrms", 1e6 * measure.band_rms(column(table, "frequency"),
+                                                              column(table, "noise1.onoise_spectrum"), 10e3, 100e3))
+
+
 def trim_resistance(folder):
     """Rtrim at codes 0 to 63 from the deck's excess over the nominal unit count."""
     table = read_table(folder / "trim.dat")
@@ -188,7 +196,7 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
-BENCHES = {"inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
+BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
            "stability": stability}
 
 
