@@ -16,7 +16,7 @@ Xdrive out first avss avss sg13_hv_nmos w=64u l=2u ng=8 ad=12.16p as=14.56p pd=6
 Xsource out ib avdd avdd sg13_hv_pmos w=32u l=4u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; 8 units, 40 uA puts the output pole above the crossover
 
 * COMPENSATION
-Xmiller zero out cap_cmim w=36u l=36u ; 1.9 pF, gm1/Cc sets the ramp's lag at release, 0.23 mV at 20 V/ms
-Xzero zero first avss rppd w=1u l=26u ; LHP zero near the output pole, 80 deg or more at every corner and crossing
+Xmiller zero out cap_cmim w=42u l=42u ; 2.6 pF, keeps 64 deg at ff_hot with the 3 pF divider on vint (stability bench, divider added), start error under 0.3 mV (start bench)
+Xzero zero first avss rppd w=1u l=32u ; LHP zero, 32u gives the most margin at ff_hot with the divider (28u and 34u give less)
 
 .ends ota
