@@ -3,10 +3,10 @@ import os
 import klayout.db as db
 
 # COMPENSATION SIZES
-MILLER_W = 36.0  # cap_cmim w (um)
-MILLER_L = 36.0  # cap_cmim l (um)
+MILLER_W = 42.0  # cap_cmim w (um)
+MILLER_L = 42.0  # cap_cmim l (um)
 ZERO_W = 1.0     # rppd w (um)
-ZERO_L = 26.0    # rppd l (um)
+ZERO_L = 32.0    # rppd l (um)
 
 # OUTPUT STAGE
 DRIVE_W = 64.0      # Xdrive w (um)
