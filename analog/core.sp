@@ -1,7 +1,7 @@
 .subckt core avdd avss vs vlo x ota_out vint ib t0b t1b t2b t3b t4b t5b rst rstb
 * ota_out and vint are joined in the level above, so that the stability bench can open the loop between them.
 Xamp avdd avss vs x ota_out ib ota
-Xtrim x vlo avss t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b trimres
+Xtrim x vlo avss t0b t1b t2b t3b t4b t5b trimres
 Xcint x vint intcap
 Xreset x vint rst rstb avss rstsw
 .ends core
