@@ -33,6 +33,12 @@ echo "out_uvrms = $&out_uvrms"
 wrdata noise.dat noise1.onoise_spectrum
 destroy all
 
+* Again with a summary interval, which lists each device's integrated share but spoils the spectrum.
+noise v(ramp_out) Vavdd dec 50 10k 1Meg 1000
+setplot noise2
+print all > contributions.dat
+destroy all
+
 noise v(ramp_hg) Vavdd dec 50 10k 1Meg
 setplot noise2
 let hg_uvrms = onoise_total * 1e6

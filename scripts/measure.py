@@ -1,6 +1,7 @@
 """Figures of the skiramp benches, computed from the data that the decks write."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -160,6 +161,52 @@ def band_rms(frequency, density, low, high):
     grid = np.concatenate(([low], frequency[inside], [high]))
     power = np.interp(grid, frequency, density ** 2)
     return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def noise_shares(text, blocks):
+    """RMS output noise of each block from ngspice's integrated list ("onoise_total_DEVICE = V").
+
+    A device's generators follow as DEVICE_GENERATOR lines, and a device is counted as the sum of its
+    generators where it has any: the OSDI devices' own total lines do not hold their output noise. Every
+    device must fall in exactly one block, and the blocks must add up to the total.
+    """
+    entries, total = [], None
+    for line in text.splitlines():
+        match = re.match(r"\s*onoise_total(?:_(?:[a-z]\.)?(\S.*?))?\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable noise line {line.strip()!r}") from None
+        if match.group(1) is None:
+            total = value
+        else:
+            entries.append((match.group(1), value))
+    if total is None or not entries:
+        raise MeasureError("no integrated noise list")
+    names = {name for name, _ in entries}
+    device_power = {}
+    generators = set()
+    for name, value in entries:
+        parents = [name[:cut] for cut in range(len(name)) if name[cut] == "_" and name[:cut] in names]
+        if parents:
+            generators.add(parents[-1])
+            device_power[parents[-1]] = device_power.get(parents[-1], 0.0) + value ** 2
+    for name, value in entries:
+        if name not in generators and not any(name[:cut] in names for cut in range(len(name)) if name[cut] == "_"):
+            device_power[name] = value ** 2
+    power = dict.fromkeys(blocks, 0.0)
+    for name, value in device_power.items():
+        owners = [block for block, prefix in blocks.items() if name.startswith(prefix)]
+        if len(owners) != 1:
+            if value == 0.0:
+                continue
+            raise MeasureError(f"noise of {name} belongs to {len(owners)} blocks")
+        power[owners[0]] += value
+    if not math.isclose(math.sqrt(sum(power.values())), total, rel_tol=0.01):
+        raise MeasureError(f"block shares add up to {math.sqrt(sum(power.values())):.4g} V, total {total:.4g} V")
+    return {block: math.sqrt(value) for block, value in power.items()}
 
 
 # TRIM

@@ -137,12 +137,23 @@ def supply(folder):
     figure("idd_hg_off_ma", 1e3 * measure.mean_current(time, current, 70e-6, 130e-6))
 
 
+# Blocks of the macro by instance path, for the output noise's shares
+NOISE_BLOCKS = {"core": "xdut.xint.xcore.", "refdac": "xdut.xper.xdac.", "bias": "xdut.xper.xbias.",
+                "buffer": "xdut.xper.xbuf.", "buffer_hg": "xdut.xper.xbufhg.", "hgdiv": "xdut.xper.xdiv.",
+                "comparator": "xdut.xper.xcmp.", "lshift": "xdut.xper.xls", "bench": "r"}
+
+
 def noise(folder):
-    """Noise of both ramps in the band that shows as horizontal lines, from the spectra of the deck."""
+    """Noise of both ramps in the band that shows as horizontal lines, and each block's share of ramp_out's."""
     for prefix, name in (("out", "noise.dat"), ("hg", "noise_hg.dat")):
         table = read_table(folder / name)
         figure(f"{prefix}_band_uvrms", 1e6 * measure.band_rms(column(table, "frequency"),
                                                               column(table, "noise1.onoise_spectrum"), 10e3, 100e3))
+    path = folder / "contributions.dat"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    for block, value in measure.noise_shares(path.read_text(), NOISE_BLOCKS).items():
+        figure(f"share_{block}_uvrms", 1e6 * value)
 
 
 def trim_resistance(folder):
