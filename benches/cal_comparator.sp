@@ -34,11 +34,11 @@ Vwinhg winhg 0 pwl(0 0 31.5u 0 31.50015u {vdd_lv})
 Vin vin 0 pwl(0 0.46 3u 0.46 8u 0.56 8.5u 0.56 13.5u 0.46 14u 0.46 24u 0.56 24.1u 0.56 25u 0.98 26u 0.98 31u 1.08)
 
 .control
-save v(ramp_out) v(cmp) v(vwin) v(dvdd)
+save v(ramp_out) v(cmp) v(xper.vwin) v(dvdd)
 * With a 10 ns step limit one mismatch sample stalled at the 1024 mV trip.
 tran 5n 33u 0 5n
 set wr_vecnames
 set wr_singlescale
-wrdata comparator.dat v(ramp_out) v(cmp) v(vwin) v(dvdd)
+wrdata comparator.dat v(ramp_out) v(cmp) v(xper.vwin) v(dvdd)
 .endc
 .end

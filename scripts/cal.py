@@ -118,7 +118,7 @@ def block_data(folder):
 
     comparator = measure.read_table(folder / "comparator.dat")
     time = measure.column(comparator, "time")
-    tap = {name: measure.level_at(time, measure.column(comparator, "v(vwin)"), instant)
+    tap = {name: measure.level_at(time, measure.column(comparator, "v(xper.vwin)"), instant)
            for name, instant in TAP_TIMES.items()}
     threshold = 0.5 * measure.column(comparator, "v(dvdd)")[0]
     trips, delay = comparator_parameters(time, measure.column(comparator, "v(ramp_out)"),
