@@ -1,10 +1,10 @@
-// Power-up search of the skiramp model on block data, then one ramp of 2 us and 1024 clocks at the chosen code.
+// Power-up search of the skiramp model with ramp_hg on, then one ramp of 2 us and 1024 clocks at the chosen code.
 `timescale 1ns/1ps
 
 module cal_search;
 
   localparam real PERIOD = 50.0;
-  localparam int  SEARCH_LIMIT = 40000;   // clocks, above eight timed-out trials
+  localparam int  SEARCH_LIMIT = 40000;   // clocks, above nine timed-out trials
   localparam int  RAMP_CLOCKS = 1070;     // 2 us of start, 1024 clocks and a few to spare
 
   logic clk = 1'b0;
@@ -14,13 +14,14 @@ module cal_search;
   logic [3:0] start_code;
   logic       cal_busy, cal_done, cal_fail;
   logic [5:0] trim_code;
-  logic [9:0] cal_count;
-  real        ramp_out;
+  logic [9:0] cal_count, cal_count_hg;
+  logic       cal_fail_hg;
+  real        ramp_out, ramp_hg;
 
   // ramp_run is high from power-up, so the ramp starts as soon as the search ends
   skiramp_model dut (
-    .clk, .rst_n, .ramp_run(1'b1), .start_code, .cal_req(1'b0), .trim_force(1'b0), .trim_in(6'd0),
-    .cal_busy, .cal_done, .cal_fail, .trim_code, .cal_count, .ramp_out
+    .clk, .rst_n, .ramp_run(1'b1), .start_code, .cal_req(1'b0), .trim_force(1'b0), .trim_in(6'd0), .hg_en(1'b1),
+    .cal_busy, .cal_done, .cal_fail, .trim_code, .cal_count, .cal_count_hg, .cal_fail_hg, .ramp_out, .ramp_hg
   );
 
   initial begin
@@ -52,10 +53,10 @@ module cal_search;
     file = $fopen(ramp_path, "w");
     if (file == 0)
       $fatal(1, "cal_search: cannot write %s", ramp_path);
-    $fdisplay(file, "time ramp_out");
+    $fdisplay(file, "time ramp_out ramp_hg");
     #(dut.analog.STEP_NS / 2 + 0.001);
     for (int n = 0; n < RAMP_CLOCKS; n++) begin
-      $fdisplay(file, "%.6e %.9e", 1e-9 * dut.analog.last_ns, ramp_out);
+      $fdisplay(file, "%.6e %.9e %.9e", 1e-9 * dut.analog.last_ns, ramp_out, ramp_hg);
       #(PERIOD);
     end
     $fclose(file);
@@ -64,6 +65,8 @@ module cal_search;
     $display("count = %0d", cal_count);
     $display("done = %0d", cal_done);
     $display("fail = %0d", cal_fail);
+    $display("count_hg = %0d", cal_count_hg);
+    $display("fail_hg = %0d", cal_fail_hg);
     $display("search_us = %.3f", 1e-3 * release_ns);
     $display("release_s = %.9e", 1e-9 * release_ns);
     $display("outside_table = %0d", dut.analog.outside_table);

@@ -3,12 +3,14 @@
 module logic_bench;
 
   localparam real PERIOD = 50.0;
-  localparam int  RUN_LIMIT = 40000;      // clocks, above two searches or eight timed-out trials
+  localparam int  RUN_LIMIT = 40000;      // clocks, above two searches or nine timed-out trials
   localparam int  TIMEOUT_CLOCKS = 2048;
   localparam int  TARGET_COUNT = 512;
   localparam int  COUNT_LOW = 505;
   localparam int  COUNT_HIGH = 519;
   localparam int  COUNT_MAX = 1023;
+  localparam int  RESET_CLOCKS = 40;
+  localparam int  HG_RESET_CLOCKS = 80;   // reset after the check trial
   localparam real TARGET_SLOPE = 20.0e3;  // V/s
 
   // CLOCK, RTL AND MODEL
@@ -21,22 +23,30 @@ module logic_bench;
   logic       cal_req = 1'b0;
   logic       trim_force = 1'b0;
   logic [5:0] trim_in = '0;
+  logic       hg_en = 1'b1;           // every run starts with ramp_hg on
   logic       cmp_out;                // comparator as the RTL sees it
   logic       cmp_model;              // comparator of the model
   logic       cal_busy, cal_done, cal_fail, int_rst, win_sel, cmp_en;
+  logic       hg_on, win_hg, cmp_sel, cal_fail_hg;
   logic [5:0] trim_code;
   logic [3:0] start_sel;
-  logic [9:0] cal_count;
-  real        ramp_out;
+  logic [9:0] cal_count, cal_count_hg;
+  real        ramp_out, ramp_hg;
 
   skiramp_ctrl ctrl (
-    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .cmp_out,
-    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count
+    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .hg_en, .cmp_out,
+    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count,
+    .hg_on, .win_hg, .cmp_sel, .cal_count_hg, .cal_fail_hg
   );
 
   skiramp_analog analog (
-    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .ramp_out, .cmp_out(cmp_model)
+    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .hg_on, .win_hg, .cmp_sel, .ramp_out, .ramp_hg,
+    .cmp_out(cmp_model)
   );
+
+  // The comparator's reference sits on the lower tap of the window of the selected ramp
+  logic reference_low;
+  assign reference_low = (cmp_sel === 1'b1) ? (win_sel === 1'b0 && win_hg === 1'b1) : (win_sel === 1'b0);
 
   // CHATTER
   // A 1-0-1 burst over five clocks from the first crossing of every trial. The low lasts one clock, so the
@@ -48,7 +58,7 @@ module logic_bench;
   int   chatter_lows = 0;                 // clock edges that sampled the low of a burst
 
   always @(posedge cmp_model) begin
-    if (chatter && win_sel === 1'b0) begin
+    if (chatter && reference_low) begin
       chatter_bursts++;
       chatter_active = 1'b1;
       chatter_value  = 1'b1;
@@ -66,8 +76,9 @@ module logic_bench;
   // 0.3 V to -70 uV at 1.6 V. Its comparator offsets of 4 and 6 mV, with 4.5 mV of hysteresis and 92 ns of
   // delay, came from an early comparator deck that ramped too briefly to each tap; they are kept because
   // 2 mV between the taps is a harder case than the 5.1 and 5.1 mV that the cal bench now reads. The
-  // window taps are ideal, because string mismatch belongs to the cal bench. Every other table scales the
-  // typical currents by 1/RC.
+  // window taps are ideal, because string mismatch belongs to the cal bench. For ramp_hg it holds g = 0.25
+  // and an HG buffer error falling linearly from 0.20 mV at 0.3 V to 0.15 mV at 0.8 V. Every other table
+  // scales the typical currents by 1/RC, and GAIN_OFF replaces g.
   localparam string TYPICAL_TABLE = "tests/cases/logic_blocks_tt.dat";
   localparam real RC_LOW = 0.75;
   localparam real RC_HIGH = 1.25;
@@ -75,6 +86,8 @@ module logic_bench;
   localparam real RC_TIE = 0.9948;        // from start code 15, k = 23 and k + 1 read 510 and 514
   localparam real RC_FAST = 0.60;
   localparam real RC_SLOW = 2.50;
+  localparam real GAIN_OFF = 0.255;       // g 2% high, which shortens the check count by 2%
+  localparam int  HG_COUNT_SPREAD = 4;    // half a trim step and the 2 mV between the taps' offsets
 
   // Kept counts at the edges of the 505 to 519 window, from start code 15
   localparam real RC_COUNT_519 = 1.2610;  // code 0
@@ -83,6 +96,7 @@ module logic_bench;
   localparam real RC_COUNT_504 = 0.7325;
 
   real typical_current [64];
+  real typical_gain;
 
   task automatic load_tables();
     string path;
@@ -91,6 +105,7 @@ module logic_bench;
     analog.load(path);
     for (int code = 0; code < 64; code++)
       typical_current[code] = analog.current[code];
+    typical_gain = analog.gain_hg;
   endtask
 
   task automatic set_rc(input real rc);
@@ -150,45 +165,90 @@ module logic_bench;
     return value < 0.0 ? -value : value;
   endfunction
 
-  task automatic predict(input logic [3:0] start);
-    real start_level, low_level, high_level, low_ns, high_ns;
+  // One trial whose comparator passes two integrator levels, from the release level
+  task automatic predict_trial(input logic [5:0] code, input real from, input real low_level, input real high_level,
+                               output int count, output int length, output int window, output real slope,
+                               output bit close);
+    real low_ns, high_ns;
     int  low_edge, high_edge;
+    close = 1'b0;
+    if (analog.current[code] <= 0.0) begin
+      window = COUNT_MAX + 1;
+      slope  = 0.0;
+      count  = COUNT_MAX;
+      length = TIMEOUT_CLOCKS;
+    end else begin
+      low_ns  = ramp_ns(code, from, low_level) + 1.0e9 * analog.delay_s;
+      high_ns = ramp_ns(code, from, high_level) + 1.0e9 * analog.delay_s;
+      low_edge  = edge_after(low_ns);
+      high_edge = edge_after(high_ns);
+      close  = near_edge(low_ns) || near_edge(high_ns);
+      window = high_edge - low_edge;
+      slope  = 1.0e9 * (high_level - low_level) / (high_ns - low_ns);
+
+      // Two flops of synchronizer, then the stop; a trial that would stop after the timeout reads as slow
+      if (high_edge + 2 > TIMEOUT_CLOCKS) begin
+        count  = COUNT_MAX;
+        length = TIMEOUT_CLOCKS;
+      end else begin
+        count  = window > COUNT_MAX ? COUNT_MAX : window;
+        length = high_edge + 2;
+      end
+    end
+  endtask
+
+  task automatic predict(input logic [3:0] start);
+    real start_level, low_level, high_level, slope;
+    int  count, length, window;
+    bit  close;
     start_level = analog.start_level[start] + analog.ota_offset;
     low_level   = level_at(analog.window_low + analog.offset_low + analog.hysteresis / 2);
     high_level  = level_at(analog.window_high + analog.offset_high + analog.hysteresis / 2);
     window_slope = (high_level - low_level) / (1.0e-9 * TARGET_COUNT * PERIOD);
     for (int code = 0; code < 64; code++) begin
-      predicted_close[code] = 1'b0;
-      if (analog.current[code] <= 0.0) begin
-        predicted_window[code] = COUNT_MAX + 1;
-        predicted_slope[code]  = 0.0;
-        predicted_count[code]  = COUNT_MAX;
-        predicted_length[code] = TIMEOUT_CLOCKS;
-        continue;
-      end
-      low_ns  = ramp_ns(code, start_level, low_level) + 1.0e9 * analog.delay_s;
-      high_ns = ramp_ns(code, start_level, high_level) + 1.0e9 * analog.delay_s;
-      low_edge  = edge_after(low_ns);
-      high_edge = edge_after(high_ns);
-      predicted_close[code] = near_edge(low_ns) || near_edge(high_ns);
-      predicted_window[code] = high_edge - low_edge;
-      predicted_slope[code]  = 1.0e9 * (high_level - low_level) / (high_ns - low_ns);
-
-      // Two flops of synchronizer, then the stop; a trial that would stop after the timeout reads as slow
-      if (high_edge + 2 > TIMEOUT_CLOCKS) begin
-        predicted_count[code]  = COUNT_MAX;
-        predicted_length[code] = TIMEOUT_CLOCKS;
-      end else begin
-        predicted_count[code]  = predicted_window[code] > COUNT_MAX ? COUNT_MAX : predicted_window[code];
-        predicted_length[code] = high_edge + 2;
-      end
+      predict_trial(code, start_level, low_level, high_level, count, length, window, slope, close);
+      predicted_count[code]  = count;
+      predicted_length[code] = length;
+      predicted_window[code] = window;
+      predicted_slope[code]  = slope;
+      predicted_close[code]  = close;
     end
+  endtask
+
+  // CHECK TRIAL PREDICTION
+  // ramp_hg runs from start code 0 across the 384 and 512 mV taps, both with the lower tap's offset.
+  int  check_count;
+  int  check_length;
+  bit  check_close;
+
+  // Integrator level at which ramp_hg reaches a threshold, through hg = V0 + g (v - V0)
+  function automatic real hg_level_at(input real threshold, input real release_level);
+    real level;
+    level = threshold;
+    repeat (4) level = threshold - analog.buffer_hg_offset(level);
+    return release_level + (level - release_level) / analog.gain_hg;
+  endfunction
+
+  task automatic predict_check(input logic [5:0] code);
+    real release_level, low_level, high_level, slope;
+    int  window;
+    release_level = analog.start_level[0] + analog.ota_offset;
+    low_level     = hg_level_at(analog.window_hg + analog.offset_low + analog.hysteresis / 2, release_level);
+    high_level    = hg_level_at(analog.window_low + analog.offset_low + analog.hysteresis / 2, release_level);
+    predict_trial(code, release_level, low_level, high_level, check_count, check_length, window, slope, check_close);
   endtask
 
   // EXPECTED SEARCH
   // The tie rule is the RTL's: the count nearer 512 wins, and k is kept on a tie.
+  localparam int SEARCH_TRIALS = 9;       // six bits, two final trials and the check trial
   int expected_trials;
-  int expected_code [8];
+  int expected_code   [SEARCH_TRIALS];
+  int expected_start  [SEARCH_TRIALS];
+  int expected_count  [SEARCH_TRIALS];
+  int expected_length [SEARCH_TRIALS];
+  bit expected_close  [SEARCH_TRIALS];
+  bit expected_hg     [SEARCH_TRIALS];    // trial timed on ramp_hg
+  bit hg_expected;                        // hg_en when the search starts, so the check trial runs
   int search_kept;                        // k, the code the successive approximation leaves
   int search_code;                        // code after the two final trials
   int best_code;                          // nearest count to 512 over the table, lower code on a tie
@@ -197,24 +257,35 @@ module logic_bench;
     return count > TARGET_COUNT ? count - TARGET_COUNT : TARGET_COUNT - count;
   endfunction
 
-  task automatic expect_search();
+  function automatic bit count_fails(input int count);
+    return count < COUNT_LOW || count > COUNT_HIGH;
+  endfunction
+
+  task automatic expect_trial(input int code, input int start, input bit on_hg);
+    expected_code[expected_trials]   = code;
+    expected_start[expected_trials]  = start;
+    expected_hg[expected_trials]     = on_hg;
+    expected_count[expected_trials]  = on_hg ? check_count : predicted_count[code];
+    expected_length[expected_trials] = on_hg ? check_length : predicted_length[code];
+    expected_close[expected_trials]  = on_hg ? check_close : predicted_close[code];
+    expected_trials++;
+  endtask
+
+  task automatic expect_search(input logic [3:0] start);
     int kept, code;
     kept = 0;
     expected_trials = 0;
     for (int bit_index = 5; bit_index >= 0; bit_index--) begin
       code = kept | (1 << bit_index);
-      expected_code[expected_trials] = code;
-      expected_trials++;
+      expect_trial(code, start, 1'b0);
       if (predicted_count[code] <= TARGET_COUNT)
         kept = code;
     end
-    expected_code[expected_trials] = kept;
-    expected_trials++;
+    expect_trial(kept, start, 1'b0);
     search_kept = kept;
     search_code = kept;
     if (kept != 63) begin
-      expected_code[expected_trials] = kept + 1;
-      expected_trials++;
+      expect_trial(kept + 1, start, 1'b0);
       if (distance(predicted_count[kept + 1]) < distance(predicted_count[kept]))
         search_code = kept + 1;
     end
@@ -222,12 +293,19 @@ module logic_bench;
     for (code = 1; code < 64; code++)
       if (distance(predicted_count[code]) < distance(predicted_count[best_code]))
         best_code = code;
+
+    hg_expected = hg_en;
+    check_count = 0;
+    if (hg_expected) begin
+      predict_check(search_code);
+      expect_trial(search_code, 0, 1'b1);
+    end
   endtask
 
-  // Predicted search for a table and start code
+  // Predicted search for a table, start code and hg_en
   task automatic prepare(input logic [3:0] start);
     predict(start);
-    expect_search();
+    expect_search(start);
   endtask
 
   // TRIAL MONITOR
@@ -240,10 +318,19 @@ module logic_bench;
   int   trial_window [MAX_TRIALS];
   bit   trial_closed [MAX_TRIALS];
   int   trial_length [MAX_TRIALS];
+  bit   trial_hg     [MAX_TRIALS];        // comparator on ramp_hg and the 384 mV tap at the release
+  bit   trial_main   [MAX_TRIALS];        // comparator on ramp_out and the 512 mV tap at the release
   int   window_state;                     // 0 below the low tap, 1 inside the window, 2 past the high tap
-  bit   start_sel_moved;
   int   clock_index = 0;
   int   last_trial_end;                   // clock index of the last int_rst rise in a search
+  int   busy_end;                         // clock index of the last cal_busy fall
+  int   start_sel_moves;                  // in a search, from its first release
+  bit   start_sel_in_ramp;                // start_sel moved while the integrator ran
+  logic [3:0] start_sel_last;
+  int   hg_on_moves;
+  int   hg_on_clock;                      // clock index of the last hg_on move
+  bit   hg_selected;                      // cmp_sel or win_hg seen high
+  bit   ramp_hg_seen;                     // ramp_hg seen away from 0 V
 
   always @(negedge int_rst) begin
     if (monitor_on && cal_busy === 1'b1) begin
@@ -253,6 +340,8 @@ module logic_bench;
         trial_window[trials] = 0;
         trial_closed[trials] = 1'b0;
         trial_length[trials] = 0;
+        trial_hg[trials]     = cmp_sel === 1'b1 && win_hg === 1'b1 && win_sel === 1'b0;
+        trial_main[trials]   = cmp_sel === 1'b0 && win_hg === 1'b0 && win_sel === 1'b0;
       end
       trials++;
       window_state = 0;
@@ -261,9 +350,9 @@ module logic_bench;
 
   always @(posedge cmp_model) begin
     if (monitor_on && cal_busy === 1'b1 && int_rst === 1'b0 && trials > 0) begin
-      if (window_state == 0 && win_sel === 1'b0)
+      if (window_state == 0 && reference_low)
         window_state = 1;
-      else if (window_state == 1 && win_sel === 1'b1) begin
+      else if (window_state == 1 && !reference_low) begin
         window_state = 2;
         if (trials <= MAX_TRIALS)
           trial_closed[trials - 1] = 1'b1;
@@ -285,38 +374,81 @@ module logic_bench;
 
   always @(posedge int_rst) if (monitor_on && cal_busy === 1'b1) last_trial_end = clock_index;
 
-  always @(start_sel) if (monitor_on && cal_busy === 1'b1 && trials > 0) start_sel_moved = 1'b1;
+  always @(negedge cal_busy) if (monitor_on) busy_end = clock_index;
+
+  // Sampled on falling edges, where int_rst has settled after the rising edge that moved start_sel
+  always @(negedge clk) begin
+    if (monitor_on && cal_busy === 1'b1 && trials > 0 && start_sel !== start_sel_last) begin
+      start_sel_moves++;
+      if (int_rst !== 1'b1)
+        start_sel_in_ramp = 1'b1;
+    end
+    start_sel_last = start_sel;
+  end
+
+  always @(hg_on) begin
+    if (monitor_on) begin
+      hg_on_moves++;
+      hg_on_clock = clock_index;
+    end
+  end
+
+  always @(posedge clk) begin
+    if (monitor_on && (cmp_sel !== 1'b0 || win_hg !== 1'b0))
+      hg_selected = 1'b1;
+    if (monitor_on && ramp_hg != 0.0)
+      ramp_hg_seen = 1'b1;
+  end
 
   // UNKNOWN OUTPUTS
-  logic [25:0] outputs;
-  int          x_bits;                    // unknown output bits on clock edges since the last release
+  localparam int OUTPUT_BITS = 40;
+  logic [OUTPUT_BITS - 1:0] outputs;
+  int                       x_bits;       // unknown output bits on clock edges since the last release
 
-  assign outputs = {cal_busy, cal_done, cal_fail, trim_code, start_sel, int_rst, win_sel, cmp_en, cal_count};
+  assign outputs = {cal_busy, cal_done, cal_fail, trim_code, start_sel, int_rst, win_sel, cmp_en, cal_count,
+                    hg_on, win_hg, cmp_sel, cal_count_hg, cal_fail_hg};
 
   always @(posedge clk) begin
     if (monitor_on && rst_n === 1'b1 && ^outputs === 1'bx)
-      for (int i = 0; i < 26; i++)
+      for (int i = 0; i < OUTPUT_BITS; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           x_bits++;
   end
 
+  task automatic clear_monitor();
+    trials = 0;
+    window_state = 0;
+    last_trial_end = 0;
+    busy_end = 0;
+    start_sel_moves = 0;
+    start_sel_in_ramp = 1'b0;
+    hg_on_moves = 0;
+    hg_selected = 1'b0;
+    ramp_hg_seen = 1'b0;
+    x_bits = 0;
+  endtask
+
   // CASES
-  localparam int CASES = 20;
+  localparam int CASES = 27;
   localparam int RESET_VALUES = 0, CODE_TYPICAL = 1, CAL_REQ = 2, CODE_RC_LOW = 3, RUN_AT_SEARCH_END = 4,
                  CODE_RC_HIGH = 5, RELEASE_WITH_RAMP_RUN = 6, FINAL_UPPER = 7, FINAL_TIE = 8, OUT_OF_RANGE = 9,
                  SLOW = 10, STUCK_RAMP = 11, CHATTER = 12, START_CODE_IN_WINDOW = 13, TRIM_FORCE = 14,
                  CODE_BEFORE_RELEASE = 15, CAL_FAIL_519 = 16, CAL_FAIL_520 = 17, CAL_FAIL_505 = 18,
-                 CAL_FAIL_504 = 19;
+                 CAL_FAIL_504 = 19, HG_CHECK = 20, HG_RESET_AFTER_CHECK = 21, HG_GAIN_OFF = 22, HG_OFF = 23,
+                 HG_BETWEEN_RAMPS = 24, HG_DURING_SEARCH = 25, HG_TRIM_FORCE = 26;
 
   string case_name [CASES] = '{"reset_values", "code_typical", "cal_req", "code_rc_low", "run_at_search_end",
                                "code_rc_high", "release_with_ramp_run", "final_upper", "final_tie",
                                "out_of_range", "slow", "stuck_ramp", "chatter", "start_code_in_window",
                                "trim_force", "code_before_release", "cal_fail_519", "cal_fail_520",
-                               "cal_fail_505", "cal_fail_504"};
+                               "cal_fail_505", "cal_fail_504", "hg_check", "hg_reset_after_check",
+                               "hg_gain_off", "hg_off", "hg_between_ramps", "hg_during_search",
+                               "hg_trim_force"};
 
   // Run that holds each case; some runs check more than one case on a search
-  int case_run [CASES] = '{0, 1, 1, 2, 2, 3, 3, 1, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15};
-  localparam int RUNS = 16;
+  int case_run [CASES] = '{0, 1, 1, 2, 2, 3, 3, 1, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 1, 2, 16, 17, 18,
+                           19, 20};
+  localparam int RUNS = 21;
 
   string reason [CASES];
   string note [CASES];
@@ -354,13 +486,17 @@ module logic_bench;
     start_code = start;
     chatter = 1'b0;
     repeat (3) @(negedge clk);
-    trials = 0;
-    window_state = 0;
-    start_sel_moved = 1'b0;
-    last_trial_end = 0;
-    x_bits = 0;
+    clear_monitor();
     #5 rst_n = 1'b1;
     monitor_on = 1'b1;
+  endtask
+
+  // A cal_req pulse between ramps
+  task automatic request_search();
+    clear_monitor();
+    cal_req = 1'b1;
+    @(negedge clk);
+    cal_req = 1'b0;
   endtask
 
   task automatic wait_search_end(input int which);
@@ -388,10 +524,10 @@ module logic_bench;
   // Every trial against the predicted search, then the kept code and its flags. The slope is checked where the
   // trim covers the table, because past the ends of the range the search cannot come within half a step.
   task automatic check_search(input int which, input logic [3:0] start, input bit in_range);
-    int  measured, neighbour, count;
+    int  measured, neighbour, count, hold;
     real error, step, limit;
     for (int i = 0; i < expected_trials; i++)
-      expect_true(which, !predicted_close[expected_code[i]],
+      expect_true(which, !expected_close[i],
                   $sformatf("a comparator edge at code %0d lies within 2 ps of a clock edge", expected_code[i]));
     expect_true(which, search_code == best_code,
                 $sformatf("the search can reach code %0d, the best of the table is %0d", search_code, best_code));
@@ -399,25 +535,46 @@ module logic_bench;
     for (int i = 0; i < trials && i < expected_trials && i < MAX_TRIALS; i++) begin
       expect_true(which, trial_code[i] == expected_code[i],
                   $sformatf("trial %0d ran code %0d, expected %0d", i, trial_code[i], expected_code[i]));
-      expect_true(which, trial_start[i] == start, $sformatf("trial %0d started at code %0d", i, trial_start[i]));
+      expect_true(which, trial_start[i] == expected_start[i],
+                  $sformatf("trial %0d started at code %0d, expected %0d", i, trial_start[i], expected_start[i]));
+      expect_true(which, expected_hg[i] ? trial_hg[i] : trial_main[i],
+                  $sformatf("trial %0d not released on %s", i, expected_hg[i] ? "ramp_hg and the 384 mV tap" :
+                            "ramp_out and the 512 mV tap"));
       measured = trial_closed[i] ? trial_window[i] : COUNT_MAX + 1;
       if (measured > COUNT_MAX || trial_length[i] >= TIMEOUT_CLOCKS)
         measured = COUNT_MAX;
-      expect_true(which, measured == predicted_count[trial_code[i]],
+      expect_true(which, measured == expected_count[i],
                   $sformatf("trial %0d at code %0d counted %0d, the table gives %0d", i, trial_code[i], measured,
-                            predicted_count[trial_code[i]]));
-      expect_true(which, trial_length[i] == predicted_length[trial_code[i]],
+                            expected_count[i]));
+      expect_true(which, trial_length[i] == expected_length[i],
                   $sformatf("trial %0d at code %0d ran %0d clocks, expected %0d", i, trial_code[i],
-                            trial_length[i], predicted_length[trial_code[i]]));
+                            trial_length[i], expected_length[i]));
     end
-    expect_true(which, !start_sel_moved, "start_sel moved during the search");
+
+    // start_sel leaves the start code only for the check trial, and only while the integrator is in reset
+    expect_true(which, !start_sel_in_ramp, "start_sel moved while the integrator ran");
+    expect_true(which, start_sel_moves == (hg_expected && start != 0 ? 2 : 0),
+                $sformatf("start_sel moved %0d times during the search", start_sel_moves));
+    expect_true(which, start_sel === start,
+                $sformatf("start_sel %0d after the search, expected %0d", start_sel, start));
+    hold = hg_expected ? HG_RESET_CLOCKS : RESET_CLOCKS;
+    expect_true(which, busy_end - last_trial_end == hold,
+                $sformatf("cal_busy fell %0d clocks after the last trial, expected %0d", busy_end - last_trial_end,
+                          hold));
 
     count = predicted_count[best_code];
     expect_true(which, trim_code == best_code, $sformatf("kept code %0d, expected %0d", trim_code, best_code));
     expect_true(which, cal_count == count, $sformatf("cal_count %0d, expected %0d", cal_count, count));
     expect_true(which, cal_done === 1'b1, "cal_done low");
-    expect_true(which, cal_fail === (count < COUNT_LOW || count > COUNT_HIGH),
+    expect_true(which, cal_fail === count_fails(count),
                 $sformatf("cal_fail %b with kept count %0d", cal_fail, count));
+    expect_true(which, hg_on === hg_expected, $sformatf("hg_on %b after a search started with hg_en %b", hg_on,
+                                                         hg_expected));
+    expect_true(which, cal_count_hg == check_count,
+                $sformatf("cal_count_hg %0d, expected %0d", cal_count_hg, check_count));
+    expect_true(which, cal_fail_hg === (hg_expected && count_fails(check_count)),
+                $sformatf("cal_fail_hg %b with check count %0d", cal_fail_hg, check_count));
+    expect_true(which, cmp_sel === 1'b0 && win_hg === 1'b0 && win_sel === 1'b0, "window selects not back at rest");
     expect_true(which, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
 
     // Slope at the kept code, within half the larger step next to it and one count of the slope that reads
@@ -454,12 +611,13 @@ module logic_bench;
     #1;
     expect_true(RESET_VALUES, ^outputs !== 1'bx, "unknown output while rst_n is low");
     expect_true(RESET_VALUES, cal_busy === 1 && cal_done === 0 && cal_fail === 0 && trim_code === 32 &&
-                start_sel === 0 && int_rst === 1 && win_sel === 0 && cmp_en === 0 && cal_count === 0,
+                start_sel === 0 && int_rst === 1 && win_sel === 0 && cmp_en === 0 && cal_count === 0 &&
+                hg_on === 0 && win_hg === 0 && cmp_sel === 0 && cal_count_hg === 0 && cal_fail_hg === 0,
                 "wrong reset value");
     set_rc(1.0);
     reset_dut(1'b0, 1'b0, 6'd0, 4'd5);
     repeat (3) @(negedge clk);
-    expect_true(RESET_VALUES, cal_busy === 1 && cmp_en === 1 && start_sel === 5 && cal_done === 0,
+    expect_true(RESET_VALUES, cal_busy === 1 && cmp_en === 1 && start_sel === 5 && cal_done === 0 && hg_on === 1,
                 "search did not start after release");
     repeat (100) @(negedge clk);
     expect_true(RESET_VALUES, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
@@ -478,6 +636,17 @@ module logic_bench;
     note[FINAL_UPPER] = $sformatf("k %0d reads %0d, k + 1 reads %0d", search_kept, predicted_count[search_kept],
                                   predicted_count[search_kept + 1]);
     report(FINAL_UPPER);
+
+    // The check trial on the typical table reads 512 within the offsets of the two windows
+    check_search(HG_CHECK, 4'd0, 1'b1);
+    expect_true(HG_CHECK, hg_expected && trials == expected_trials && trial_hg[trials - 1],
+                "no check trial on ramp_hg");
+    expect_true(HG_CHECK, distance(cal_count_hg) <= HG_COUNT_SPREAD,
+                $sformatf("cal_count_hg %0d, more than %0d from 512", cal_count_hg, HG_COUNT_SPREAD));
+    expect_true(HG_CHECK, cal_fail_hg === 1'b0, "cal_fail_hg high on the typical table");
+    note[HG_CHECK] = $sformatf("code %0d, cal_count_hg %0d, cal_fail_hg %b, cal_count %0d", trim_code, cal_count_hg,
+                               cal_fail_hg, cal_count);
+    report(HG_CHECK);
     first_code = trim_code;
 
     ramp_run = 1'b1;
@@ -496,11 +665,7 @@ module logic_bench;
     prepare(4'd15);
     expect_true(CAL_REQ, best_code != first_code, "the drifted table gives the same code");
     start_code = 4'd15;
-    trials = 0;
-    x_bits = 0;
-    cal_req = 1'b1;
-    @(negedge clk);
-    cal_req = 1'b0;
+    request_search();
     repeat (2) @(negedge clk);
     expect_true(CAL_REQ, cal_busy === 1'b1, "cal_req between ramps did not start a search");
     expect_true(CAL_REQ, cal_done === 1'b0, "cal_done not cleared");
@@ -510,30 +675,50 @@ module logic_bench;
     report(CAL_REQ);
   endtask
 
-  // ramp_run rises after the first trial and must wait for the end of the search
+  // ramp_run rises after the first trial and must wait for the end of the search. The check trial runs at
+  // start code 0, so the reset after it starts with a 120 mV step of the wipers back to code 15.
   task automatic run_rc_low();
-    int busy_end;
+    int  release_clock;
+    real start_level;
     set_rc(RC_LOW);
     prepare(4'd15);
     reset_dut(1'b0, 1'b0, 6'd0, 4'd15);
     @(negedge win_sel);
     ramp_run = 1'b1;
     wait (cal_done === 1'b1);
+    #1;
+    expect_true(HG_RESET_AFTER_CHECK,
+                trials == expected_trials && trial_hg[trials - 1] && trial_start[trials - 1] == 0,
+                "the search did not end with the check trial at start code 0");
+    expect_true(HG_RESET_AFTER_CHECK, int_rst === 1'b1 && start_sel === 4'd15 && cmp_sel === 1'b0,
+                $sformatf("after the check trial int_rst %b, start_sel %0d, cmp_sel %b", int_rst, start_sel,
+                          cmp_sel));
     while (cal_busy !== 1'b0) begin
       @(posedge clk);
       #1;
-      if (cal_busy === 1'b1)
+      if (cal_busy === 1'b1) begin
         expect_true(RUN_AT_SEARCH_END, int_rst === 1'b1, "int_rst fell before cal_busy");
+        expect_true(HG_RESET_AFTER_CHECK, start_sel === 4'd15, $sformatf("start_sel %0d in the reset", start_sel));
+      end
     end
-    busy_end = clock_index;
-    expect_true(RUN_AT_SEARCH_END, busy_end - last_trial_end >= 40,
-                $sformatf("reset held %0d clocks after the last trial", busy_end - last_trial_end));
+    release_clock = clock_index;
+    expect_true(RUN_AT_SEARCH_END, release_clock - last_trial_end >= RESET_CLOCKS,
+                $sformatf("reset held %0d clocks after the last trial", release_clock - last_trial_end));
     expect_true(RUN_AT_SEARCH_END, int_rst === 1'b0, "ramp did not start with cal_busy low");
     expect_true(RUN_AT_SEARCH_END, cmp_en === 1'b0, "comparator still powered");
+    expect_true(HG_RESET_AFTER_CHECK, release_clock - last_trial_end == HG_RESET_CLOCKS,
+                $sformatf("reset held %0d clocks after the check trial, expected %0d", release_clock - last_trial_end,
+                          HG_RESET_CLOCKS));
+    start_level = analog.start_level[15] + analog.ota_offset;
+    expect_true(HG_RESET_AFTER_CHECK, magnitude(analog.release_level - start_level) < 1.0e-6,
+                $sformatf("ramp released from %.4f V, expected %.4f V", analog.release_level, start_level));
     check_search(CODE_RC_LOW, 4'd15, 1'b1);
     ramp_run = 1'b0;
+    note[HG_RESET_AFTER_CHECK] = $sformatf("reset held %0d clocks after the check trial",
+                                           release_clock - last_trial_end);
     report(CODE_RC_LOW);
     report(RUN_AT_SEARCH_END);
+    report(HG_RESET_AFTER_CHECK);
   endtask
 
   // Released with ramp_run high, as in normal use
@@ -728,6 +913,132 @@ module logic_bench;
     report(CODE_BEFORE_RELEASE);
   endtask
 
+  // g 2% high shortens ramp_hg's window by 2%, which only the check trial can see
+  task automatic run_hg_gain_off();
+    set_rc(1.0);
+    analog.gain_hg = GAIN_OFF;
+    search_case(HG_GAIN_OFF, 4'd15, 1'b0, 1'b1);
+    expect_true(HG_GAIN_OFF, count_fails(check_count) && cal_fail_hg === 1'b1,
+                $sformatf("check count %0d with cal_fail_hg %b", cal_count_hg, cal_fail_hg));
+    expect_true(HG_GAIN_OFF, cal_fail === 1'b0, "cal_fail high");
+    note[HG_GAIN_OFF] = $sformatf("g %.3f, cal_count_hg %0d, cal_fail_hg %b, cal_count %0d", analog.gain_hg,
+                                  cal_count_hg, cal_fail_hg, cal_count);
+    report(HG_GAIN_OFF);
+  endtask
+
+  // hg_en low from power-up: no check trial, and the search ends as it did without ramp_hg
+  task automatic run_hg_off();
+    set_rc(1.0);
+    hg_en = 1'b0;
+    search_case(HG_OFF, 4'd15, 1'b0, 1'b1);
+    expect_true(HG_OFF, trials == 8, $sformatf("%0d trials, expected 8", trials));
+    expect_true(HG_OFF, hg_on_moves == 0 && !hg_selected, "hg_on, cmp_sel or win_hg went high");
+    expect_true(HG_OFF, !ramp_hg_seen, "ramp_hg left 0 V");
+    short_ramp();
+    expect_true(HG_OFF, hg_on === 1'b0 && !ramp_hg_seen, "ramp_hg on after a ramp with hg_en low");
+    report(HG_OFF);
+  endtask
+
+  // hg_en moves between ramps and during a ramp, and is taken on the first clock after ramp_run falls
+  task automatic run_hg_between_ramps();
+    int fall_clock;
+    set_rc(1.0);
+    prepare(4'd15);
+    reset_dut(1'b0, 1'b0, 6'd0, 4'd15);
+    wait_search_end(HG_BETWEEN_RAMPS);
+    check_search(HG_BETWEEN_RAMPS, 4'd15, 1'b1);
+    note[HG_BETWEEN_RAMPS] = "";
+
+    // Lowered between ramps
+    hg_en = 1'b0;
+    repeat (20) @(negedge clk);
+    expect_true(HG_BETWEEN_RAMPS, hg_on === 1'b1, "hg_en taken outside the reset after a ramp");
+    ramp_run = 1'b1;
+    repeat (30) @(negedge clk);
+    expect_true(HG_BETWEEN_RAMPS, hg_on === 1'b1 && ramp_hg > 0.0, "ramp_hg not running during the ramp");
+    hg_on_moves = 0;
+    fall_clock = clock_index;
+    ramp_run = 1'b0;
+    @(posedge clk);
+    #1;
+    expect_true(HG_BETWEEN_RAMPS, hg_on === 1'b0 && hg_on_moves == 1 && hg_on_clock == fall_clock + 1,
+                $sformatf("hg_on %b after the first clock of the reset, %0d moves", hg_on, hg_on_moves));
+    #(2 * analog.STEP_NS);
+    expect_true(HG_BETWEEN_RAMPS, ramp_hg == 0.0, $sformatf("ramp_hg %.4f V with hg_on low", ramp_hg));
+
+    // Raised during a ramp
+    repeat (40) @(negedge clk);
+    ramp_run = 1'b1;
+    repeat (5) @(negedge clk);
+    hg_en = 1'b1;
+    repeat (30) @(negedge clk);
+    expect_true(HG_BETWEEN_RAMPS, hg_on === 1'b0 && ramp_hg == 0.0, "hg_en taken during a ramp");
+    hg_on_moves = 0;
+    fall_clock = clock_index;
+    ramp_run = 1'b0;
+    @(posedge clk);
+    #1;
+    expect_true(HG_BETWEEN_RAMPS, hg_on === 1'b1 && hg_on_moves == 1 && hg_on_clock == fall_clock + 1,
+                $sformatf("hg_on %b after the first clock of the reset, %0d moves", hg_on, hg_on_moves));
+    repeat (3) @(negedge clk);
+    expect_true(HG_BETWEEN_RAMPS, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
+    report(HG_BETWEEN_RAMPS);
+  endtask
+
+  // hg_en moved inside a search changes nothing until a ramp ends; a new search clears the last check count
+  task automatic run_hg_during_search();
+    set_rc(1.0);
+    prepare(4'd15);
+    reset_dut(1'b0, 1'b0, 6'd0, 4'd15);
+    @(posedge win_sel);
+    repeat (100) @(negedge clk);
+    hg_en = 1'b0;
+    wait_search_end(HG_DURING_SEARCH);
+    check_search(HG_DURING_SEARCH, 4'd15, 1'b1);
+    expect_true(HG_DURING_SEARCH, hg_on_moves == 1, $sformatf("hg_on moved %0d times in the search", hg_on_moves));
+    short_ramp();
+    expect_true(HG_DURING_SEARCH, hg_on === 1'b0, "hg_en low not taken after a ramp");
+
+    // Started with hg_en low, raised inside the search
+    prepare(4'd15);
+    request_search();
+    repeat (2) @(negedge clk);
+    expect_true(HG_DURING_SEARCH, cal_busy === 1'b1 && cal_count_hg == 0 && cal_fail_hg === 1'b0,
+                $sformatf("cal_count_hg %0d at the start of a search", cal_count_hg));
+    @(posedge win_sel);
+    repeat (100) @(negedge clk);
+    hg_en = 1'b1;
+    wait_search_end(HG_DURING_SEARCH);
+    check_search(HG_DURING_SEARCH, 4'd15, 1'b1);
+    expect_true(HG_DURING_SEARCH, hg_on_moves == 0 && !hg_selected, "hg_en taken inside the search");
+    report(HG_DURING_SEARCH);
+  endtask
+
+  // A forced load takes hg_en, runs no check trial and clears the last check count. hg_on is low before
+  // the load, so that the load must take hg_en itself.
+  task automatic run_hg_trim_force();
+    set_rc(1.0);
+    search_case(HG_TRIM_FORCE, 4'd15, 1'b0, 1'b1);
+    expect_true(HG_TRIM_FORCE, cal_count_hg != 0, "no check count before the forced load");
+    hg_en = 1'b0;
+    short_ramp();
+    expect_true(HG_TRIM_FORCE, hg_on === 1'b0 && cal_count_hg != 0, "hg_en low not taken after a ramp");
+    hg_en = 1'b1;
+    trim_force = 1'b1;
+    trim_in = 6'd45;
+    request_search();
+    wait_search_end(HG_TRIM_FORCE);
+    expect_true(HG_TRIM_FORCE, trials == 0, $sformatf("%0d trials ran", trials));
+    expect_true(HG_TRIM_FORCE, !hg_selected, "cmp_sel or win_hg went high");
+    expect_true(HG_TRIM_FORCE, trim_code == 45 && cal_done === 1'b1, "forced code not loaded");
+    expect_true(HG_TRIM_FORCE, cal_count_hg == 0 && cal_fail_hg === 1'b0,
+                $sformatf("cal_count_hg %0d and cal_fail_hg %b after the forced load", cal_count_hg, cal_fail_hg));
+    expect_true(HG_TRIM_FORCE, hg_on === 1'b1, "hg_on low with hg_en high");
+    expect_true(HG_TRIM_FORCE, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
+    note[HG_TRIM_FORCE] = "";
+    report(HG_TRIM_FORCE);
+  endtask
+
   // Each run has a clock limit, so a hung run fails its cases and the rest still run.
   task automatic run(input int which);
     fork
@@ -749,6 +1060,11 @@ module logic_bench;
           13: run_count_edge(CAL_FAIL_520, RC_COUNT_520, 0, 520);
           14: run_count_edge(CAL_FAIL_505, RC_COUNT_505, 63, 505);
           15: run_count_edge(CAL_FAIL_504, RC_COUNT_504, 63, 504);
+          16: run_hg_gain_off();
+          17: run_hg_off();
+          18: run_hg_between_ramps();
+          19: run_hg_during_search();
+          20: run_hg_trim_force();
           default: ;
         endcase
       end
@@ -759,6 +1075,8 @@ module logic_bench;
     disable fork;
     chatter = 1'b0;
     chatter_active = 1'b0;
+    hg_en = 1'b1;
+    analog.gain_hg = typical_gain;
     for (int i = 0; i < CASES; i++)
       if (case_run[i] == which && !reported[i]) begin
         expect_true(i, 1'b0, $sformatf("no end within %0d clocks", RUN_LIMIT));

@@ -15,6 +15,7 @@ module logic_reset;
   logic       cal_req;
   logic       trim_force;
   logic [5:0] trim_in;
+  logic       hg_en;
   logic       cmp_unknown = 1'b1;       // holds cmp_out unknown whatever the model does
   logic       cmp_model;
   logic       cmp_out;
@@ -32,32 +33,41 @@ module logic_reset;
 
   // RTL AND MODEL
   logic       cal_busy, cal_done, cal_fail, int_rst, win_sel, cmp_en;
+  logic       hg_on, win_hg, cmp_sel, cal_fail_hg;
   logic [5:0] trim_code;
   logic [3:0] start_sel;
-  logic [9:0] cal_count;
-  real        ramp_out;
+  logic [9:0] cal_count, cal_count_hg;
+  real        ramp_out, ramp_hg;
 
   skiramp_ctrl ctrl (
-    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .cmp_out,
-    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count
+    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .hg_en, .cmp_out,
+    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count,
+    .hg_on, .win_hg, .cmp_sel, .cal_count_hg, .cal_fail_hg
   );
 
   skiramp_analog analog (
-    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .ramp_out, .cmp_out(cmp_model)
+    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .hg_on, .win_hg, .cmp_sel, .ramp_out, .ramp_hg,
+    .cmp_out(cmp_model)
   );
 
-  // UNKNOWN OUTPUTS
-  logic [25:0] outputs;
-  bit          counting = 1'b0;
-  int          x_outputs = 0;
-  int          edges = 0;
+  // The full search must reach the check trial, so that its outputs are seen switching
+  bit check_trial_seen = 1'b0;
+  always @(posedge cmp_sel) check_trial_seen = 1'b1;
 
-  assign outputs = {cal_busy, cal_done, cal_fail, trim_code, start_sel, int_rst, win_sel, cmp_en, cal_count};
+  // UNKNOWN OUTPUTS
+  localparam int OUTPUT_BITS = 40;
+  logic [OUTPUT_BITS - 1:0] outputs;
+  bit                       counting = 1'b0;
+  int                       x_outputs = 0;
+  int                       edges = 0;
+
+  assign outputs = {cal_busy, cal_done, cal_fail, trim_code, start_sel, int_rst, win_sel, cmp_en, cal_count,
+                    hg_on, win_hg, cmp_sel, cal_count_hg, cal_fail_hg};
 
   always @(posedge clk or negedge clk) begin
     if (counting) begin
       edges++;
-      for (int i = 0; i < 26; i++)
+      for (int i = 0; i < OUTPUT_BITS; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           x_outputs++;
     end
@@ -70,6 +80,7 @@ module logic_reset;
     cal_req = 1'bx;
     trim_force = 1'bx;
     trim_in = 'x;
+    hg_en = 1'bx;
     cmp_unknown = 1'b1;
   endtask
 
@@ -79,22 +90,26 @@ module logic_reset;
     cal_req = $random(seed);
     trim_force = $random(seed);
     trim_in = $random(seed);
+    hg_en = $random(seed);
   endtask
 
-  // Inputs that a search accepts, the rest random
+  // Inputs that a search accepts, with its check trial on ramp_hg, the rest random
   task automatic search_inputs();
     random_values();
     cal_req = 1'b0;
     trim_force = 1'b0;
+    hg_en = 1'b1;
     cmp_unknown = 1'b0;
   endtask
 
-  // ramp_run, start_code and trim_in move on every falling edge while the search runs, and cal_req stays low
+  // ramp_run, start_code, trim_in and hg_en move on every falling edge while the search runs, and cal_req
+  // stays low
   always @(negedge clk) begin
     if (random_inputs) begin
       ramp_run = $random(seed);
       start_code = $random(seed);
       trim_in = $random(seed);
+      hg_en = $random(seed);
     end
   end
 
@@ -141,6 +156,8 @@ module logic_reset;
     end
     if (!(cal_busy === 1'b0 && cal_done === 1'b1))
       $fatal(1, "logic_reset: the search did not end within %0d clocks", SEARCH_LIMIT);
+    if (!check_trial_seen)
+      $fatal(1, "logic_reset: the search ran no check trial on ramp_hg");
     repeat (50) @(negedge clk);
     counting = 1'b0;
 

@@ -8,13 +8,18 @@ module skiramp_analog (
   input  logic [3:0] start_sel,
   input  logic       win_sel,
   input  logic       cmp_en,
+  input  logic       hg_on,
+  input  logic       win_hg,
+  input  logic       cmp_sel,
   output real        ramp_out,
+  output real        ramp_hg,
   output logic       cmp_out
 );
 
   // BLOCK DATA, SI units, loaded from a file written by the cal bench
   localparam real LEVEL_CENTRE = 0.9;   // level at which current[] is given
   localparam int  BUFFER_POINTS = 256;
+  localparam int  OUT = 0, HG = 1;     // buffer of ramp_out, buffer of ramp_hg
 
   real current [64];          // Rtrim current per code at LEVEL_CENTRE
   real capacitance;
@@ -22,18 +27,20 @@ module skiramp_analog (
   real start_level [16];      // start wiper per start code
   real ota_offset;
   real window_low, window_high;
+  real window_hg;             // 384 mV tap
   real offset_low, offset_high;
   real hysteresis;
   real delay_s;
-  real buffer_in [BUFFER_POINTS];
-  real buffer_error [BUFFER_POINTS];
-  int  buffer_points = 0;
-  int  outside_table = 0;     // buffer error asked for outside its sweep
+  real gain_hg;               // hg = V0 + g (v - V0) after release
+  real buffer_in [2][BUFFER_POINTS];
+  real buffer_error [2][BUFFER_POINTS];
+  int  buffer_points [2] = '{0, 0};
+  int  outside_table = 0;     // either buffer's error asked for outside its sweep
   logic loaded = 1'b0;
 
-  // One "key value" or "key index value" line each; buffer lines hold an input level and its error.
+  // One "key value" or "key index value" line each; buffer and buffer_hg lines hold an input level and its error.
   task automatic load(input string path);
-    int          file, index, seen, currents, starts;
+    int          file, index, seen, currents, starts, buffer, points;
     real         value, error;
     logic [95:0] key;
     file = $fopen(path, "r");
@@ -42,7 +49,7 @@ module skiramp_analog (
     seen = 0;
     currents = 0;
     starts = 0;
-    buffer_points = 0;
+    buffer_points = '{0, 0};
     while ($fscanf(file, "%s", key) == 1) begin
       if (key == "current" || key == "start") begin
         if ($fscanf(file, "%d %f", index, value) != 2)
@@ -55,14 +62,16 @@ module skiramp_analog (
           starts++;
         end else
           $fatal(1, "model: %s: %0s %0d out of order", path, key, index);
-      end else if (key == "buffer") begin
-        if ($fscanf(file, "%f %f", value, error) != 2 || buffer_points == BUFFER_POINTS)
-          $fatal(1, "model: %s: buffer point %0d unreadable", path, buffer_points);
-        if (buffer_points > 0 && value <= buffer_in[buffer_points - 1])
-          $fatal(1, "model: %s: buffer sweep not increasing at point %0d", path, buffer_points);
-        buffer_in[buffer_points] = value;
-        buffer_error[buffer_points] = error;
-        buffer_points++;
+      end else if (key == "buffer" || key == "buffer_hg") begin
+        buffer = (key == "buffer_hg") ? HG : OUT;
+        points = buffer_points[buffer];
+        if ($fscanf(file, "%f %f", value, error) != 2 || points == BUFFER_POINTS)
+          $fatal(1, "model: %s: %0s point %0d unreadable", path, key, points);
+        if (points > 0 && value <= buffer_in[buffer][points - 1])
+          $fatal(1, "model: %s: %0s sweep not increasing at point %0d", path, key, points);
+        buffer_in[buffer][points] = value;
+        buffer_error[buffer][points] = error;
+        buffer_points[buffer] = points + 1;
       end else begin
         if ($fscanf(file, "%f", value) != 1)
           $fatal(1, "model: %s: %0s has no value", path, key);
@@ -77,6 +86,8 @@ module skiramp_analog (
           "offset_high": begin offset_high = value; seen |= 1 << 7; end
           "hysteresis":  begin hysteresis = value;  seen |= 1 << 8; end
           "delay":       begin delay_s = value;     seen |= 1 << 9; end
+          "gain_hg":     begin gain_hg = value;     seen |= 1 << 10; end
+          "window_hg":   begin window_hg = value;   seen |= 1 << 11; end
           default: $fatal(1, "model: %s: unknown key %0s", path, key);
         endcase
       end
@@ -84,11 +95,11 @@ module skiramp_analog (
     if (!$feof(file))
       $fatal(1, "model: %s: unreadable line", path);
     $fclose(file);
-    if (seen != 10'h3ff || currents != 64 || starts != 16 || buffer_points < 2)
-      $fatal(1, "model: %s: data missing (keys %h, %0d currents, %0d starts, %0d buffer points)",
-             path, seen, currents, starts, buffer_points);
-    if (capacitance <= 0.0 || delay_s < 0.0 || hysteresis < 0.0)
-      $fatal(1, "model: %s: capacitance, delay or hysteresis out of range", path);
+    if (seen != 12'hfff || currents != 64 || starts != 16 || buffer_points[OUT] < 2 || buffer_points[HG] < 2)
+      $fatal(1, "model: %s: data missing (keys %h, %0d currents, %0d starts, %0d buffer and %0d buffer_hg points)",
+             path, seen, currents, starts, buffer_points[OUT], buffer_points[HG]);
+    if (capacitance <= 0.0 || delay_s < 0.0 || hysteresis < 0.0 || gain_hg <= 0.0 || gain_hg >= 1.0)
+      $fatal(1, "model: %s: capacitance, delay, hysteresis or gain_hg out of range", path);
     loaded = 1'b1;
   endtask
 
@@ -102,23 +113,33 @@ module skiramp_analog (
     return current[code] * level_factor(v) / capacitance;
   endfunction
 
-  function automatic real buffer_offset(input real v);
-    int low, high, middle;
-    if (v < buffer_in[0] || v > buffer_in[buffer_points - 1]) begin
+  // Buffer error e(v) or e_hg(v), interpolated in its sweep
+  function automatic real sweep_error(input int buffer, input real v);
+    int low, high, middle, last;
+    last = buffer_points[buffer] - 1;
+    if (v < buffer_in[buffer][0] || v > buffer_in[buffer][last]) begin
       outside_table++;
-      return v < buffer_in[0] ? buffer_error[0] : buffer_error[buffer_points - 1];
+      return v < buffer_in[buffer][0] ? buffer_error[buffer][0] : buffer_error[buffer][last];
     end
     low = 0;
-    high = buffer_points - 1;
+    high = last;
     while (high - low > 1) begin
       middle = (low + high) / 2;
-      if (buffer_in[middle] < v)
+      if (buffer_in[buffer][middle] < v)
         low = middle;
       else
         high = middle;
     end
-    return buffer_error[low] + (buffer_error[high] - buffer_error[low]) * (v - buffer_in[low]) /
-           (buffer_in[high] - buffer_in[low]);
+    return buffer_error[buffer][low] + (buffer_error[buffer][high] - buffer_error[buffer][low]) *
+           (v - buffer_in[buffer][low]) / (buffer_in[buffer][high] - buffer_in[buffer][low]);
+  endfunction
+
+  function automatic real buffer_offset(input real v);
+    return sweep_error(OUT, v);
+  endfunction
+
+  function automatic real buffer_hg_offset(input real v);
+    return sweep_error(HG, v);
   endfunction
 
   // INTEGRATOR
@@ -126,11 +147,15 @@ module skiramp_analog (
   // last_ns is the time of the present ramp_out.
   localparam real STEP_NS = 5.0;
   real v = 0.0;
+  real hg = 0.0;
+  real release_level = 0.0;   // V0, v when the reset opens
   real last_ns = 0.0;
   real previous_out = 0.0;
+  real previous_hg = 0.0;
 
   always @(negedge int_rst) begin
     v = start_level[start_sel] + ota_offset;
+    release_level = v;
     last_ns = $realtime;
   end
 
@@ -139,6 +164,7 @@ module skiramp_analog (
     forever begin
       real dt, midpoint;
       previous_out = ramp_out;
+      previous_hg = ramp_hg;
       dt = 1e-9 * ($realtime - last_ns);
       if (!loaded || en !== 1'b1)
         v = 0.0;
@@ -149,7 +175,15 @@ module skiramp_analog (
         v = v + dt * rate(trim_code, midpoint);
       end
       last_ns = $realtime;
+
+      // HG divider: hg = V0 + g (v - V0) once the reset opens
+      if (int_rst !== 1'b0)
+        hg = v;
+      else
+        hg = release_level + gain_hg * (v - release_level);
+
       ramp_out = (loaded && en === 1'b1) ? v + buffer_offset(v) : 0.0;
+      ramp_hg = (loaded && en === 1'b1 && hg_on === 1'b1) ? hg + buffer_hg_offset(hg) : 0.0;
       compare();
       #(STEP_NS);
     end
@@ -164,8 +198,13 @@ module skiramp_analog (
   endfunction
 
   task automatic compare();
-    real reference, rising, falling, crossing_ns;
-    reference = win_sel ? window_high + offset_high : window_low + offset_low;
+    real reference, rising, falling, crossing_ns, level, previous;
+    level    = (cmp_sel === 1'b1) ? ramp_hg : ramp_out;
+    previous = (cmp_sel === 1'b1) ? previous_hg : previous_out;
+    if (win_sel)
+      reference = window_high + offset_high;
+    else
+      reference = (win_hg ? window_hg : window_low) + offset_low;
     rising  = reference + hysteresis / 2;
     falling = reference - hysteresis / 2;
     if (cmp_en !== 1'b1 || en !== 1'b1) begin
@@ -173,13 +212,13 @@ module skiramp_analog (
         state = 1'b0;
         cmp_out <= 1'b0;
       end
-    end else if (!state && ramp_out > rising) begin
+    end else if (!state && level > rising) begin
       state = 1'b1;
-      crossing_ns = (previous_out < rising) ? STEP_NS * (ramp_out - rising) / (ramp_out - previous_out) : 0.0;
+      crossing_ns = (previous < rising) ? STEP_NS * (level - rising) / (level - previous) : 0.0;
       cmp_out <= #(after(crossing_ns)) 1'b1;
-    end else if (state && ramp_out < falling) begin
+    end else if (state && level < falling) begin
       state = 1'b0;
-      crossing_ns = (previous_out > falling) ? STEP_NS * (falling - ramp_out) / (previous_out - ramp_out) : 0.0;
+      crossing_ns = (previous > falling) ? STEP_NS * (falling - level) / (previous - level) : 0.0;
       cmp_out <= #(after(crossing_ns)) 1'b0;
     end
   endtask
@@ -197,24 +236,30 @@ module skiramp_model (
   input  logic       cal_req,
   input  logic       trim_force,
   input  logic [5:0] trim_in,
+  input  logic       hg_en,
   output logic       cal_busy,
   output logic       cal_done,
   output logic       cal_fail,
   output logic [5:0] trim_code,
   output logic [9:0] cal_count,
-  output real        ramp_out
+  output logic [9:0] cal_count_hg,
+  output logic       cal_fail_hg,
+  output real        ramp_out,
+  output real        ramp_hg
 );
 
   logic [3:0] start_sel;
-  logic       int_rst, win_sel, cmp_en, cmp_out;
+  logic       int_rst, win_sel, cmp_en, cmp_out, hg_on, win_hg, cmp_sel;
 
   skiramp_ctrl ctrl (
-    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .cmp_out,
-    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count
+    .clk, .rst_n, .ramp_run, .start_code, .cal_req, .trim_force, .trim_in, .hg_en, .cmp_out,
+    .cal_busy, .cal_done, .cal_fail, .trim_code, .start_sel, .int_rst, .win_sel, .cmp_en, .cal_count,
+    .hg_on, .win_hg, .cmp_sel, .cal_count_hg, .cal_fail_hg
   );
 
   skiramp_analog analog (
-    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .ramp_out, .cmp_out
+    .en(rst_n), .int_rst, .trim_code, .start_sel, .win_sel, .cmp_en, .hg_on, .win_hg, .cmp_sel, .ramp_out, .ramp_hg,
+    .cmp_out
   );
 
 endmodule

@@ -9,22 +9,29 @@ module skiramp_ctrl (
   input  logic       cal_req,     // rising edge starts a search
   input  logic       trim_force,
   input  logic [5:0] trim_in,
-  input  logic       cmp_out,     // comparator, high when ramp_out is above the window reference
+  input  logic       hg_en,       // runs ramp_hg, taken with the codes
+  input  logic       cmp_out,     // comparator, high when its input is above the window reference
   output logic       cal_busy,
   output logic       cal_done,
   output logic       cal_fail,
   output logic [5:0] trim_code,   // drives the trim switches: bit k high puts group k in circuit
   output logic [3:0] start_sel,   // start code in use by the DAC
   output logic       int_rst,     // integrator reset switch closed when high
-  output logic       win_sel,     // window reference: 0 selects 512 mV, 1 selects 1024 mV
+  output logic       win_sel,     // window reference: 1 selects 1024 mV, 0 hands the choice to win_hg
   output logic       cmp_en,      // comparator powered when high
-  output logic [9:0] cal_count    // window count of the kept code
+  output logic [9:0] cal_count,   // window count of the kept code
+  output logic       hg_on,       // HG buffer powered when high
+  output logic       win_hg,      // with win_sel low: 1 selects 384 mV, 0 selects 512 mV
+  output logic       cmp_sel,     // comparator input: 0 is ramp_out, 1 is ramp_hg
+  output logic [9:0] cal_count_hg,  // window count of the check trial on ramp_hg
+  output logic       cal_fail_hg
 );
 
   // TIMING AND LIMITS
-  localparam int SETTLE_CLOCKS  = 64;
-  localparam int RESET_CLOCKS   = 40;
-  localparam int TIMEOUT_CLOCKS = 2048;
+  localparam int SETTLE_CLOCKS   = 64;
+  localparam int RESET_CLOCKS    = 40;
+  localparam int HG_RESET_CLOCKS = 80;    // after the check trial, whose wiper step reaches hg through C1
+  localparam int TIMEOUT_CLOCKS  = 2048;
   localparam logic [9:0] TARGET_COUNT = 10'd512;
   localparam logic [9:0] COUNT_LOW    = 10'd505;
   localparam logic [9:0] COUNT_HIGH   = 10'd519;
@@ -42,7 +49,8 @@ module skiramp_ctrl (
   typedef enum logic [1:0] {
     SAR,
     FINAL_LOW,   // trial at the kept code k
-    FINAL_HIGH   // trial at k + 1
+    FINAL_HIGH,  // trial at k + 1
+    CHECK_HG     // ramp_hg at the chosen code, from start code 0
   } phase_t;
 
   state_t     state;
@@ -54,6 +62,7 @@ module skiramp_ctrl (
   logic [2:0] bit_index;
   logic [5:0] kept;
   logic [9:0] low_count;       // count of the trial at k
+  logic [3:0] start_taken;     // start code to return to after the check trial
   logic       hold_reset;      // int_rst while the sequencer owns it
   logic       cal_req_last;
 
@@ -108,14 +117,22 @@ module skiramp_ctrl (
     return (count > TARGET_COUNT) ? count - TARGET_COUNT : TARGET_COUNT - count;
   endfunction
 
+  function automatic logic outside_window(input logic [9:0] count);
+    return (count < COUNT_LOW) || (count > COUNT_HIGH);
+  endfunction
+
   // DECISIONS
   logic [5:0] kept_next;
   logic       choose_high;
   logic [9:0] chosen_count;
+  logic       choice_made;     // the trial that ends holds the final choice
+  logic [9:0] final_count;
 
   assign kept_next    = (trial_count <= TARGET_COUNT) ? trim_code : kept;
   assign choose_high  = distance(trial_count) < distance(low_count);
   assign chosen_count = choose_high ? trial_count : low_count;
+  assign choice_made  = (phase == FINAL_HIGH) || (phase == FINAL_LOW && kept == 6'd63);
+  assign final_count  = (phase == FINAL_HIGH) ? chosen_count : trial_count;
 
   // SEQUENCER
   logic cal_req_rise;
@@ -139,20 +156,31 @@ module skiramp_ctrl (
       cal_fail     <= 1'b0;
       trim_code    <= 6'd32;
       start_sel    <= '0;
+      start_taken  <= '0;
       win_sel      <= 1'b0;
       cmp_en       <= 1'b0;
       cal_count    <= '0;
+      hg_on        <= 1'b0;
+      win_hg       <= 1'b0;
+      cmp_sel      <= 1'b0;
+      cal_count_hg <= '0;
+      cal_fail_hg  <= 1'b0;
     end else begin
       cal_req_last <= cal_req;
 
       if (state == START || (state == IDLE && cal_req_rise)) begin
         // Search start, or a forced load
-        start_sel  <= start_code;
-        cal_busy   <= 1'b1;
-        hold_reset <= 1'b1;
-        cal_fail   <= 1'b0;
-        cal_count  <= '0;
-        timer      <= '0;
+        start_sel    <= start_code;
+        start_taken  <= start_code;
+        hg_on        <= hg_en;
+        cal_busy     <= 1'b1;
+        hold_reset   <= 1'b1;
+        cal_fail     <= 1'b0;
+        cal_count    <= '0;
+        cal_fail_hg  <= 1'b0;
+        cal_count_hg <= '0;
+        timer        <= '0;
+        phase        <= SAR;
         if (trim_force) begin
           trim_code <= trim_in;
           cal_done  <= 1'b1;
@@ -161,7 +189,6 @@ module skiramp_ctrl (
           trim_code <= 6'd32;
           kept      <= '0;
           bit_index <= 3'd5;
-          phase     <= SAR;
           cal_done  <= 1'b0;
           cmp_en    <= 1'b1;
           state     <= SETTLE;
@@ -195,7 +222,10 @@ module skiramp_ctrl (
               if (cmp_sync) begin
                 in_window    <= 1'b1;
                 window_count <= '0;
-                win_sel      <= 1'b1;
+                if (phase == CHECK_HG)
+                  win_hg <= 1'b0;
+                else
+                  win_sel <= 1'b1;
               end
             end else begin
               window_count <= window_next;
@@ -207,6 +237,7 @@ module skiramp_ctrl (
             if (stop_seen || timed_out) begin
               hold_reset <= 1'b1;
               win_sel    <= 1'b0;
+              win_hg     <= 1'b0;
               timer      <= '0;
               state      <= TRIAL_RESET;
 
@@ -224,32 +255,47 @@ module skiramp_ctrl (
 
                 FINAL_LOW: begin
                   low_count <= trial_count;
-                  if (kept == 6'd63) begin
-                    cal_count <= trial_count;
-                    cal_fail <= (trial_count < COUNT_LOW) || (trial_count > COUNT_HIGH);
-                    cal_done <= 1'b1;
-                    state    <= END_HOLD;
-                  end else begin
+                  if (kept != 6'd63) begin
                     trim_code <= kept + 6'd1;
                     phase     <= FINAL_HIGH;
                   end
                 end
 
-                default: begin
+                FINAL_HIGH: begin
                   if (!choose_high)
                     trim_code <= kept;
-                  cal_count <= chosen_count;
-                  cal_fail <= (chosen_count < COUNT_LOW) || (chosen_count > COUNT_HIGH);
+                end
+
+                default: begin
+                  cal_count_hg <= trial_count;
+                  cal_fail_hg  <= outside_window(trial_count);
+                  start_sel    <= start_taken;
+                  cmp_sel      <= 1'b0;
+                  cal_done     <= 1'b1;
+                  state        <= END_HOLD;
+                end
+              endcase
+
+              // Final choice, then the check trial on ramp_hg while it runs
+              if (choice_made) begin
+                cal_count <= final_count;
+                cal_fail  <= outside_window(final_count);
+                if (hg_on) begin
+                  phase     <= CHECK_HG;
+                  start_sel <= '0;
+                  cmp_sel   <= 1'b1;
+                  win_hg    <= 1'b1;
+                end else begin
                   cal_done <= 1'b1;
                   state    <= END_HOLD;
                 end
-              endcase
+              end
             end
           end
 
           END_HOLD: begin
             timer <= timer + 11'd1;
-            if (timer == 11'(RESET_CLOCKS - 1)) begin
+            if (timer == 11'((phase == CHECK_HG ? HG_RESET_CLOCKS : RESET_CLOCKS) - 1)) begin
               cmp_en   <= 1'b0;
               cal_busy <= 1'b0;
               state    <= IDLE;
@@ -259,7 +305,9 @@ module skiramp_ctrl (
           default: begin
             // Between ramps
             if (ramp_fell) begin
-              start_sel <= start_code;
+              start_sel   <= start_code;
+              start_taken <= start_code;
+              hg_on       <= hg_en;
               if (trim_force)
                 trim_code <= trim_in;
             end

@@ -20,7 +20,8 @@ CASES = (
     "reset_values", "code_typical", "cal_req", "code_rc_low", "run_at_search_end", "code_rc_high",
     "release_with_ramp_run", "final_upper", "final_tie", "out_of_range", "slow", "stuck_ramp", "chatter",
     "start_code_in_window", "trim_force", "code_before_release", "cal_fail_519", "cal_fail_520",
-    "cal_fail_505", "cal_fail_504",
+    "cal_fail_505", "cal_fail_504", "hg_check", "hg_reset_after_check", "hg_gain_off", "hg_off",
+    "hg_between_ramps", "hg_during_search", "hg_trim_force",
 )
 
 CASE_LINE = re.compile(r"^PASS (\w+)(?:: (.+))?$|^FAIL (\w+): (.+)$")
