@@ -23,7 +23,7 @@ set outside [at_mean_arrival clk]
 # 40% of the period (clock to output and the wire across the chip) and hold for 1 ns after it.
 # rst_n clears the registers asynchronously, but the chip releases it from its own reset synchroniser
 # on clk, so it is timed here and keeps its recovery and removal checks.
-set synchronous [get_ports {rst_n ramp_run start_code[*] cal_req trim_force trim_in[*]}]
+set synchronous [get_ports {rst_n ramp_run start_code[*] cal_req trim_force trim_in[*] hg_en}]
 set_input_delay {*}$outside -max 20.0 $synchronous
 set_input_delay {*}$outside -min 1.0 $synchronous
 
