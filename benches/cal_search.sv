@@ -24,6 +24,10 @@ module cal_search;
     .cal_busy, .cal_done, .cal_fail, .trim_code, .cal_count, .cal_count_hg, .cal_fail_hg, .ramp_out, .ramp_hg
   );
 
+  // The search loop below sees cal_busy low one clock after the release, so the release is kept here.
+  real released_ns = 0.0;
+  always @(negedge dut.int_rst) released_ns = $realtime;
+
   initial begin
     string blocks, ramp_path;
     int    code, file, clocks;
@@ -45,9 +49,11 @@ module cal_search;
     end
     if (cal_busy !== 1'b0)
       $fatal(1, "cal_search: the search did not end within %0d clocks", SEARCH_LIMIT);
-    if (dut.int_rst !== 1'b0)
+    if (dut.int_rst !== 1'b0) begin
       @(negedge dut.int_rst);
-    release_ns = $realtime;
+      release_ns = $realtime;
+    end else
+      release_ns = released_ns;
 
     // Samples just after the model's steps, stamped with the step's own time
     file = $fopen(ramp_path, "w");
