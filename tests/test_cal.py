@@ -18,11 +18,18 @@ WINDOW = (0.5118, 1.0236)
 OFFSET = (3.0e-3, 4.5e-3)
 HYSTERESIS = 4.2e-3
 DELAY = 90e-9
+GAIN_HG = 0.25
+WINDOW_HG = 0.3839
 
 # The comparator deck's own stimulus, so that the test follows the deck
 DECK = (Path(__file__).resolve().parents[1] / "benches" / "cal_comparator.sp").read_text()
-STIMULUS = re.search(r"^Vin vin 0 pwl\(([^)]*)\)", DECK, re.M).group(1).split()
-SWITCH_S = float(re.search(r"^Vwin win 0 pwl\(0 0 ([\d.]+)u", DECK, re.M).group(1)) * 1e-6
+
+
+def deck_pwl(source):
+    text = re.search(rf"^{source} \w+ 0 pwl\(([^)]*)\)", DECK, re.M).group(1)
+    fields = text.replace("{vdd_lv}", "1.2").split()
+    values = np.array([float(field.rstrip("u")) * (1e-6 if field.endswith("u") else 1) for field in fields])
+    return values[0::2], values[1::2]
 
 
 def write(path, names, columns):
@@ -34,11 +41,19 @@ def current_at(code, level):
     return 0.256 / ((94 + code) * 10.88e3) * cal.level_factor(level, LEVEL_A, LEVEL_B)
 
 
-def comparator_run(time, ramp_out, window, hysteresis):
+def window_taps(time):
+    """The deck's tap at each instant (win selects the top, else winhg the 384 mV tap) and its offset."""
+    high = np.interp(time, *deck_pwl("Vwin")) > 0.6
+    low_hg = np.interp(time, *deck_pwl("Vwinhg")) > 0.6
+    window = np.where(high, WINDOW[1], np.where(low_hg, WINDOW_HG, WINDOW[0]))
+    return window, np.where(high, OFFSET[1], OFFSET[0])
+
+
+def comparator_run(time, ramp_out, window, offset, hysteresis):
     """Output of a comparator with the known offsets, hysteresis and delay, on a 1.2 V supply."""
     state, output, pending = 0, np.zeros_like(time), []
     for index, instant in enumerate(time):
-        reference = window[int(instant > SWITCH_S)] + OFFSET[int(instant > SWITCH_S)]
+        reference = window[index] + offset[index]
         if not state and ramp_out[index] > reference + hysteresis / 2:
             state = 1
             pending.append((instant + DELAY, 1))
@@ -53,30 +68,33 @@ def comparator_run(time, ramp_out, window, hysteresis):
     return output
 
 
-def make_data(folder, codes=np.arange(64), hysteresis_sign=1):
+def make_data(folder, codes=np.arange(64), hysteresis_sign=1, gain_hg=GAIN_HG):
     reset = 0.44 + OTA_OFFSET
     write(folder / "current.dat", ["v-sweep", "i(Vhold)", "v(xdut.vint)"],
           [codes, current_at(np.arange(64), reset), np.full(64, reset)])
     starts = 0.32 + 0.008 * np.arange(16)
     write(folder / "start.dat", ["v-sweep", "v(xdut.vs)", "v(xdut.vint)"], [np.arange(16), starts, starts + OTA_OFFSET])
     level = np.linspace(0.30, 1.60, 131)
-    write(folder / "level.dat", ["v-sweep", "i(Vhold)", "v(xdut.vint)", "v(ramp_out)"],
-          [level - 0.44, current_at(cal.RAMP_CODE, level), level, level + 1e-4 * (level - 0.9)])
+    hg = 0.25 + 0.45 * (level - 0.3)   # the deck's hold of hg
+    write(folder / "level.dat",
+          ["v-sweep", "i(Vhold)", "v(xdut.vint)", "v(ramp_out)", "v(xdut.xper.hg)", "v(ramp_hg)"],
+          [level - 0.44, current_at(cal.RAMP_CODE, level), level, level + 1e-4 * (level - 0.9), hg,
+           hg - 0.3e-3 + 2e-4 * (hg - 0.5)])
 
-    # exact ramp of dv/dt = I(v)/C from the release
-    time = np.linspace(0, 9.5e-6, 9501)
+    # exact ramp of dv/dt = I(v)/C from the release, and hg = V0 + g (v - V0)
+    time = np.linspace(0, 11e-6, 11001)
     ramp = np.full_like(time, reset)
     for index in range(1, len(time)):
         if time[index] > cal.BLOCKS_RELEASE_S:
             step = time[index] - max(time[index - 1], cal.BLOCKS_RELEASE_S)
             ramp[index] = ramp[index - 1] + step * current_at(cal.RAMP_CODE, ramp[index - 1]) / CAPACITANCE
-    write(folder / "ramp.dat", ["time", "v(xdut.vint)"], [time, ramp])
+    write(folder / "ramp.dat", ["time", "v(xdut.vint)", "v(xdut.xper.hg)"],
+          [time, ramp, reset + gain_hg * (ramp - reset)])
 
-    time = np.linspace(0, 31.5e-6, 63001)
-    points = np.array([float(x.rstrip("u")) * (1e-6 if x.endswith("u") else 1) for x in STIMULUS])
-    vin = np.interp(time, points[0::2], points[1::2])
-    window = np.where(time > SWITCH_S, WINDOW[1], WINDOW[0])
-    output = comparator_run(time, vin, WINDOW, hysteresis_sign * HYSTERESIS)
+    time = np.linspace(0, 33e-6, 66001)
+    vin = np.interp(time, *deck_pwl("Vin"))
+    window, offset = window_taps(time)
+    output = comparator_run(time, vin, window, offset, hysteresis_sign * HYSTERESIS)
     write(folder / "comparator.dat", ["time", "v(ramp_out)", "v(cmp)", "v(vwin)", "v(dvdd)"],
           [time, vin, output, window, np.full_like(time, 1.2)])
 
@@ -117,6 +135,84 @@ def test_block_data_known_answer(tmp_path):
     assert data["offset_high"] == pytest.approx(OFFSET[1], abs=0.05e-3)
     level, error = data["buffer"]
     assert error[-1] == pytest.approx(0.7e-4) and error[0] == pytest.approx(-0.6e-4)
+    assert data["gain_hg"] == pytest.approx(GAIN_HG, rel=1e-9)
+    assert data["window_hg"] == pytest.approx(WINDOW_HG)
+    level, error = data["buffer_hg"]
+    assert level[0] == pytest.approx(0.25) and level[-1] == pytest.approx(0.835)
+    assert error[0] == pytest.approx(-0.35e-3) and error[-1] == pytest.approx(-0.233e-3)
+
+
+def drop_column(path, name):
+    table = measure.read_table(path)
+    del table[name]
+    write(path, list(table), list(table.values()))
+
+
+@pytest.mark.parametrize("gain_hg", [0.25, 0.2625])
+def test_block_data_takes_the_divider_gain_from_the_slopes(tmp_path, gain_hg):
+    make_data(tmp_path, gain_hg=gain_hg)
+    assert cal.block_data(tmp_path)["gain_hg"] == pytest.approx(gain_hg, rel=1e-9)
+
+
+def test_divider_gain_is_fitted_over_the_ramps_own_clocks(tmp_path):
+    # hg is disturbed just before and just after the 128 clocks that start 2 us after release
+    make_data(tmp_path)
+    table = measure.read_table(tmp_path / "ramp.dat")
+    time = table["time"]
+    start = cal.BLOCKS_RELEASE_S + cal.SETTLE_S
+    outside = (time < start - 50e-9) | (time > start + cal.FIT_CLOCKS * measure.CLOCK_S + 50e-9)
+    table["v(xdut.xper.hg)"] = table["v(xdut.xper.hg)"] + np.where(outside, 5e-3 * time / time[-1], 0.0)
+    write(tmp_path / "ramp.dat", list(table), list(table.values()))
+    assert cal.block_data(tmp_path)["gain_hg"] == pytest.approx(GAIN_HG, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain_hg", [0.125, 0.5, -0.25])
+def test_block_data_refuses_a_divider_gain_out_of_range(tmp_path, gain_hg):
+    make_data(tmp_path, gain_hg=gain_hg)
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+@pytest.mark.parametrize("name, column", [("level.dat", "v(xdut.xper.hg)"), ("level.dat", "v(ramp_hg)"),
+                                          ("ramp.dat", "v(xdut.xper.hg)")])
+def test_block_data_refuses_a_missing_hg_column(tmp_path, name, column):
+    make_data(tmp_path)
+    drop_column(tmp_path / name, column)
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+def test_block_data_refuses_falling_hg_levels(tmp_path):
+    make_data(tmp_path)
+    table = measure.read_table(tmp_path / "level.dat")
+    table["v(xdut.xper.hg)"][70] = table["v(xdut.xper.hg)"][68]
+    write(tmp_path / "level.dat", list(table), list(table.values()))
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+def test_block_data_refuses_a_comparator_run_without_the_hg_tap(tmp_path):
+    # ended at 31.5 us, before the 384 mV tap is read at 32.9 us
+    make_data(tmp_path)
+    table = measure.read_table(tmp_path / "comparator.dat")
+    early = table["time"] <= 31.5e-6
+    write(tmp_path / "comparator.dat", list(table), [column[early] for column in table.values()])
+    with pytest.raises(measure.MeasureError):
+        cal.block_data(tmp_path)
+
+
+def test_write_blocks_keeps_both_buffers_and_the_divider(tmp_path):
+    make_data(tmp_path)
+    data = cal.block_data(tmp_path)
+    cal.write_blocks(tmp_path / "blocks.dat", data)
+    lines = [line.split() for line in (tmp_path / "blocks.dat").read_text().splitlines()]
+    values = {fields[0]: float(fields[1]) for fields in lines if len(fields) == 2}
+    assert values["gain_hg"] == pytest.approx(GAIN_HG, rel=1e-9)
+    assert values["window_hg"] == pytest.approx(WINDOW_HG, rel=1e-9)
+    for key in ("buffer", "buffer_hg"):
+        points = np.array([[float(field) for field in fields[1:]] for fields in lines if fields[0] == key])
+        assert points.shape == (131, 2)
+        assert np.allclose(points.T, data[key], rtol=1e-9, atol=0)
 
 
 def test_block_data_refuses_codes_out_of_order(tmp_path):
@@ -155,6 +251,8 @@ SEARCH_LOG = """code = 23
 count = 510
 done = 1
 fail = 0
+count_hg = 514
+fail_hg = 0
 search_us = 282.100
 release_s = 2.821000000e-04
 outside_table = 0
@@ -164,6 +262,7 @@ outside_table = 0
 def test_parse_search_known_answer():
     figures = cal.parse_search("VCD info: nothing\n" + SEARCH_LOG)
     assert figures["code"] == 23 and figures["count"] == 510 and figures["release_s"] == pytest.approx(282.1e-6)
+    assert figures["count_hg"] == 514 and figures["fail_hg"] == 0
 
 
 @pytest.mark.parametrize("log", [
@@ -172,6 +271,9 @@ def test_parse_search_known_answer():
     SEARCH_LOG.replace("done = 1", "done = 0"),
     SEARCH_LOG.replace("code = 23", "code = 64"),
     SEARCH_LOG.replace("outside_table = 0", "outside_table = 3"),
+    SEARCH_LOG.replace("count_hg = 514\n", ""),
+    SEARCH_LOG.replace("514", "5x4"),
+    SEARCH_LOG.replace("fail_hg = 0\n", ""),
     "",
 ])
 def test_parse_search_refuses_broken_output(log):
@@ -195,6 +297,19 @@ def test_ramp_figures_known_answer():
     expected = 20.2 + 2 * bow * (start + 0.5 * cal.FIT_CLOCKS * measure.CLOCK_S)
     assert figures["slope"] == pytest.approx(expected, rel=1e-6)
     assert figures["slope_err_pct"] == pytest.approx(100 * (expected / measure.TARGET_SLOPE - 1), rel=1e-4)
+
+
+def test_ramp_figures_against_the_hg_target():
+    release = 3e-6
+    time = np.linspace(0, 60e-6, 60001)
+    target = measure.TARGET_SLOPE / cal.HG_RATIO
+    table = {"time": time, "ramp_hg": 0.44 + 1.01 * target * np.clip(time - release, 0, None)}
+    figures = cal.ramp_figures(table, release, "ramp_hg", target)
+    assert figures["slope"] == pytest.approx(5050.0, rel=1e-9)
+    assert figures["slope_err_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["inl_mv"] < 1e-6
+    # against ramp_out's target the same ramp reads a quarter of it
+    assert cal.ramp_figures(table, release, "ramp_hg")["slope_err_pct"] == pytest.approx(-74.75, abs=1e-6)
 
 
 def test_ramp_figures_refuse_a_short_ramp():

@@ -1,26 +1,32 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 import cosim  # noqa: E402
 import measure  # noqa: E402
 
 
-def run_table(slope=measure.TARGET_SLOPE, busy_until=20e-6, release=21e-6, code=23, count=511, fail=0):
+def run_table(slope=measure.TARGET_SLOPE, busy_until=20e-6, release=21e-6, code=23, count=511, fail=0,
+              hg_slope=measure.TARGET_SLOPE / 4, count_hg=512, fail_hg=0):
     time = np.linspace(0, 40e-6, 40001)
     table = {"time": time}
     table["v(busy_a)"] = np.where((time > 0.5e-6) & (time < busy_until), 1.2, 0.0)
     table["v(irst_a)"] = np.where(time < release, 1.2, 0.0)
     table["v(ramp_out)"] = 0.384 + slope * np.clip(time - release, 0, None)
+    table["v(ramp_hg)"] = 0.384 + hg_slope * np.clip(time - release, 0, None)
     for bit in range(6):
         table[f"v(tc{bit}_a)"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
     for bit in range(10):
         table[f"v(cnt{bit}_a)"] = np.full_like(time, 1.2 * ((count >> bit) & 1))
+        table[f"v(cnthg{bit}_a)"] = np.full_like(time, 1.2 * ((count_hg >> bit) & 1))
     table["v(done_a)"] = np.full_like(time, 1.2)
     table["v(fail_a)"] = np.full_like(time, 1.2 * fail)
+    table["v(failhg_a)"] = np.full_like(time, 1.2 * fail_hg)
     return table
 
 
@@ -29,6 +35,23 @@ def test_figures_known_answer():
     assert figures["slope_err_pct"] == pytest.approx(-1.0, abs=1e-6)
     assert figures["search_us"] == pytest.approx(20.0, abs=0.01)
     assert (figures["code"], figures["count"], figures["cal_done"], figures["cal_fail"]) == (23, 511, 1, 0)
+    assert figures["hg_slope_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert (figures["count_hg"], figures["cal_fail_hg"]) == (512, 0)
+
+
+def test_hg_figures_known_answer():
+    figures = cosim.ramp_figures(run_table(slope=measure.TARGET_SLOPE * 0.99, count=509,
+                                           hg_slope=measure.TARGET_SLOPE / 4 * 1.008, count_hg=0b1000000011,
+                                           fail_hg=1))
+    assert figures["slope_err_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["hg_slope_err_pct"] == pytest.approx(0.8, abs=1e-6)
+    assert (figures["count"], figures["count_hg"]) == (509, 515)
+    assert (figures["cal_fail"], figures["cal_fail_hg"]) == (0, 1)
+
+
+def test_ramp_hg_at_ramp_outs_slope_reads_three_times_too_fast():
+    figures = cosim.ramp_figures(run_table(hg_slope=measure.TARGET_SLOPE))
+    assert figures["hg_slope_err_pct"] == pytest.approx(300.0, abs=1e-6)
 
 
 def test_bus_reads_lsb_first_names():
@@ -53,9 +76,10 @@ def test_reset_that_never_opens_fails():
         cosim.ramp_figures(run_table(release=50e-6))
 
 
-def test_missing_signal_fails():
+@pytest.mark.parametrize("name", ["v(cnt3_a)", "v(ramp_hg)", "v(cnthg9_a)", "v(failhg_a)"])
+def test_missing_signal_fails(name):
     table = run_table()
-    del table["v(cnt3_a)"]
+    del table[name]
     with pytest.raises(measure.MeasureError):
         cosim.ramp_figures(table)
 
@@ -67,8 +91,30 @@ def test_deck_sets_the_inputs_bit_by_bit(monkeypatch):
     assert "Vsc0 sc0_a 0 {vdd_lv}" in deck and "Vsc1 sc1_a 0 0" in deck and "Vsc2 sc2_a 0 {vdd_lv}" in deck
     assert "Vti1 ti1_a 0 {vdd_lv}" in deck and "Vti0 ti0_a 0 0" in deck and "Vti5 ti5_a 0 {vdd_lv}" in deck
     assert "Vtrim_force trim_force_a 0 {vdd_lv}" in deck
+    assert "Vhg_en hg_en_a 0 {vdd_lv}" in deck
     control = [line for line in deck.splitlines() if line.startswith("actrl")][0]
     assert control.count("[") == 2 and len(control.split("]")[1].split()) == len(cosim.OUTPUTS)
+
+
+def test_deck_holds_hg_en_low_when_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", __file__)
+    monkeypatch.setenv("SIGNOFF_NETLIST", __file__)
+    assert "Vhg_en hg_en_a 0 0" in cosim.whole_deck(10e-6, hg_en=False)
+
+
+def test_deck_bridges_every_input_and_wires_every_macro_port(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", __file__)
+    monkeypatch.setenv("SIGNOFF_NETLIST", __file__)
+    lines = cosim.whole_deck(10e-6).splitlines()
+    bridge = [line for line in lines if line.startswith("ain ")][0]
+    analog, digital = re.findall(r"\[([^]]*)\]", bridge)
+    assert digital.split() == cosim.INPUTS
+    assert analog.split()[-2:] == ["hg_en_a", "cmp"]
+    ports = re.search(r"^\.subckt skiramp (.*)$", (ROOT / "analog" / "skiramp.sp").read_text(), re.M).group(1).split()
+    instance = [line for line in lines if line.startswith("Xdut ")][0].split()
+    assert len(instance) == len(ports) + 2 and instance[-1] == "skiramp"
+    wiring = {"ramp_hg": "ramp_hg", "hgen": "hgon_a", "winhg": "whg_a", "cmpsel": "csel_a", "cmp": "cmp"}
+    assert {port: instance[1 + ports.index(port)] for port in wiring} == wiring
 
 
 def test_deck_without_corner_files_fails(monkeypatch):

@@ -50,6 +50,15 @@ def test_slope_error_sign_and_factor_of_two():
     assert measure.slope_error_pct(time, value, 3e-6) == pytest.approx(100.0, abs=1e-6)
 
 
+def test_slope_error_against_the_hg_target():
+    target = measure.TARGET_SLOPE / 4
+    time, value = ramp(target * 1.012)
+    assert measure.slope_error_pct(time, value, 3e-6, target=target) == pytest.approx(1.2, abs=1e-6)
+    assert measure.slope_error_pct(time, value, 3e-6) == pytest.approx(-74.7, abs=1e-6)
+    time, value = ramp(measure.TARGET_SLOPE)
+    assert measure.slope_error_pct(time, value, 3e-6, target=target) == pytest.approx(300.0, abs=1e-6)
+
+
 def test_slope_window_outside_data_fails():
     time, value = ramp(measure.TARGET_SLOPE, stop=5e-6)
     with pytest.raises(measure.MeasureError):

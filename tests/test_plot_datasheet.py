@@ -65,8 +65,8 @@ def run(tmp_path):
     write(cal_folder / "model_ramp.dat", ["time", "ramp_out"], bowed_ramp(MODEL_RELEASE_S))
     write(cal_folder / "ramp1024.dat", ["time", "v(ramp_out)"], bowed_ramp(cal.RAMP_RELEASE_S, bow=-BOW))
     (cal_folder / "search.log").write_text(
-        f"code = 23\ncount = 511\ndone = 1\nfail = 0\nsearch_us = 259.775\nrelease_s = {MODEL_RELEASE_S:.9e}\n"
-        "outside_table = 0\n")
+        f"code = 23\ncount = 511\ndone = 1\nfail = 0\ncount_hg = 512\nfail_hg = 0\nsearch_us = 259.775\n"
+        f"release_s = {MODEL_RELEASE_S:.9e}\noutside_table = 0\n")
     return folder
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import post  # noqa: E402
 
@@ -41,7 +42,7 @@ def test_psrr_picks_the_worst_code_either_way(tmp_path, capsys, worst_code):
     ripple = np.full(64, 0.001)
     ripple[worst_code] = 0.009
     ripple[63 - worst_code] = 0.005
-    write(tmp_path / "psrr.dat", ["code", "ripple"], [np.arange(64), ripple])
+    write(tmp_path / "psrr.dat", ["code", "ripple", "ripple_hg"], [np.arange(64), ripple, np.full(64, 2e-4)])
     post.psrr(tmp_path)
     result = figures(capsys)
     assert result["worst_code"] == worst_code
@@ -49,33 +50,116 @@ def test_psrr_picks_the_worst_code_either_way(tmp_path, capsys, worst_code):
     assert result["psrr_code0_db"] == pytest.approx(60.0)
 
 
+@pytest.mark.parametrize("worst_code, runner_up", [(5, 50), (50, 5)])
+def test_hg_psrr_picks_its_own_worst_code_either_way(tmp_path, capsys, worst_code, runner_up):
+    ripple = np.full(64, 0.001)
+    ripple[40] = 0.01                      # ramp_out's worst code, which ramp_hg must not take
+    ripple_hg = np.full(64, 2e-4)
+    ripple_hg[worst_code] = 8e-4
+    ripple_hg[runner_up] = 6e-4
+    ripple_hg[11] = 4e-4
+    write(tmp_path / "psrr.dat", ["code", "ripple", "ripple_hg"], [np.arange(64), ripple, ripple_hg])
+    post.psrr(tmp_path)
+    result = figures(capsys)
+    assert result["hg_worst_code"] == worst_code
+    assert result["hg_psrr_db"] == pytest.approx(-20 * np.log10(8e-4), rel=1e-5)
+    assert result["hg_psrr_code0_db"] == pytest.approx(-20 * np.log10(2e-4), rel=1e-5)
+    assert result["hg_psrr_code11_db"] == pytest.approx(-20 * np.log10(4e-4), rel=1e-5)
+    assert result["worst_code"] == 40
+    assert result["psrr_db"] == pytest.approx(40.0, rel=1e-5)
+
+
+def test_psrr_without_ripple_hg_fails(tmp_path):
+    write(tmp_path / "psrr.dat", ["code", "ripple"], [np.arange(64), np.full(64, 0.001)])
+    with pytest.raises(measure.MeasureError):
+        post.psrr(tmp_path)
+
+
 def test_supply_known_answer(tmp_path, capsys):
-    time = np.linspace(0, 70e-6, 7001)
-    idd = np.select([time < 5e-6, time < 9e-6], [4e-9, 1.0], 230e-6)   # power-down, power-up, ramping
+    time = np.linspace(0, 130e-6, 13001)
+    # power-down, power-up, both ramps, ramp_hg off
+    idd = np.select([time < 5e-6, time < 9e-6, time < 70e-6], [4e-9, 1.0, 230e-6], 180e-6)
     write(tmp_path / "supply.dat", ["time", "idd"], [time, idd])
     post.supply(tmp_path)
     result = figures(capsys)
     assert result["idd_ma"] == pytest.approx(0.23, rel=1e-3)
     assert result["powerdown_ua"] == pytest.approx(0.004, rel=1e-3)
+    assert result["idd_hg_off_ma"] == pytest.approx(0.18, rel=1e-3)
+
+
+HELD = 0.440
+HG_OFFSET = -0.2e-3                        # ramp_hg's buffer sits below hg
+DELAY = 200e-9
+HG_DELAY = 300e-9
+RESET_TAU = 120e-9
+
+
+def start_run(reset_tau=RESET_TAU, powerdown_hg=-1.5e-3, hgen_low=4e-3):
+    """Columns of the start bench with a known error at every instant that post.start reads."""
+    # rounded as the file holds it, so that every edge falls on the sample that post.start sees
+    time = np.linspace(0, 113e-6, 113001).round(15)
+
+    def during(start, stop):
+        return (time >= start) & (time < stop)
+
+    # ramp_out
+    slope = measure.TARGET_SLOPE
+    out = np.full_like(time, HELD)
+    ramping = (time > 10e-6 + DELAY) & (time < 61.2e-6)
+    out[ramping] = HELD + 0.3e-3 + slope * (time[ramping] - 10e-6 - DELAY)
+    out[time < 3.5e-6] += 0.8e-3                       # power-up still 0.8 mV off at 3 us
+    out[during(61.2e-6, 63.5e-6)] = HELD + 0.1e-3      # 0.1 mV off at 63.2 us
+    out[time < 1.5e-6] = -2e-3                         # power-down level, below avss
+    out[during(65e-6, 66.5e-6)] = HELD + 0.6e-3
+    out[during(66.5e-6, 67.5e-6)] = HELD + 0.15e-3     # 0.15 mV off 2 us after hgen rises
+    out[during(68e-6, 70e-6)] = 0.32
+    check = during(70e-6, 108.4e-6)
+    out[check] = 0.32 + slope * (time[check] - 70e-6)
+    out[during(108.4e-6, 111e-6)] = HELD + 0.25e-3     # 0.25 mV off 2 us after the check trial
+    vint = out.copy()
+    vint[ramping] += slope * DELAY                     # the buffer lags by its delay
+    x = np.full_like(time, 0.384)
+    x[ramping] -= 0.25e-3                              # the OTA holds x lower while it ramps
+
+    # hg follows vint in the reset with reset_tau and ramps at a quarter of its slope
+    hg_slope = slope / 4
+    hg = np.full_like(time, HELD)
+    hg_ramping = during(10e-6, 61.2e-6)
+    hg[hg_ramping] = HELD + 0.02e-3 + hg_slope * (time[hg_ramping] - 10e-6)
+    reset = time >= 61.2e-6
+    hg[reset] = vint[reset] + 0.2 * np.exp(-(time[reset] - 61.2e-6) / reset_tau)
+
+    # ramp_hg
+    hg_held = HELD + HG_OFFSET
+    hg_out = np.full_like(time, hg_held)
+    lagging = (time > 10e-6 + HG_DELAY) & (time < 61.2e-6)
+    hg_out[lagging] = hg_held + 0.02e-3 + hg_slope * (time[lagging] - 10e-6 - HG_DELAY)
+    hg_out[time < 1.5e-6] = powerdown_hg
+    # each level holds a larger error until shortly before the instant that post.start reads
+    hg_out[during(1.5e-6, 2.5e-6)] = hg_held + 0.4e-3
+    hg_out[during(2.5e-6, 3.5e-6)] = hg_held + 0.05e-3
+    hg_out[during(61.2e-6, 62.5e-6)] = hg_held + 0.4e-3
+    hg_out[during(62.5e-6, 63.5e-6)] = hg_held + 0.03e-3
+    hg_out[during(63.5e-6, 64.4e-6)] = 9e-3           # still falling, before the window
+    hg_out[during(64.4e-6, 64.8e-6)] = hgen_low
+    hg_out[(time >= 64.8e-6) & (time <= 65e-6)] = 0.5e-3   # hgen rises just after 65 us
+    hg_out[(time > 65e-6) & (time < 66.5e-6)] = hg_held + 0.4e-3
+    hg_out[during(66.5e-6, 67.5e-6)] = hg_held + 0.07e-3
+    hg_out[during(68e-6, 70e-6)] = 0.32 + HG_OFFSET
+    hg_out[check] = 0.32 + HG_OFFSET + hg_slope * (time[check] - 70e-6)
+    hg_out[during(108.4e-6, 111e-6)] = hg_held + 0.5e-3   # what a read 2 us after the check would see
+    hg_out[time >= 111e-6] = hg_held + 0.09e-3
+
+    return {"time": time, "v(ramp_out)": out, "v(ramp_hg)": hg_out, "v(xdut.vint)": vint, "v(xdut.x)": x,
+            "v(xdut.xper.hg)": hg}
+
+
+def write_start(path, columns):
+    write(path / "start.dat", list(columns), list(columns.values()))
 
 
 def test_start_sees_each_error(tmp_path, capsys):
-    time = np.linspace(0, 72e-6, 72001)
-    held = 0.440
-    slope = measure.TARGET_SLOPE
-    delay = 200e-9
-    out = np.full_like(time, held)
-    ramping = (time > 10e-6 + delay) & (time < 61.2e-6)
-    out[ramping] = held + 0.3e-3 + slope * (time[ramping] - 10e-6 - delay)
-    out[time < 3.5e-6] += 0.8e-3                       # power-up still 0.8 mV off at 3 us
-    after = (time >= 61.2e-6) & (time < 63.5e-6)
-    out[after] = held + 0.1e-3                         # 0.1 mV off at 63.2 us
-    out[time < 1.5e-6] = -2e-3                         # power-down level, below avss
-    vint = out.copy()
-    vint[ramping] += slope * delay                     # the buffer lags by its delay
-    x = np.full_like(time, 0.384)
-    x[ramping] -= 0.25e-3                              # the OTA holds x lower while it ramps
-    write(tmp_path / "start.dat", ["time", "v(ramp_out)", "v(xdut.vint)", "v(xdut.x)"], [time, out, vint, x])
+    write_start(tmp_path, start_run())
     post.start(tmp_path)
     result = figures(capsys)
     assert result["powerdown_mv"] == pytest.approx(2.0, abs=1e-6)
@@ -85,6 +169,100 @@ def test_start_sees_each_error(tmp_path, capsys):
     assert result["release_mv"] == pytest.approx(0.3, abs=2e-3)
     assert result["buffer_delay_ns"] == pytest.approx(200, rel=1e-3)
     assert result["settle_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert result["hgen_mv"] == pytest.approx(0.15, abs=1e-4)
+    assert result["check_mv"] == pytest.approx(0.25, abs=1e-4)
+
+
+def test_start_sees_each_error_of_ramp_hg(tmp_path, capsys):
+    write_start(tmp_path, start_run())
+    post.start(tmp_path)
+    result = figures(capsys)
+    assert result["hg_powerup_mv"] == pytest.approx(0.05, abs=1e-4)
+    assert result["hg_after_ramp_mv"] == pytest.approx(0.03, abs=1e-4)
+    assert result["hg_hgen_mv"] == pytest.approx(0.07, abs=1e-4)
+    assert result["hg_check_mv"] == pytest.approx(0.09, abs=1e-4)
+    assert result["hg_release_mv"] == pytest.approx(0.02, abs=1e-4)
+    assert result["hg_buffer_delay_ns"] == pytest.approx(300, rel=1e-3)
+    assert result["hg_settle_mv"] == pytest.approx(0.09, abs=1e-4)
+    assert result["hg_powerdown_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["hg_reset_ns"] == pytest.approx(1e9 * RESET_TAU, rel=1e-5)
+
+
+@pytest.mark.parametrize("powerdown_hg, hgen_low, expected", [(-1.5e-3, 4e-3, 4.0), (-5e-3, 1e-3, 5.0)])
+def test_hg_powerdown_takes_the_larger_of_both_windows(tmp_path, capsys, powerdown_hg, hgen_low, expected):
+    write_start(tmp_path, start_run(powerdown_hg=powerdown_hg, hgen_low=hgen_low))
+    post.start(tmp_path)
+    assert figures(capsys)["hg_powerdown_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(ramp_hg)", "v(xdut.xper.hg)"])
+def test_start_without_a_ramp_hg_column_fails(tmp_path, name):
+    columns = start_run()
+    del columns[name]
+    write_start(tmp_path, columns)
+    with pytest.raises(measure.MeasureError):
+        post.start(tmp_path)
+
+
+def test_start_fails_when_hg_does_not_settle_in_the_reset(tmp_path):
+    write_start(tmp_path, start_run(reset_tau=np.inf))
+    with pytest.raises(measure.MeasureError):
+        post.start(tmp_path)
+
+
+# RESET TIME CONSTANT
+
+def reset_decay(tau, sign=1, step=10e-9):
+    time = np.arange(0, 2e-6, step)
+    return time, sign * 0.2 * np.exp(-time / tau)
+
+
+@pytest.mark.parametrize("tau", [60e-9, 150e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reset_time_constant_known_answer(tau, sign):
+    time, difference = reset_decay(tau, sign)
+    assert post.reset_time_constant(time, difference, 0, 2e-6, 30e-3, 0.3e-3) == pytest.approx(tau, rel=1e-6)
+
+
+def test_reset_time_constant_after_a_zero_crossing():
+    # hg lags vint's fall, so the difference swings from -0.77 V through zero before the decay
+    time = np.arange(0, 2e-6, 1e-9)
+    difference = 0.1 * np.exp(-time / 150e-9) - 0.87 * np.exp(-time / 10e-9)
+    assert np.any(np.abs(difference) < 0.3e-3)
+    assert post.reset_time_constant(time, difference, 0, 2e-6, 30e-3, 0.3e-3) == pytest.approx(150e-9, rel=1e-4)
+
+
+def test_reset_time_constant_after_a_step_through_zero():
+    time = np.arange(0, 2e-6, 10e-9)
+    difference = np.where(time < 100e-9, -0.5, 0.2 * np.exp(-(time - 100e-9) / 80e-9))
+    difference[9] = 0.0
+    assert post.reset_time_constant(time, difference, 0, 2e-6, 30e-3, 0.3e-3) == pytest.approx(80e-9, rel=1e-6)
+
+
+def test_reset_time_constant_reads_only_its_window():
+    time, difference = reset_decay(100e-9)
+    late = time >= 1e-6
+    difference[late] = 0.2 * np.exp(-(time[late] - 1e-6) / 50e-9)
+    assert post.reset_time_constant(time, difference, 0.9e-6, 2e-6, 30e-3, 0.3e-3) == pytest.approx(50e-9, rel=1e-6)
+    assert post.reset_time_constant(time, difference, 0, 0.9e-6, 30e-3, 0.3e-3) == pytest.approx(100e-9, rel=1e-6)
+
+
+def rising_between_the_bounds(time):
+    # above the upper bound at first, then growing from 1 to 20 mV before a drop to zero
+    return np.select([time < 20e-9, time < 1.5e-6], [0.1, 1e-3 * np.exp(time / 0.5e-6)], 0.0)
+
+
+@pytest.mark.parametrize("difference", [
+    lambda time: 0.02 * np.exp(-time / 100e-9),               # never above the upper bound
+    lambda time: np.full_like(time, 0.2),                     # never decays
+    lambda time: 1e-3 * np.exp(time / 0.5e-6),                # grows
+    lambda time: np.where(time < 1e-6, 0.1, 0.0),             # a step, no decay to fit
+    rising_between_the_bounds,
+])
+def test_reset_time_constant_refuses_a_difference_without_a_decay(difference):
+    time = np.arange(0, 2e-6, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        post.reset_time_constant(time, difference(time), 0, 2e-6, 30e-3, 0.3e-3)
 
 
 def startup_data(path, final, settled_at):
@@ -114,21 +292,70 @@ def test_startup_fails_away_from_the_wiper(tmp_path, final):
         post.startup(tmp_path)
 
 
-def test_loop_from_known_probe_data(tmp_path, capsys):
+def write_loop(folder, name, pole):
     frequency = np.logspace(2, 9, 281)
-    gain = 1e4 / (1 + 1j * frequency / 1e2)
+    gain = 1e4 / (1 + 1j * frequency / pole)
     # ideal probe: the drive node is stiff, so T_v = T and T_i is infinite in the limit
     load = np.ones_like(frequency, dtype=complex) / (1 + gain)
     drive = load - 1
     into_load = np.full_like(frequency, 1e-12, dtype=complex)
-    write(tmp_path / "ota_voltage.dat", ["frequency", "drive_re", "drive_im", "load_re", "load_im"],
+    write(folder / f"{name}_voltage.dat", ["frequency", "drive_re", "drive_im", "load_re", "load_im"],
           [frequency, drive.real, drive.imag, load.real, load.imag])
-    write(tmp_path / "ota_current.dat", ["frequency", "current_re", "current_im"],
+    write(folder / f"{name}_current.dat", ["frequency", "current_re", "current_im"],
           [frequency, into_load.real, into_load.imag])
+
+
+def test_loop_from_known_probe_data(tmp_path, capsys):
+    write_loop(tmp_path, "ota", 1e2)
     post.loop(tmp_path, "ota")
     result = figures(capsys)
     assert result["ota_pm_deg"] == pytest.approx(90, abs=0.5)
     assert result["ota_ugf_mhz"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_stability_reads_each_of_the_three_loops(tmp_path, capsys):
+    crossings = {"ota": 1.0, "buffer": 5.0, "buffer_hg": 2.0}
+    for name, crossing in crossings.items():
+        write_loop(tmp_path, name, crossing * 1e2)
+    post.stability(tmp_path)
+    result = figures(capsys)
+    for name, crossing in crossings.items():
+        assert result[f"{name}_ugf_mhz"] == pytest.approx(crossing, rel=0.01)
+        assert result[f"{name}_pm_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_stability_without_the_hg_buffer_loop_fails(tmp_path):
+    write_loop(tmp_path, "ota", 1e2)
+    write_loop(tmp_path, "buffer", 5e2)
+    with pytest.raises(measure.MeasureError):
+        post.stability(tmp_path)
+
+
+@pytest.mark.parametrize("bowed", ["v(ramp_out)", "v(ramp_hg)"])
+def test_inl128_reads_each_ramp(tmp_path, capsys, bowed):
+    # a x (1 - x) over the 128 clocks from 7 us lies a/6 from its best-fit line at the ends
+    time = np.linspace(0, 14e-6, 14001)
+    share = (time - 7e-6) / (128 * measure.CLOCK_S)
+    after = np.clip(time - 5e-6, 0, None)
+    columns = {"v(ramp_out)": 0.32 + measure.TARGET_SLOPE * after,
+               "v(ramp_hg)": 0.32 + measure.TARGET_SLOPE / 4 * after}
+    columns[bowed] = columns[bowed] + 0.6e-3 * share * (1 - share)
+    write(tmp_path / "inl128.dat", ["time", *columns], [time, *columns.values()])
+    post.inl128(tmp_path)
+    result = figures(capsys)
+    names = {"v(ramp_out)": "inl_mv", "v(ramp_hg)": "hg_inl_mv"}
+    for column, name in names.items():
+        if column == bowed:
+            assert result[name] == pytest.approx(0.1, rel=0.02)
+        else:
+            assert result[name] < 1e-6
+
+
+def test_inl128_without_ramp_hg_fails(tmp_path):
+    time = np.linspace(0, 14e-6, 1401)
+    write(tmp_path / "inl128.dat", ["time", "v(ramp_out)"], [time, 0.32 + measure.TARGET_SLOPE * time])
+    with pytest.raises(measure.MeasureError):
+        post.inl128(tmp_path)
 
 
 def test_missing_data_fails(tmp_path):
