@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -85,6 +86,29 @@ def test_supply_known_answer(tmp_path, capsys):
     assert result["idd_ma"] == pytest.approx(0.23, rel=1e-3)
     assert result["powerdown_ua"] == pytest.approx(0.004, rel=1e-3)
     assert result["idd_hg_off_ma"] == pytest.approx(0.18, rel=1e-3)
+
+
+def deck_pwl(deck, source):
+    """Instants and levels of a pwl source of a bench deck, with {vdd_lv} at 1.2 V."""
+    text = re.search(rf"^{source} \w+ 0 pwl\(([^)]*)\)", deck, re.M).group(1)
+    fields = text.replace("{vdd_lv}", "1.2").split()
+    values = [float(field[:-1]) * 1e-6 if field.endswith("u") else float(field) for field in fields]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="post.supply averages idd_ma over 10 to 70 us, but supply.sp takes hgen low at 65 us, "
+                          "so the HG buffer is off for the last 5 us of the line with both ramps")
+def test_supply_lines_follow_the_deck_hgen(tmp_path, capsys):
+    instants, levels = deck_pwl((ROOT / "benches" / "supply.sp").read_text(), "Vhgen")
+    time = np.linspace(0, 130e-6, 13001)
+    hgen = np.interp(time, instants, levels) > 0.6
+    idd = np.where(time < 5e-6, 4e-9, 300e-6 + 60e-6 * hgen)
+    write(tmp_path / "supply.dat", ["time", "idd"], [time, idd])
+    post.supply(tmp_path)
+    result = figures(capsys)
+    assert result["idd_hg_off_ma"] == pytest.approx(0.30, rel=1e-3)
+    assert result["idd_ma"] == pytest.approx(0.36, rel=1e-3)
 
 
 HELD = 0.440
