@@ -95,7 +95,7 @@ def make_data(folder, codes=np.arange(64), hysteresis_sign=1, gain_hg=GAIN_HG):
     vin = np.interp(time, *deck_pwl("Vin"))
     window, offset = window_taps(time)
     output = comparator_run(time, vin, window, offset, hysteresis_sign * HYSTERESIS)
-    write(folder / "comparator.dat", ["time", "v(ramp_out)", "v(cmp)", "v(vwin)", "v(dvdd)"],
+    write(folder / "comparator.dat", ["time", "v(ramp_out)", "v(cmp)", "v(xper.vwin)", "v(dvdd)"],
           [time, vin, output, window, np.full_like(time, 1.2)])
 
 

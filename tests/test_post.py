@@ -96,9 +96,6 @@ def deck_pwl(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="post.supply averages idd_ma over 10 to 70 us, but supply.sp takes hgen low at 65 us, "
-                          "so the HG buffer is off for the last 5 us of the line with both ramps")
 def test_supply_lines_follow_the_deck_hgen(tmp_path, capsys):
     instants, levels = deck_pwl((ROOT / "benches" / "supply.sp").read_text(), "Vhgen")
     time = np.linspace(0, 130e-6, 13001)
