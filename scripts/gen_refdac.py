@@ -33,7 +33,7 @@ def netlist():
              ".subckt refdac vref avss s0 s0b s1 s1b s2 s2b s3 s3b win winb winhg winhgb vs vlo vwin", "", "* STRING"]
     for number in range(1, 129):
         lines.append(f"Xseg{number} {tap(number - 1)} {tap(number)} avss {SEGMENT} ; 250 ohm, 27.6 um2 for tap matching")
-    wiper(lines, "vs", 40, RETURN_SWITCH, "wide against its thermal noise, which vint and hg follow in reset")
+    wiper(lines, "vs", 40, GATE_SWITCH, "gate load only, sized for settling")
     wiper(lines, "vlo", 8, RETURN_SWITCH, "carries the Rtrim return, 4 in series under 0.1% drop")
     lines += ["", "* WINDOW SELECTOR",
               "* winhg picks the 384 mV tap for the second ramp's check, win the 1024 mV top of the window.",
