@@ -15,6 +15,10 @@ Vcmpsel cmpsel 0 0
 
 .include benches/holds.inc
 
+* Every code's operating point fails the direct Newton start and needs gmin stepping, so the deck goes
+* straight to it (about a fifth less time).
+.option noopiter
+
 .control
 alter @Vavdd[acmag] = 1
 let level = @Vdvdd[dc]

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan. Each finding below was worked as a concrete case, the plan was fixed, and no limit was eased.
 A second reading of the plan added the cases S1 to S5. A review of the first cut on transistors
-added F1 to F5, and a review of the plan's layout, model and logic sections added L1 to L5. "Covered by" names the bench, test or run
+added F1 to F5, a review of the plan's layout, model and logic sections added L1 to L5, and a review
+of the dual-gain ramp added DG1 to DG5. "Covered by" names the bench, test or run
 that exercises the case. Where a case is only partly covered, the open part is listed in
 ``signoff/pending``.
 
@@ -187,3 +188,44 @@ Findings
      - The logic bench predicts each code's whole-clock count from its table and keeps the
        nearer count to 512, k on a tie.
      - logic bench case ``final_tie`` (510 and 514 at codes 23 and 24, 23 kept)
+   * - DG1
+     - hg has no DC path while the reset is open, so the mid-scale benches and the held-level
+       sweeps leave it at a few mV and rail the second buffer.
+     - serious
+     - Every bench that holds vint at mid-scale also holds hg through 1 GH to a noiseless source at
+       vs + (vint - vs) / 4 (benches/holds.inc, benches/stability.sp). The cal bench holds hg from
+       0.25 to 0.84 V in its level sweep for e_hg and takes g from the fitted slopes of hg and vint
+       over the same 128 clocks of its block ramp.
+     - the ramp_hg figures of the stability, noise and psrr benches; hg_gain_ratio and gain_hg of
+       the cal bench
+   * - DG2
+     - The per-ramp start noise was taken on v(hg) alone, and the OTA loses its margin with the
+       divider's 3.0 pF on vint.
+     - serious
+     - The noise bench reads v(hg) - v(vint) / 4 and v(vint) - v(x) in the reset state through
+       noiseless E-sources, 10 kHz to 1 GHz. The divider is 16 pF. The OTA's Miller capacitor went
+       to 42 x 42 um and its zero resistor to 32 squares. The start noise of ramp_hg still misses
+       its row, because hg follows vint's low-frequency noise fully below the reset path's corner,
+       and stays in ``signoff/pending`` with its figures.
+     - hg_start_noise and start_noise rows of the noise bench; pm_ota in the stability bench with
+       the divider in
+   * - DG3
+     - A long hgsw makes the hg reset path 309 ns at ss, 85 C, 3.0 V, and the check trial's code
+       change leaves 0.19 mV on ramp_hg at the next release.
+     - serious
+     - A 33-square rppd in series with a 2u/0.45u switch and a 1.6u dummy, 190 ns or less with the
+       wcs 17.6 pF at the slowest crossing. The logic holds 80 clocks (4 us) of reset after the
+       check trial.
+     - start bench: hg_reset_ns and hg_check_mv at every corner and at the crossings (``make
+       crossings``); logic bench case ``hg_reset_after_check``
+   * - DG4
+     - ramp_hg's slope budget did not close (1.55% against 1.5%).
+     - moderate
+     - Comparator term taken from its measured shift between taps; own rows for ramp_hg's slope on
+       the model and on transistors.
+     - hg_slope_cal and hg_slope_chosen_code rows of the cal bench
+   * - DG5
+     - The check trial adds about 40 us to the whole bench and may push it past its CPU budget.
+     - moderate
+     - The whole bench runs at start code 15, where the search is shortest, and prints its CPU time.
+     - whole.cpu_s, recorded in the README with its run
