@@ -87,6 +87,51 @@ Codes taken on the edge that released a ramp
   the reset opened. They are now taken on the first clock after ramp_run falls. That needs a
   flop on the free clock, because the gated clock never sees ramp_run high.
 
+Dual-gain ramp
+--------------
+
+OTA margin of 47 to 56 deg with the divider on vint
+  The divider's 3.0 pF in series to avss lowered the OTA's output pole (52.6 deg at tt, 47.1 deg
+  at ff_hot on the extracted core, ideal capacitors in a scratch stability run). A longer nulling
+  resistor alone made it worse. The Miller capacitor went from 36 x 36 to 42 x 42 um and the
+  resistor from 26 to 32 squares: 73.1, 74.1 and 70.2 deg at tt, ss_cold and ff_hot with the drawn
+  divider (stability bench, ``signoff sim``, extracted core). The loop's lag at release grew from
+  0.21 to about 0.29 mV, because it goes as Cc/gm1.
+
+Divider gain 0.2493 with six equal C2 units
+  The second buffer's input, the switch, the dummy and the wiring put about 44 fF on hg, so g
+  read 0.27% low in the start bench's ramp at tt. C2's units are drawn 36.39 um square against
+  C1's 36.46 um, which takes 46 fF off C2. g then read 0.24999 at tt and 0.24990 at ff_hot.
+
+Charge of the hg switch left on hg
+  With a half-size dummy, as the integrator's reset switch has, ramp_hg started 0.23 mV low at tt.
+  The rppd on the other side of the switch is a high impedance for a fast edge, so most of the
+  channel charge lands on hg rather than half. A full-size dummy gave +0.16 mV. A dummy of 0.8 of
+  the switch (1.6u) leaves ramp_hg's start error at 0.045 to 0.049 mV over the corners, most of it
+  g times ramp_out's loop lag.
+
+Reset path of 198 ns at ss_cold
+  With a 38-square rppd the hg path read 198 ns at ss_cold. The wcs capacitors are 10% larger
+  (17.6 pF), which the first sizing had left out, so the ss, 85 C, 3.0 V crossing would have
+  passed 200 ns. The rppd became 33 squares: 147, 173 and 122 ns at tt, ss_cold and ff_hot
+  (hg_reset_ns of the start bench).
+
+Start noise of ramp_hg over its row
+  The plan took g times vint's wideband noise as the vint part of v(hg) - v(vint)/4. Below the
+  reset path's corner (about 1 MHz) hg follows vint fully, so the release freezes three quarters
+  of vint's noise there, and vint in reset carries 33 uVrms from 10 kHz to 2 MHz (19 from the
+  string and the start wiper, 27 from the OTA). The figure read 28.5 uVrms at tt with a 30-square
+  rppd. A longer path (38 squares) gave 26.6, and switches five times wider in the start wiper
+  25.8. The wider wiper put five times the gate capacitance of avdd-driven gates on vs and cost
+  3.6 dB of rail rejection at ss_cold (48.3 dB), so it was taken out again, and the path went back
+  to 33 squares for the 200 ns limit. The row stays open in ``signoff/pending`` with its figures.
+
+Rail rejection sweep past its 10 minutes
+  Every code's operating point needed gmin stepping after the divider, the second buffer and
+  their holds came in, about 6 s a code at ss_cold with the other benches running, and the sweep
+  timed out at ss_cold and ff_hot. The deck now goes straight to gmin stepping (.option noopiter,
+  a fifth less time) and the bench has 20 minutes.
+
 Layout
 ------
 

@@ -23,13 +23,13 @@ CROSSINGS = [
 
 # bench, the blocks it shows
 BENCHES = [
-    ("stability", "OTA and buffer loops"),
-    ("start", "reset switch, OTA settling, power-down"),
+    ("stability", "OTA and both buffer loops"),
+    ("start", "reset switch, hg reset path, OTA settling, power-down"),
     ("startup", "bias start-up"),
     ("trim", "trim array"),
     ("inl128", "integrator linearity"),
     ("psrr", "rail rejection, trim switch gates"),
-    ("noise", "integrator and buffer noise"),
+    ("noise", "integrator, buffer and divider noise"),
     ("supply", "rail current"),
     ("cal", "block data, search on the model, macro at the chosen code"),
 ]
