@@ -20,10 +20,10 @@ from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
-LOOPS = {"ota": "integrator OTA", "buffer": "output buffer"}
+LOOPS = {"ota": "integrator OTA", "buffer": "ramp_out buffer", "buffer_hg": "ramp_hg buffer"}
+RAMPS = {"ramp_out": "", "ramp_hg": "_hg"}  # suffix of each ramp's files and keys
+NOISE_BAND = (10e3, 100e3)                  # Hz, the noise that shows as horizontal lines
 CONFIG = cosim.ROOT / "signoff" / "skiramp.toml"
-
-# nominal units of the trim array that benches/trim.sp subtracts before it writes the excess
 
 TRANSISTORS = "Transistor simulation, schematic blocks with the extracted integrator core"
 SIZE = (6, 3.5)
@@ -57,12 +57,17 @@ def read_trim(folder):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def read_noise(folder):
-    """Output noise density in V/sqrt(Hz)."""
-    frequency, density = read_columns(folder / "noise.dat", "frequency", "noise1.onoise_spectrum")
+def read_noise(path):
+    """Output noise density in V/sqrt(Hz), and its RMS over the band and over the whole sweep."""
+    frequency, density = read_columns(path, "frequency", "noise1.onoise_spectrum")
     if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0) or np.any(density <= 0):
-        raise MeasureError(f"{folder / 'noise.dat'}: frequency not increasing or density not positive")
-    return frequency, density
+        raise MeasureError(f"{path}: frequency not increasing or density not positive")
+    try:
+        band = measure.band_rms(frequency, density, *NOISE_BAND)
+        whole = measure.band_rms(frequency, density, frequency[0], frequency[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return frequency, density, band, whole
 
 
 def read_loop(folder, name):
@@ -91,6 +96,13 @@ def read_release(folder):
 
 def read_ramp(path, name):
     return read_columns(path, "time", name)
+
+
+def hertz(value):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} Hz"
 
 
 def spec_limit(row, bound):
@@ -129,7 +141,12 @@ def trim_data(run):
 
 
 def noise_data(run):
-    return {corner: read_noise(bench_folder(run, "noise", corner)) for corner in CORNERS}
+    data = {}
+    for corner in CORNERS:
+        folder = bench_folder(run, "noise", corner)
+        for ramp, suffix in RAMPS.items():
+            data[ramp, corner] = read_noise(folder / f"noise{suffix}.dat")
+    return data
 
 
 def loop_data(run):
@@ -147,12 +164,17 @@ def loop_data(run):
 
 def model_data(run):
     folder = bench_folder(run, "cal", "tt")
-    model = read_ramp(folder / "model_ramp.dat", "ramp_out")
-    transistors = read_ramp(folder / "ramp1024.dat", "v(ramp_out)")
-    return {
-        "model": ramp_deviation(*model, read_release(folder)),
-        "transistors": ramp_deviation(*transistors, cal.RAMP_RELEASE_S),
-    }
+    release = read_release(folder)
+    data = {}
+    for ramp, suffix in RAMPS.items():
+        model = read_ramp(folder / "model_ramp.dat", ramp)
+        transistors = read_ramp(folder / "ramp1024.dat", f"v({ramp})")
+        try:
+            data[f"model{suffix}"] = ramp_deviation(*model, release)
+            data[f"transistors{suffix}"] = ramp_deviation(*transistors, cal.RAMP_RELEASE_S)
+        except MeasureError as error:
+            raise MeasureError(f"{folder}: {ramp}: {error}") from None
+    return data
 
 
 # PLOTS
@@ -187,20 +209,27 @@ def plot_trim(data, path):
 
 
 def plot_noise(data, path):
-    figure, axes = new_figure()
-    for corner, (frequency, density) in data.items():
-        total = np.sqrt(np.trapezoid(density ** 2, frequency))
-        axes.loglog(frequency, 1e9 * density, lw=0.9, color=COLOURS[corner],
-                    label=f"{corner}: {1e6 * total:.1f} µVrms over the band")
-    axes.set_xlim(min(f[0] for f, _ in data.values()), max(f[-1] for f, _ in data.values()))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("ramp_out noise (nV/√Hz)")
-    axes.yaxis.set_major_locator(LogLocator(subs=(1, 2, 3, 5)))
-    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
-    axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=7)
-    finish(figure, "Output noise density at mid-scale", TRANSISTORS, path)
+    figure, axes = new_figure(1, len(RAMPS), sharey=True)
+    start = min(curve[0][0] for curve in data.values())
+    stop = max(curve[0][-1] for curve in data.values())
+    band = f"{hertz(NOISE_BAND[0])}–{hertz(NOISE_BAND[1])}"
+    for panel, ramp in zip(axes, RAMPS):
+        panel.axvspan(*NOISE_BAND, color="0.93", lw=0)
+        for corner in CORNERS:
+            frequency, density, in_band, whole = data[ramp, corner]
+            panel.loglog(frequency, 1e9 * density, lw=0.9, color=COLOURS[corner],
+                         label=f"{corner}: {1e6 * in_band:.1f}, {1e6 * whole:.1f}")
+        panel.set_xlim(start, stop)
+        panel.set_title(ramp, fontsize=8)
+        panel.set_xlabel("frequency (Hz)", fontsize=8)
+        panel.yaxis.set_major_locator(LogLocator(subs=(1, 2, 3, 5)))
+        panel.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        panel.yaxis.set_minor_formatter(NullFormatter())
+        panel.tick_params(labelsize=7)
+        panel.grid(True, which="both", lw=0.3)
+        panel.legend(fontsize=6, title=f"µVrms over {band}, {hertz(start)}–{hertz(stop)}", title_fontsize=6)
+    axes[0].set_ylabel("noise density (nV/√Hz)", fontsize=8)
+    finish(figure, f"Output noise density at mid-scale, {band} shaded", TRANSISTORS, path)
 
 
 def plot_loops(data, path):
@@ -231,19 +260,22 @@ def plot_loops(data, path):
 
 
 def plot_model(data, path):
-    figure, axes = new_figure()
+    figure, axes = new_figure(1, len(RAMPS))
     styles = {"model": ("tab:red", "real-number model"), "transistors": ("black", "transistors")}
-    for name, (clocks, deviation) in data.items():
-        colour, label = styles[name]
-        axes.plot(clocks, deviation, lw=0.9, color=colour,
-                  label=f"{label}, INL {np.max(np.abs(deviation)):.3g} mV")
-    axes.axhline(0, color="0.5", lw=0.6)
-    axes.set_xlim(0, len(data["model"][0]) - 1)
-    axes.set_xlabel(f"clock number from {cal.SETTLE_S * 1e6:g} µs after release")
-    axes.set_ylabel("deviation from best-fit line (mV)")
-    axes.grid(True, lw=0.3)
-    axes.legend(fontsize=7)
-    finish(figure, "Ramp deviation from its best-fit line at tt",
+    for panel, (ramp, suffix) in zip(axes, RAMPS.items()):
+        for name, (colour, label) in styles.items():
+            clocks, deviation = data[name + suffix]
+            panel.plot(clocks, deviation, lw=0.9, color=colour,
+                       label=f"{label}, INL {np.max(np.abs(deviation)):.3g} mV")
+        panel.axhline(0, color="0.5", lw=0.6)
+        panel.set_xlim(0, len(data["model" + suffix][0]) - 1)
+        panel.set_title(ramp, fontsize=8)
+        panel.set_xlabel(f"clock number from {cal.SETTLE_S * 1e6:g} µs after release", fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, lw=0.3)
+        panel.legend(fontsize=6)
+    axes[0].set_ylabel("deviation from best-fit line (mV)", fontsize=8)
+    finish(figure, "Deviation of each ramp from its best-fit line at tt",
            "Real-number model against transistor simulation (cal bench, extracted integrator core)", path)
 
 

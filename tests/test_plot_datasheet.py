@@ -14,6 +14,7 @@ import plot_datasheet  # noqa: E402
 PLOTS = ("trim.png", "noise.png", "loops.png", "model.png")
 MODEL_RELEASE_S = 259.775e-6
 BOW = 4.6e6            # V/s^2, about 2 mV at the ends of the 1024-clock fit
+HG_SCALE = 0.25        # ramp_hg's slope, bow and noise against ramp_out's
 
 
 def write(path, names, columns):
@@ -36,9 +37,21 @@ def two_poles(frequency):
 
 
 def bowed_ramp(release, bow=BOW, step=10e-9):
+    """Time, ramp_out and ramp_hg, each a parabola from its release."""
     time = np.arange(0.0, release + cal.SETTLE_S + 60e-6, step)
     after = np.maximum(time - release, 0.0)
-    return time, 0.4 + measure.TARGET_SLOPE * after + bow * after ** 2
+    ramp = 0.4 + measure.TARGET_SLOPE * after + bow * after ** 2
+    return time, ramp, 0.4 + HG_SCALE * (ramp - 0.4)
+
+
+def noise_density(frequency, scale):
+    return scale * 2e-7 / np.sqrt(1 + frequency / 1e5)
+
+
+def drop_column(path, name):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, field in enumerate(rows[0]) if field != name]
+    path.write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
 
 
 # SYNTHETIC RUN FOLDER
@@ -53,7 +66,9 @@ def run(tmp_path):
         write(folder / "trim" / corner / "trim.dat", ["code", "excess"], [codes, np.full(64, 500.0 * scale)])
         noise = np.logspace(4, 6, 101)
         write(folder / "noise" / corner / "noise.dat", ["frequency", "noise1.onoise_spectrum"],
-              [noise, scale * 2e-7 / np.sqrt(1 + noise / 1e5)])
+              [noise, noise_density(noise, scale)])
+        write(folder / "noise" / corner / "noise_hg.dat", ["frequency", "noise1.onoise_spectrum"],
+              [noise, noise_density(noise, HG_SCALE * scale)])
         for name in plot_datasheet.LOOPS:
             write(folder / "stability" / corner / f"{name}_voltage.dat",
                   ["frequency", "drive_re", "drive_im", "load_re", "load_im"],
@@ -62,8 +77,9 @@ def run(tmp_path):
                   [frequency, i_load.real, i_load.imag])
 
     cal_folder = folder / "cal" / "tt"
-    write(cal_folder / "model_ramp.dat", ["time", "ramp_out"], bowed_ramp(MODEL_RELEASE_S))
-    write(cal_folder / "ramp1024.dat", ["time", "v(ramp_out)"], bowed_ramp(cal.RAMP_RELEASE_S, bow=-BOW))
+    write(cal_folder / "model_ramp.dat", ["time", "ramp_out", "ramp_hg"], bowed_ramp(MODEL_RELEASE_S))
+    write(cal_folder / "ramp1024.dat", ["time", "v(ramp_out)", "v(ramp_hg)"],
+          bowed_ramp(cal.RAMP_RELEASE_S, bow=-BOW))
     (cal_folder / "search.log").write_text(
         f"code = 23\ncount = 511\ndone = 1\nfail = 0\ncount_hg = 512\nfail_hg = 0\nsearch_us = 259.775\n"
         f"release_s = {MODEL_RELEASE_S:.9e}\noutside_table = 0\n")
@@ -92,6 +108,22 @@ def test_model_deviation_of_a_parabola(run):
     assert deviation[-1] == pytest.approx(deviation[0], rel=1e-6)
     assert deviation[cal.FULL_CLOCKS // 2] == pytest.approx(-1e3 * BOW * length ** 2 / 12, rel=2e-3)
     assert data["transistors"][1][0] == pytest.approx(-deviation[0], rel=1e-6)
+
+
+def test_model_deviation_of_ramp_hg(run):
+    data = plot_datasheet.model_data(run)
+    deviation = data["model"][1]
+    assert data["model_hg"][1] == pytest.approx(HG_SCALE * deviation, abs=1e-6)
+    assert data["transistors_hg"][1][0] == pytest.approx(-HG_SCALE * deviation[0], rel=1e-6)
+
+
+def test_noise_rms_of_a_known_density(run):
+    data = plot_datasheet.noise_data(run)
+    # the density squared is 4e-14 / (1 + f / 1e5), which integrates to 4e-9 ln(1 + f / 1e5)
+    for ramp, scale in (("ramp_out", 1.0), ("ramp_hg", HG_SCALE)):
+        frequency, density, band, whole = data[ramp, "tt"]
+        assert band == pytest.approx(scale * np.sqrt(4e-9 * np.log(2.0 / 1.1)), rel=1e-3)
+        assert whole == pytest.approx(scale * np.sqrt(4e-9 * np.log(11.0 / 1.1)), rel=1e-3)
 
 
 def test_loop_margin_of_two_poles(run):
@@ -126,6 +158,25 @@ def test_missing_data_stops_the_script(run, tmp_path, victim):
         path.unlink()
     out = tmp_path / "plots"
     with pytest.raises(SystemExit, match=victim.split("/")[-1]):
+        plot_datasheet.main(["plot_datasheet.py", str(run), str(out)])
+    assert not any(out.glob("*.png"))
+
+
+@pytest.mark.parametrize("victim, message", [
+    ("noise/ff_hot/noise_hg.dat", "noise_hg.dat: missing"),
+    ("stability/tt/buffer_hg_voltage.dat", "buffer_hg_voltage.dat: missing"),
+    ("stability/ss_cold/buffer_hg_current.dat", "buffer_hg_current.dat: missing"),
+    ("cal/tt/model_ramp.dat:ramp_hg", "model_ramp.dat: no column ramp_hg"),
+    ("cal/tt/ramp1024.dat:v(ramp_hg)", r"ramp1024.dat: no column v\(ramp_hg\)"),
+])
+def test_missing_ramp_hg_data_stops_the_script(run, tmp_path, victim, message):
+    name, _, column = victim.partition(":")
+    if column:
+        drop_column(run / name, column)
+    else:
+        (run / name).unlink()
+    out = tmp_path / "plots"
+    with pytest.raises(SystemExit, match=message):
         plot_datasheet.main(["plot_datasheet.py", str(run), str(out)])
     assert not any(out.glob("*.png"))
 
