@@ -26,6 +26,10 @@ Vwinhg winhg 0 0
 Vcmpen cmpen 0 0
 Vcmpsel cmpsel 0 0
 
+* A buffer whose output floats leaves the initial operating point to gmin stepping, so the deck goes
+* straight to it.
+.option noopiter
+
 .control
 save v(ramp_out) v(ramp_hg) v(xdut.vint) v(xdut.x) v(xdut.xper.hg)
 tran 10n 113u 0 20n

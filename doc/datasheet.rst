@@ -3,19 +3,20 @@ skiramp ramp generator
 
 skiramp is a self-trimming ramp generator hard macro on IHP SG13G2 for the comparators of 64
 column single-slope ADCs. It makes a ramp of 1 mV per 50 ns clock (20 V/ms) over 1.024 V into
-5 pF, from a start level that the start code sets between 320 and 440 mV. At power-up a 6-bit
-search trims the integrating resistor by counting clocks while the ramp crosses a 512 mV window,
-and the slope then lies within 1.5% of 20 V/ms at every corner. The integrator and the buffer are
-designed for low noise between 10 kHz and 100 kHz, where ramp noise shows as horizontal lines,
-and nothing in the macro switches while a ramp runs.
+5 pF, from a start level that the start code sets between 320 and 440 mV, and for dual-gain
+columns a second ramp, ramp_hg, at a quarter of that slope over 256 mV from the same start level.
+At power-up a 6-bit search trims the integrating resistor by counting clocks while the ramp
+crosses a 512 mV window, and both slopes then lie within 1.5% of their targets at every corner.
+The integrator and the buffers are designed for low noise between 10 kHz and 100 kHz, where ramp
+noise shows as horizontal lines, and nothing in the macro switches while a ramp runs.
 
 Every figure below names its source. "Extracted core" means the integrator core (OTA, Cint, trim
 array and reset switch) simulated from its drawn and extracted layout, with the bias, string,
-buffer, comparator and level shifters on their schematics with estimated wire loads. "Model"
-means the real-number model of model/skiramp_model.sv with the unchanged RTL, whose parameters
-come from transistor runs of the same netlists at the same corner. The run is ``signoff run
-signoff/skiramp.toml`` as .ci/run makes it on a clean clone (the CI run), and the core's own rows
-come from ``signoff run signoff/skiramp_core.toml`` in the same run.
+divider, buffers, comparator and level shifters on their schematics with estimated wire loads.
+"Model" means the real-number model of model/skiramp_model.sv with the unchanged RTL, whose
+parameters come from transistor runs of the same netlists at the same corner. The run is ``signoff
+run signoff/skiramp.toml`` as .ci/run makes it on a clean clone (the CI run), and the core's own
+rows come from ``signoff run signoff/skiramp_core.toml`` in the same run.
 
 Block diagram
 -------------
@@ -25,17 +26,26 @@ Block diagram
    vref ──┬── string: 128 x 8 mV rppd ─────────────────────────────────────────┐
           │     vs  = 320 + 8 x start_code mV ─────────► OTA (+)               │
           │     vlo = vs - 256 mV ──► Rtrim (94 + code units) ──┐              │
-          │     vwin = 512 or 1024 mV ──► comparator (-)        x ──► OTA (-)  │
+          │     vwin = 384, 512 or 1024 mV ──► comparator (-)   x ──► OTA (-)  │
           │                     Cint 10 pF from x to vint, reset switch across it
           │                                  vint ──► buffer ──► ramp_out ──► 5 pF
-          │                                                   └──► comparator (+)
-   clk, rst_n, ramp_run, start_code, cal_req, trim_force, trim_in
+          │                                   │
+          │                   C1 4 pF, reset path across it
+          │                                   hg ──► buffer (hg_en) ──► ramp_hg ──► 5 pF
+          │                   C2 12 pF to avss
+          │                   comparator (+) ◄── ramp_out or ramp_hg
+   clk, rst_n, ramp_run, start_code, cal_req, trim_force, trim_in, hg_en
           └──► calibration logic (1.2 V) ──► level shifters ──► switches and enables
 
 The resistor returns to a second wiper of the start DAC, 256 mV below the start tap, so the
 current into Cint does not depend on the start level. One comparator times both window edges
-against a switched reference, so its offset and delay cancel in the count. The comparator is
-powered down outside calibration, and the logic's clock is gated off while ramp_run is high.
+against a switched reference, so its offset and delay cancel in the count. ramp_hg is a
+capacitive copy of vint: while the integrator is in reset a switch and an rppd hold hg at vint,
+and once they open hg = V0 + g (vint - V0) with g = C1 / (C1 + C2 + Cp) = 1/4, where V0 is the
+start level and Cp the 44 fF of the second buffer's input and the wiring, which C2's smaller units
+make up for. One search therefore trims both ramps, and their ratio rests on the matching of one
+capacitor unit. The comparator is powered down outside calibration, and the logic's clock is
+gated off while ramp_run is high.
 
 Pins
 ----
@@ -85,10 +95,19 @@ Pins
      - input
      - 1.2 V
      - while trim_force is high no search runs, and trim_in is the code, taken as start_code is
+   * - hg_en
+     - input
+     - 1.2 V
+     - high runs ramp_hg; taken with the codes when ramp_run falls and at the start of a search
    * - ramp_out
      - output
      - 0.32 to 1.54 V
      - the ramp, into 5 pF; pulled to avss while rst_n is low
+   * - ramp_hg
+     - output
+     - 0.32 to 0.70 V
+     - the second ramp at a quarter of the slope, into 5 pF; pulled to avss while hg_en or rst_n
+       is low
    * - cal_busy, cal_done, cal_fail
      - output
      - 1.2 V
@@ -97,6 +116,11 @@ Pins
      - output
      - 1.2 V
      - code in use, and the window count of the kept code
+   * - cal_count_hg[9:0], cal_fail_hg
+     - output
+     - 1.2 V
+     - count of ramp_hg's check trial (512 nominal), and its flag outside 505 to 519; both 0
+       with hg_en low or under trim_force
 
 Operating conditions
 --------------------
@@ -116,8 +140,8 @@ Operating conditions
      - 1.024 V through at most 10 ohm
    * - clk
      - 20 MHz, edges of 1 ns or less
-   * - Load on ramp_out
-     - 5 pF
+   * - Load on ramp_out and on ramp_hg
+     - 5 pF each
    * - Reset between ramps (ramp_run low)
      - at least 2 us (40 clocks)
 
@@ -301,6 +325,16 @@ at most 512, and of k and k + 1 the code whose count lies nearer 512 is kept (k 
 window counter saturates at 1023, and a trial that has not crossed both taps within 2048 clocks
 counts as slow.
 
+With hg_en high the search ends with a check trial on ramp_hg at the kept code. The start code
+goes to 0 (320 mV), because ramp_hg must start below its 384 mV tap, and the comparator takes
+ramp_hg through its input selector. The trial is timed as the others, from the 384 mV tap to the
+512 mV tap, which is 512 clocks at 5 V/ms. Its count goes to cal_count_hg, and cal_fail_hg is set
+outside 505 to 519. The latched start code then returns and the integrator stays in reset for
+4 us (80 clocks), because the wipers' step of up to 120 mV reaches hg through C1 and must settle
+before a ramp_run that is already high starts the ramp. cal_count_hg / cal_count gives the slope
+ratio of the two ramps to about 0.3%. With hg_en low, or under trim_force, no check trial runs
+and cal_count_hg reads 0.
+
 .. list-table::
    :header-rows: 1
 
@@ -318,9 +352,11 @@ counts as slow.
      - at least 2 us (40 clocks), in which start_code and trim_in are taken
    * - trim_force
      - trim_code takes trim_in at once and cal_done rises; no trial runs
+   * - Reset after the check trial
+     - 4 us (80 clocks)
 
 cal_busy stays high from reset until the search, or the forced load, and 2 us of integrator
-reset are over. A ramp_run already high then starts the ramp as cal_busy falls. A code written
+reset (4 us after a check trial) are over. cal_done rises at the same point. A ramp_run already high then starts the ramp as cal_busy falls. A code written
 one clock before ramp_run rises reaches the string only at the next reset, so a code change never
 steps the start level while the reset switch opens.
 
