@@ -151,8 +151,9 @@ The corners are tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss transistors, wcs passi
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical (tt) and greatest value over the three corners of the CI run.
-Mismatch figures are over the samples that the run draws at tt.
+Each figure is the least, typical (tt) and greatest value over the three corners of the CI run,
+with hg_en high and both ramps running. Mismatch figures are over the samples that the run draws
+at tt.
 
 .. list-table::
    :header-rows: 1
@@ -165,45 +166,46 @@ Mismatch figures are over the samples that the run draws at tt.
      - Unit
      - Limit
      - Source
+
    * - Ramp slope after the power-up search, error against 20 V/ms
-     - -0.122
-     - +0.173
-     - +0.173
+     - -0.150
+     - +0.143
+     - +0.143
      - %
      - within 1.5
      - model, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.265
+     - -0.162
      -
-     - +0.145
+     - +0.257
      - %
      - within 1.5
      - model, cal bench
    * - Ramp slope at the searched code over 128 clocks
-     - -0.138
-     - +0.173
-     - +0.173
+     - -0.172
+     - +0.142
+     - +0.142
      - %
      - within 1.5
      - extracted core, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.266
+     - -0.163
      -
-     - +0.144
+     - +0.257
      - %
      - within 1.5
      - extracted core, cal bench
    * - Power-up search and ramp with the RTL in d_cosim, tt only
      -
-     - +0.199
+     - WHOLE_SLOPE
      -
      - %
      - within 1.5
      - extracted core, whole bench
    * - Model against transistors, slope at the searched code
-     - -0.015
-     - +0.0003
-     - +0.016
+     - -0.0207
+     - +0.0006
+     - +0.0214
      - %
      - within 0.5
      - model and extracted core, cal bench
@@ -222,51 +224,65 @@ Mismatch figures are over the samples that the run draws at tt.
      - 1
      - model, cal bench
    * - INL over the same 1024 clocks on transistors
-     - 0.0027
+     - 0.0026
      - 0.0033
-     - 0.0042
+     - 0.0041
      - mV
      -
      - extracted core, cal bench
    * - Output noise, 10 kHz to 1 MHz, at mid-scale
-     - 30.7
-     - 36.1
-     - 40.8
+     - 30.8
+     - 36.2
+     - 40.9
      - uVrms
      - 150 (stretch 80)
      - extracted core, noise bench (.noise estimate)
+   * - Output noise, 10 kHz to 100 kHz, at mid-scale
+     - 17.7
+     - 22.0
+     - 26.6
+     - uVrms
+     -
+     - extracted core, noise bench (.noise estimate)
+   * - Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz
+     - 17.5
+     - 20.9
+     - 24.3
+     - uVrms
+     - 100
+     - extracted core, noise bench (.noise estimate)
    * - Rejection of avdd at 100 kHz, worst of 64 codes
-     - 51.85
-     - 52.12
-     - 52.24
+     - 51.76
+     - 52.04
+     - 52.17
      - dB
      - at least 40
      - extracted core, psrr bench
    * - The same, 10 mismatch samples at tt
-     - 52.10
+     - 52.01
      -
-     - 52.11
+     - 52.03
      - dB
      - at least 40
      - extracted core, psrr bench
-   * - Phase margin of the integrator OTA
-     - 79.1
-     - 84.6
-     - 88.8
+   * - Phase margin of the integrator OTA, with the divider
+     - 65.5
+     - 69.0
+     - 70.4
      - deg
      - at least 55
      - extracted core, stability bench
-   * - Phase margin of the buffer with 5 pF
-     - 70.1
-     - 72.9
-     - 74.9
+   * - Phase margin of the ramp_out buffer with 5 pF
+     - 69.9
+     - 72.7
+     - 74.8
      - deg
      - at least 55
      - extracted core, stability bench
    * - Start level error 2 us after reset release
-     - 0.205
-     - 0.214
-     - 0.214
+     - 0.283
+     - 0.297
+     - 0.298
      - mV
      - 0.5
      - extracted core, start bench
@@ -277,12 +293,19 @@ Mismatch figures are over the samples that the run draws at tt.
      - us
      - 2
      - extracted core, startup bench
-   * - Mean avdd current over a ramp cycle
+   * - Mean avdd current over a ramp cycle, both ramps
+     - 0.298
+     - 0.392
+     - 0.523
+     - mA
+     - 0.5 at tt
+     - extracted core, supply bench
+   * - Mean avdd current over a ramp cycle, hg_en low
      - 0.184
      - 0.241
      - 0.322
      - mA
-     - 0.5 at tt
+     -
      - extracted core, supply bench
    * - Trim span over its centre value
      - 50.157
@@ -308,10 +331,158 @@ Mismatch figures are over the samples that the run draws at tt.
    * - Integrating capacitance, from one ramp
      - 9.02
      - 10.01
-     - 11.00
+     - 11.01
      - pF
      -
      - extracted core, cal bench
+
+The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0.25 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 12 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+
+   * - Slope ratio of ramp_out to ramp_hg, error against 4
+     - -0.034
+     - -0.003
+     - +0.039
+     - %
+     - within 0.5
+     - extracted core, cal bench
+   * - The same, 5 mismatch samples at tt
+     - -0.027
+     -
+     - +0.022
+     - %
+     - within 0.5
+     - extracted core, cal bench
+   * - ramp_hg slope after the power-up search, error against 5 V/ms
+     - -0.117
+     - +0.146
+     - +0.146
+     - %
+     - within 1.5
+     - model, cal bench
+   * - The same, 5 mismatch samples at tt
+     - -0.173
+     -
+     - +0.278
+     - %
+     - within 1.5
+     - model, cal bench
+   * - ramp_hg slope at the searched code over 128 clocks
+     - -0.137
+     - +0.145
+     - +0.145
+     - %
+     - within 1.5
+     - extracted core, cal bench
+   * - Model against transistors, ramp_hg slope
+     - -0.0189
+     - +0.0009
+     - +0.0207
+     - %
+     - within 0.5
+     - model and extracted core, cal bench
+   * - ramp_hg INL over 128 clocks
+     - 0.0000
+     - 0.0002
+     - 0.0014
+     - mV
+     - 0.125
+     - extracted core, inl128 bench
+   * - ramp_hg INL over 1024 clocks
+     - 0.0007
+     - 0.0010
+     - 0.0010
+     - mV
+     - 0.25
+     - model, cal bench
+   * - ramp_hg noise, 10 kHz to 1 MHz, at mid-scale
+     - 18.5
+     - 21.2
+     - 22.9
+     - uVrms
+     - 37.5
+     - extracted core, noise bench (.noise estimate)
+   * - ramp_hg noise, 10 kHz to 100 kHz, at mid-scale
+     - 9.7
+     - 11.4
+     - 12.7
+     - uVrms
+     -
+     - extracted core, noise bench (.noise estimate)
+   * - Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz
+     - 22.7
+     - 27.5
+     - 32.1
+     - uVrms
+     - 25 (missed, open)
+     - extracted core, noise bench (.noise estimate)
+   * - Rejection of avdd at ramp_hg at 100 kHz, worst of 64 codes
+     - 63.46
+     - 63.83
+     - 64.15
+     - dB
+     - at least 52
+     - extracted core, psrr bench
+   * - The same, 10 mismatch samples at tt
+     - 63.80
+     -
+     - 63.92
+     - dB
+     - at least 52
+     - extracted core, psrr bench
+   * - Phase margin of the ramp_hg buffer with 5 pF
+     - 71.6
+     - 74.2
+     - 76.1
+     - deg
+     - at least 55
+     - extracted core, stability bench
+   * - ramp_hg start error, every case
+     - 0.064
+     - 0.070
+     - 0.070
+     - mV
+     - 0.125
+     - extracted core, start bench
+   * - ramp_hg with hg_en or en low
+     - 0.010
+     - 0.016
+     - 0.021
+     - mV
+     - 10
+     - extracted core, start bench
+   * - Reset time constant of hg
+     - 121
+     - 146
+     - 173
+     - ns
+     -
+     - extracted core, start bench
+   * - Divider gain g, from one ramp
+     - 0.24992
+     - 0.25001
+     - 0.25009
+     -
+     -
+     - extracted core, cal bench
+   * - cal_count_hg after the power-up search with the RTL in d_cosim, tt only
+     -
+     - WHOLE_COUNT_HG
+     -
+     -
+     - 505 to 519
+     - extracted core, whole bench
 
 Calibration
 -----------
@@ -363,10 +534,26 @@ steps the start level while the reset switch opens.
 Power-down
 ----------
 
-While rst_n is low the bias, both amplifiers and the comparator carry no current, the buffer pulls
-ramp_out to avss and its mirror to avdd, and the logic is held in reset. ramp_out then reads
-0.91 uV or less and the macro draws 2.9 to 11.4 nA from avdd (extracted core, start and supply
-benches).
+While rst_n is low the bias, the amplifiers and the comparator carry no current, both buffers
+pull their outputs to avss and their mirrors to avdd, and the logic is held in reset. ramp_out
+then reads 0.91 uV or less and the macro draws 3.3 to 14.6 nA from avdd (extracted core, start
+and supply benches, CI run). With rst_n high and hg_en low, the second buffer and its bias
+branch carry no current and ramp_hg stays within 21 uV of avss (start bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Mean avdd current over a ramp cycle at tt
+   * - rst_n low
+     - 3.8 nA
+   * - hg_en low, ramp_out running
+     - 0.241 mA
+   * - hg_en high, both ramps running
+     - 0.392 mA
+
+The currents come from the supply bench of the CI run (extracted core), over 60 us lines of a
+1024-clock ramp and its reset.
 
 Trim
 ----
@@ -385,21 +572,60 @@ codes (1.6% of slope) of margin at that end. Under mismatch the
 largest step reads 0.798% to 0.828% over 30 samples at each corner; the locked rows hold the step
 at each corner's typical values only.
 
+The search trims RC at the temperature where it runs. The rppd's temperature coefficient then
+moves the slope: at tt, code 0 reads 0.79207, 0.79944 and 0.80814 of the typical resistance at
+-40, 27 and 85 C, so a ramp trimmed at 27 C runs about 0.9% fast at -40 C and 1.1% slow at 85 C
+(``signoff sim signoff/skiramp.toml trim --corner tt --samples 0 --at temp=-40,27,85``, extracted
+core). Both lie within the 1.5% row, but together with the search's own error they can pass it, so
+a system whose die temperature moves should raise cal_req between frames, which runs the search
+again and removes the drift.
+
 Noise
 -----
 
-The noise is a ``.noise`` estimate with the output held at mid-scale by an ideal 0.512 V source
-and a 1 GH inductor across Cint, because ngspice has no periodic noise analysis. The integrated
-figure from 10 kHz to 1 MHz is in the table above.
+The noise is a ``.noise`` estimate at mid-scale, because ngspice has no periodic noise analysis.
+An ideal 0.512 V source and a 1 GH inductor hold Cint, and hg, which has no DC path while the
+reset is open, is held through 1 GH at vs + (vint - vs)/4. Ramp noise between 10 kHz and
+100 kHz shows as horizontal lines, and in that band ramp_out carries 22.0, 17.7 and 26.6 uVrms
+and ramp_hg 11.4, 9.7 and 12.7 uVrms at tt, ss_cold and ff_hot (CI run, extracted core). The
+figures from 10 kHz to 1 MHz, which the rows hold, are in the tables above.
 
 .. image:: noise.png
+
+Each block's share of ramp_out's noise from 10 kHz to 1 MHz at tt, from the integrated device
+list of the same run (the shares add in power to the total):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - uVrms
+   * - Integrator core (OTA, trim array, Cint, reset switch)
+     - 26.4
+   * - ramp_out buffer
+     - 19.4
+   * - String and start DAC
+     - 13.8
+   * - Bias
+     - 7.0
+   * - Reference source, divider, comparator, level shifters
+     - under 0.2
+   * - Total
+     - 36.2
+
+Each ramp also starts with a random offset that the release freezes, and that changes from ramp
+to ramp. It is the noise of v(vint) - v(x) across Cint for ramp_out, and of v(hg) - v(vint)/4 for
+ramp_hg, both read as ``.noise`` in the reset state from 10 kHz to 1 GHz. ramp_out's is close to
+kT/Cint. ramp_hg's misses its 25 uVrms row at tt and ff_hot (27.5 and 32.1 uVrms), because below
+the hg reset path's corner, about 1 MHz, hg follows vint fully, so three quarters of vint's noise
+there is frozen beside the divider's own kT/C. This row stands open in ``signoff/pending``.
 
 Loop gains
 ----------
 
-Both loops are opened with a series probe at mid-scale, with 5 pF on ramp_out. The OTA's phase
-starts near +90 degrees at 100 Hz because of the mid-scale hold, and the margin is taken where
-the gain falls through unity in the MHz range.
+Each loop is opened with a series probe at mid-scale, with 5 pF on each output and the divider
+on vint. The OTA's phase starts near +90 degrees at 100 Hz because of the mid-scale hold, and the
+margin is taken where the gain falls through unity in the MHz range.
 
 .. image:: loops.png
 
@@ -408,12 +634,15 @@ Model against transistors
 
 The model follows its equations: dv/dt = I(k, v)/C with I(k, v) = I(k) (1 + a (v - 0.9) +
 b (v - 0.9)^2), ramp_out = v + e(v) with the buffer's error e(v) from a table, the start level
-held at the start wiper plus the OTA's offset, and a comparator that trips at its tap plus its
-offset and half its hysteresis after its delay, seen by the RTL through its two flops. The cal
-bench takes each parameter from transistor runs at the same corner or sample: the current at the
-64 codes and the start levels from DC sweeps, a, b and e(v) from the integrator held at 116
-levels between 0.35 and 1.5 V, Cint from one ramp, and the comparator from ramps at 10 and
-20 V/ms across both taps.
+held at the start wiper plus the OTA's offset, hg = V0 + g (v - V0) after the release (hg = v in
+reset), ramp_hg = hg + e_hg(hg) while hg_en is high, and a comparator on ramp_out or ramp_hg that
+trips at its tap plus its offset and half its hysteresis after its delay, seen by the RTL through
+its two flops. The cal bench takes each parameter from transistor runs at the same corner or
+sample: the current at the 64 codes and the start levels from DC sweeps, a and b from the
+integrator held at 116 levels between 0.35 and 1.5 V, e(v) and e_hg from the same sweep (vint
+0.30 to 1.60 V, hg held from 0.25 to 0.84 V), Cint and g from one ramp (g as the ratio of the
+fitted slopes of hg and vint over 128 clocks), and the comparator from ramps at 10 and 20 V/ms
+across the taps. The check trial's 384 mV tap uses the 512 mV tap's offset.
 
 .. list-table::
    :header-rows: 1
@@ -422,19 +651,24 @@ levels between 0.35 and 1.5 V, Cint from one ramp, and the comparator from ramps
      - Value
    * - Cint
      - 10.01 pF
+   * - g
+     - 0.250015
    * - a, b
      - -1.1e-4 /V, 4.0e-5 /V^2
    * - Window taps
      - 511.84 mV apart
    * - Comparator offset at 512 and 1024 mV
      - 5.08 and 5.05 mV
+   * - Comparator hysteresis
+     - 2.0 mV
    * - Comparator delay at 20 V/ms
      - 200 ns
 
-The model's slope at the searched code lies within 0.016% of the transistors' at every corner
-and within 0.0004% over the mismatch samples. The plot shows both 1024-clock ramps against their
-own best-fit lines at tt. The model's bow follows the transistors' in shape and is 0.001 mV
-larger, and both INLs stay near 0.005 mV, 200 times under the 1 mV limit. The delay and the
+The model's slope at the searched code lies within 0.021% of the transistors' at every corner on
+both ramps, and within 0.001% over the mismatch samples. The plot shows both 1024-clock ramps of
+each output against their own best-fit lines at tt. The model's bow follows the transistors' in
+shape and is about 0.001 mV larger on ramp_out, and the INLs stay near 0.005 mV on ramp_out and
+0.001 mV on ramp_hg, far under the 1 mV and 0.25 mV limits. The delay and the
 split between offset and hysteresis depend on the ramp rates chosen to measure them; the count
 depends only on the rising trip at 20 V/ms at each tap, which the model reproduces.
 
@@ -446,9 +680,10 @@ Layout
 .. image:: core_layout.png
 
 The integrator core measures 243 x 162 um. The OTA's input pair and mirror are common-centroid
-with end dummies, Cint is a 2 x 2 block of cap_cmim with its bottom plate on vint, and the 157
-trim units stand in rows with a dummy at each end. The core is clean in the kit's DRC deck and
-matched by LVS (the kit's density and antenna rules were not run on it).
+with end dummies, its Miller capacitor is a 42 x 42 um cap_cmim, Cint is a 2 x 2 block of
+cap_cmim with its bottom plate on vint, and the 157 trim units stand in rows with a dummy at each
+end. The core is clean in the kit's DRC deck and matched by LVS (the kit's density and antenna
+rules were not run on it). The other blocks, the divider among them, are not drawn yet.
 
 Open items
 ----------
@@ -456,6 +691,5 @@ Open items
 These stand in ``signoff/pending``:
 
 - The core is 243 x 162 um against the plan's 200 x 150 um.
-- The whole bench took 481 to 526 s of CPU in the CI runs against the plan's 10 minutes, because every
-  finger of the drawn OTA is its own device in the extraction.
-- A second ramp for a dual-gain column is later work.
+- ramp_hg's start noise is 27.5 and 32.1 uVrms at tt and ff_hot against 25 uVrms (22.7 uVrms at
+  ss_cold), for the reason given under Noise.

@@ -71,91 +71,115 @@ array's 157 rppd units of 1 x 42 um take half of it (see `signoff/pending`).
 
 ## Results
 
-Two configurations are signed off, both by `.ci/run`, and both end in SIGNOFF PASS. The CI run
-on a clean clone with an empty HOME took 27.4 minutes on 8 cores, tests included:
+Two configurations are signed off by `.ci/run`. The CI run on a clean clone with an empty HOME
+took CI_MINUTES minutes on 8 cores, tests included (the CI run below):
 
 - `signoff run signoff/skiramp_core.toml`: the drawn core alone, DRC, LVS, a capacitance-only
   extraction and the trim rows of the core (coretrim bench) at the three corners. This run ends in
-  SIGNOFF PASS: 0 DRC errors, LVS matched (236 devices, 16 ports), 1879 fF of extracted wiring,
+  SIGNOFF PASS: 0 DRC errors, LVS matched (236 devices, 16 ports), 1886 fF of extracted wiring,
   core_trim_span 50.157% to 50.176% and core_trim_step 0.79629% to 0.79653% over the corners,
   against at least 50% and at most 0.8%. The kit's density and antenna rules were not run on the
   core: the sign-off runs density only on cells marked for it, and no antenna rules.
-- `signoff run signoff/skiramp.toml`: the whole macro, every row of the specification, the
-  logic bench, the flow and the planted faults. Each figure in the table comes from the CI run,
-  with the integrator core extracted and the other blocks on their schematics; it takes the
-  mismatch samples at tt. The mismatch figures at ss_cold and ff_hot come from one `signoff sim
-  signoff/skiramp.toml BENCH --corner C --samples N` run of each bench made before the model was
-  built, which CI does not repeat.
+- `signoff run signoff/skiramp.toml`: the whole macro, every row of the specification with both
+  ramps running, the second ramp's own rows, the logic bench, the flow and the planted faults. It
+  ends in SIGNOFF OPEN: the one row that fails, hg_start_noise, stands in `signoff/pending`. Each
+  figure in the tables comes from the CI run, with the integrator core extracted and the other
+  blocks on their schematics; it takes the mismatch samples at tt.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
-passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point held by an
-ideal 0.512 V source and a 1 GH inductor across Cint, since ngspice has no periodic noise
-analysis. The runs at the crossings of the ranges (ss and ff transistors against the other
-passives, 3.0 and 3.6 V, -40 and 85 C) are in doc/crossings.rst.
+passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
+ngspice has no periodic noise analysis: an ideal 0.512 V source and a 1 GH inductor hold Cint,
+and hg, which has no DC path while the reset is open, is held the same way at vs + (vint - vs)/4.
+The start noise is a `.noise` estimate in the reset state of what the release freezes. The runs
+at the crossings of the ranges (ss and ff transistors against the other passives, 3.0 and 3.6 V,
+-40 and 85 C) are in doc/crossings.rst.
+
+The specification's rows, judged with hg_en high and both ramps running:
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope after the search on the model (cal) | within 1.5% | +0.173% (code 23, count 511) | -0.122% (code 4, count 513) | -0.047% (code 49, count 512) |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.265% to +0.145% (codes 23 to 24) | | |
-| Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.173% | -0.138% | -0.031% |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.266% to +0.144% | | |
-| Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0003% | +0.016% | -0.015% |
-| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0004% to +0.0003% | | |
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.199% (code 23, count 510) | not run (tt only) | not run (tt only) |
+| Slope after the search on the model (cal) | within 1.5% | +0.143% (code 23, count 511) | -0.150% (code 4, count 513) | -0.078% (code 49, count 513) |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.162% to +0.257% | | |
+| Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.142% | -0.172% | -0.057% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.163% to +0.257% | | |
+| Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0003% to +0.0006% | | |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | WHOLE_SLOPE | not run (tt only) | not run (tt only) |
 | INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
 | INL of the 1024-code ramp, model (cal) | 1 mV | 0.0042 mV | 0.0034 mV | 0.0051 mV |
-| The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0027 mV | 0.0042 mV |
-| Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.1 uVrms | 30.7 uVrms | 40.8 uVrms |
-| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.12 dB | 51.85 dB | 52.24 dB |
-| The same, 10 mismatch samples (psrr) | 40 dB | 52.10 to 52.11 dB | 51.82 to 51.84 dB | 52.22 to 52.23 dB |
-| Phase margin, integrator OTA (stability) | 55 deg | 84.6 deg | 88.8 deg | 79.1 deg |
-| Phase margin, buffer with 5 pF (stability) | 55 deg | 72.9 deg | 74.9 deg | 70.1 deg |
-| Start level error 2 us after release (start) | 0.5 mV | 0.214 mV | 0.205 mV | 0.211 mV |
+| The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0026 mV | 0.0041 mV |
+| Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.2 uVrms | 30.8 uVrms | 40.9 uVrms |
+| The same, 10 kHz to 100 kHz (noise, no limit) | | 22.0 uVrms | 17.7 uVrms | 26.6 uVrms |
+| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.04 dB | 51.76 dB | 52.17 dB |
+| The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.01 to 52.03 dB | | |
+| Phase margin, integrator OTA with the divider (stability) | 55 deg | 69.0 deg | 70.4 deg | 65.5 deg |
+| Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.7 deg | 74.8 deg | 69.9 deg |
+| Start level error 2 us after release (start) | 0.5 mV | 0.297 mV | 0.283 mV | 0.298 mV |
 | Bias start-up after a 100 us avdd ramp (startup) | 2 us | 0 us | 0 us | 0 us |
-| Mean avdd current over a ramp cycle (supply) | 0.5 mA at tt | 0.241 mA | 0.184 mA | 0.322 mA |
+| Mean avdd current over a ramp cycle, both ramps (supply) | 0.5 mA at tt | 0.392 mA | 0.298 mA | 0.523 mA |
+| The same with hg_en low (supply, no limit) | | 0.241 mA | 0.184 mA | 0.322 mA |
 | ramp_out with en low (start) | 10 mV | 0.013 uV | under 0.001 uV | 0.91 uV |
-| avdd current with en low (supply) | 1 uA | 3.4 nA | 2.9 nA | 11.4 nA |
+| avdd current with en low (supply) | 1 uA | 3.8 nA | 3.3 nA | 14.6 nA |
 | Trim span over its centre (trim) | at least 50% | 50.166% | 50.176% | 50.157% |
 | Largest trim step over the centre (trim) | 0.8% | 0.7964% | 0.7965% | 0.7963% |
-| Smallest trim step, 30 mismatch samples (trim) | above 0 | 0.766% | 0.766% | 0.766% |
+| Smallest trim step, 30 mismatch samples at tt (trim) | above 0 | 0.766% | | |
 | Code 0 and code 63 over the typical resistance (trim) | at most 0.80, at least 1.333 | 0.799, 1.335 | | |
+
+The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0.25 mV:
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Slope ratio of ramp_out to ramp_hg against 4, transistors at the searched code (cal) | within 0.5% | -0.003% | -0.034% | +0.039% |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.027% to +0.022% | | |
+| ramp_hg slope after the search on the model, against 5 V/ms (cal) | within 1.5% | +0.146% | -0.117% | -0.115% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.173% to +0.278% | | |
+| ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.145% | -0.137% | -0.096% |
+| Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0009% | +0.021% | -0.019% |
+| INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0014 mV |
+| INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0010 mV | 0.0010 mV | 0.0007 mV |
+| ramp_hg noise, 10 kHz to 1 MHz (noise) | 37.5 uVrms | 21.2 uVrms | 18.5 uVrms | 22.9 uVrms |
+| The same, 10 kHz to 100 kHz (noise, no limit) | | 11.4 uVrms | 9.7 uVrms | 12.7 uVrms |
+| Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz (noise) | 100 uVrms | 20.9 uVrms | 17.5 uVrms | 24.3 uVrms |
+| Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz (noise) | 25 uVrms | 27.5 uVrms (missed) | 22.7 uVrms | 32.1 uVrms (missed) |
+| Rail rejection at ramp_hg at 100 kHz, worst of 64 codes (psrr) | 52 dB | 63.83 dB | 63.46 dB | 64.15 dB |
+| The same, 10 mismatch samples at tt (psrr) | 52 dB | 63.80 to 63.92 dB | | |
+| Phase margin, ramp_hg buffer with 5 pF (stability) | 55 deg | 74.2 deg | 76.1 deg | 71.6 deg |
+| ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.070 mV | 0.064 mV | 0.069 mV |
+| ramp_hg with hg_en or en low (start) | 10 mV | 16 uV | 10 uV | 21 uV |
+| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | WHOLE_COUNT_HG | not run (tt only) | not run (tt only) |
+
+The hg reset path's time constant reads 146, 173 and 121 ns at tt, ss_cold and ff_hot (start
+bench, hg_reset_ns), against the plan's 200 ns at the slowest corner and crossing.
 
 The logic rows hold at one corner, because RTL simulation and the flow have none of their own:
 
 | Figure (bench) | Limit | Result |
 |---|---|---|
-| Failed cases of the self-checking bench around the model, 20 cases (logic) | 0 | 0 |
+| Failed cases of the self-checking bench around the model, 27 cases (logic) | 0 | 0 |
 | Unknown output bits after reset, Icarus (logic) | 0 | 0 |
 | Route violations, stock OpenROAD flow (flow) | 0 | 0 |
-| Setup and hold slack at the slow corner, 5% derate (flow) | at least 0 | 9.13 ns, 0.335 ns |
-| Setup and hold slack at the fast corner, 5% derate (flow) | at least 0 | 9.52 ns, 0.108 ns |
-| Gating cells, and flops behind them, in the routed netlist (flow) | | 1 sg13g2_lgcp_1, 80 of 81 flops |
+| Setup and hold slack at the slow corner, 5% derate (flow) | at least 0 | 9.08 ns, 0.335 ns |
+| Setup and hold slack at the fast corner, 5% derate (flow) | at least 0 | 9.50 ns, 0.112 ns |
+| Gating cells, and flops behind them, in the routed netlist (flow) | | 1 sg13g2_lgcp_1, 100 of 101 flops |
 
-The 81st flop takes the codes when ramp_run falls and runs on the free clock. The flow's slack
+The 101st flop takes the codes when ramp_run falls and runs on the free clock. The flow's slack
 step reads the flow's own single-corner extraction, not max RC at slow and min RC at fast.
 
 The cal bench takes the model's parameters from runs of the macro's own netlists at its corner
 or sample: the Rtrim current at each code and the start levels from DC sweeps with the
 integrator held by a source across Cint, the level terms a and b (I(k, v) = I(k) (1 + a (v - 0.9)
-+ b (v - 0.9)^2)) from 116 held levels between 0.35 and 1.5 V, the buffer's error from the same
-sweep, Cint from one ramp, and the comparator's trip levels at both taps, its hysteresis and its
-delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search on the model with the RTL
-and a 1024-clock ramp at the chosen code, and the macro on transistors ramps at the same code
-for 1024 clocks (no logic). At tt the model reads Cint 10.01 pF, a = -1.1e-4/V, b = 4e-5/V^2,
-window taps 511.84 mV apart and a comparator delay of 200 ns. The level terms and the buffer's
-error are small, so both INLs stay near 0.005 mV; the model's slope agrees with the transistors'
-within 0.016% at every corner.
++ b (v - 0.9)^2)) from 131 held levels between 0.30 and 1.60 V, both buffers' errors from the same
+sweep with hg held from 0.25 to 0.84 V, Cint and the divider's gain g from one ramp (the ratio of
+the fitted slopes of hg and vint over 128 clocks), and the comparator's trip levels at the taps,
+its hysteresis and its delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search with
+the check trial on the model with the RTL, and a 1024-clock ramp at the chosen code, and the macro
+on transistors ramps at the same code for 1024 clocks (no logic). At tt the model reads Cint
+10.01 pF, g 0.250015, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
+delay of 200 ns.
 
-The whole bench searched for 282 us of simulated time at tt and took 526 s of CPU in the CI run
-of 572165d and 481 s in that of 31c43f6 (661 s in a local sign-off run, 664 and 681 s in two
-earlier CI runs), with the other
-benches sharing the 8 cores, against the plan's budget of 10 minutes; on the schematic core it
-took 191 s alone. Both netlists take the same number of time points (24,606
-and 24,721), and each costs about three times as much on the extracted core, which carries 190
-MOS devices against 73 on the schematic: every finger of the common-centroid OTA comes out as its
-own device, the input pair alone as 24. The overrun stands in `signoff/pending` as whole_cpu.
+WHOLE_PARAGRAPH
 
-Four faults are planted, each a patch applied to a copy by `signoff run`:
+Five faults are planted, each a patch applied to a copy by `signoff run`:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -163,24 +187,23 @@ Four faults are planted, each a patch applied to a copy by `signoff run`:
 | buffer pull-down gate on en instead of enb | tests/faults/pulldown_gate_on_en.patch | powerdown_level |
 | window's 512 mV input on tap 63, a 520 mV window | tests/faults/window_tap_one_low.patch | slope_cal (model) |
 | final choice keeps k + 1 on a tie | tests/faults/final_tie_upper.patch | logic_bench |
+| divider's C2 drawn with five units instead of six, g about 2/7 | tests/faults/divider_short_unit.patch | hg_gain_ratio |
 
-On extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
-0.798% to 0.828% at tt (CI run), 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at ff_hot
-(`signoff sim signoff/skiramp.toml trim --corner C --samples 30`). The locked rows hold the step
-at each corner's typical values, and none holds it under mismatch. A step of 0.83% widens the
-search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5% limit. Under the
-same mismatch the smallest step stays at 0.766% or more and the span at 50.13% or more at all
-three corners.
+On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
+0.798% to 0.828% at tt (CI run). The same spread, 0.799% to 0.828% at ss_cold and 0.798% to
+0.828% at ff_hot, came from `signoff sim signoff/skiramp.toml trim --corner C --samples 30` runs
+before the OTA was retuned for the divider; the trim array has not changed since. The locked rows
+hold the step at each corner's typical values, and none holds it under mismatch. A step of 0.83%
+widens the search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5%
+limit. The smallest step stays at 0.766% or more and the span at 50.13% or more.
 
-At the crossings (`make crossings`, doc/crossings.rst, 54 runs on the extracted core, none
-failed) the cal bench's model rows hold too. With wcs passives at 85 C and 3.0 V the search on the
-model chose code 2 with ss transistors (-0.22% on the model, -0.24% on transistors) and with ff
-transistors (-0.20%, -0.22%), the same code as on the schematic core, which leaves 2 codes
-(1.6% of slope) of margin at that end of the range.
+CROSSINGS_PARAGRAPH
 
 The start error is the settled ramp extrapolated back to its release (less the buffer's own
 delay) against the held level; the start bench also reads x, which shows that nearly all of it
-is the integrator loop's lag (0.21 to 0.23 mV at 20 V/ms) and under 0.02 mV the reset pedestal.
+is the integrator loop's lag (0.28 to 0.31 mV at 20 V/ms, grown from 0.21 mV with the larger
+Miller capacitor) and under 0.02 mV the reset pedestal. ramp_hg's start error is a quarter of
+that lag and what is left of the hg switch's charge.
 
 ![Power-up search and first ramp at tt, integrator core extracted, CI run](doc/whole_tt.png)
 
