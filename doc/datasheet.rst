@@ -197,7 +197,7 @@ at tt.
      - extracted core, cal bench
    * - Power-up search and ramp with the RTL in d_cosim, tt only
      -
-     - WHOLE_SLOPE
+     - +0.144
      -
      - %
      - within 1.5
@@ -478,7 +478,7 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - extracted core, cal bench
    * - cal_count_hg after the power-up search with the RTL in d_cosim, tt only
      -
-     - WHOLE_COUNT_HG
+     - 511
      -
      -
      - 505 to 519
@@ -511,9 +511,9 @@ and cal_count_hg reads 0.
 
    * - Item
      - Value
-   * - Search length from the release of rst_n
-     - 282 us at start code 8 (extracted core, whole bench at tt); 259 to 272 us at start
-       code 15 (model, cal bench)
+   * - Search length from the release of rst_n, check trial included
+     - 303.9 us at start code 15 (extracted core, whole bench at tt); 303.5 to 315.9 us at
+       start code 15 (model, cal bench)
    * - cal_fail
      - set when the kept count lies outside 505 to 519
    * - Count per code

@@ -72,8 +72,9 @@ Start error of 0.445 to 0.467 mV against 0.5 mV
   the release error was 0.44 mV, so the loop's lag was all of it and the reset pedestal under
   0.02 mV. The lag is the slope over the OTA's gm1/Cc. Cc went from 4.1 to 1.9 pF, which needed
   the output pole higher: the output stage went to 40 uA with a 64u/2u drive device (W/L 32,
-  the same Vdsat). The lag is now 0.21 to 0.23 mV with the core extracted (CI run and ``make
-  crossings``).
+  the same Vdsat). The lag was then 0.21 to 0.23 mV with the core extracted (CI run and ``make
+  crossings``), before the divider's load needed a larger Miller capacitor again (Dual-gain ramp
+  below).
 
 ramp_out floated to 3.25 V with rst_n low
   With the bias off, the buffer's mirror gate floated and its output source pulled the output

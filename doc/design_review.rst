@@ -122,7 +122,8 @@ Findings
        with the drawn core still to add its wiring.
      - serious
      - Nulling resistor and output stage reworked with F2 (Cc 1.9 pF, 40 uA output stage, 26
-       squares). At least 60 deg asked at every corner and crossing on the schematic.
+       squares). At least 60 deg asked at every corner and crossing on the schematic. With the
+       divider on vint (DG2) Cc became 2.65 pF and the resistor 32 squares.
      - stability bench at every corner on the extracted core; doc/crossings.rst
    * - F2
      - Start error 0.445 mV at ff_hot and 0.467 mV at ss, 85 C, 3.0 V, wcs, against 0.5 mV.
@@ -180,8 +181,8 @@ Findings
      - serious
      - The RTL instantiates sg13g2_lgcp_1 in rtl/skiramp_clock_gate.sv (a behavioural latch in
        simulation), and the flow passes the do-not-use list without it.
-     - flow bench: one gating cell and 80 of the 81 flops behind it in the routed netlist (the
-       81st takes the codes on the free clock)
+     - flow bench: one gating cell and 100 of the 101 flops behind it in the routed netlist (the
+       101st takes the codes on the free clock)
    * - L5
      - The logic bench's best-code check fails a correct RTL on count ties.
      - moderate

@@ -27,6 +27,7 @@ def main(argv):
 
     figure, (ramp, code) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=90)
     ramp.plot(time, measure.column(table, "v(ramp_out)"), lw=0.8, label="ramp_out")
+    ramp.plot(time, measure.column(table, "v(ramp_hg)"), lw=0.8, label="ramp_hg")
     ramp.plot(time, 0.6 * (measure.column(table, "v(cmp)") > 0.6) + 0.2, lw=0.5, color="0.6", label="comparator")
     ramp.set_ylabel("V")
     ramp.legend(loc="upper left", fontsize=8)
@@ -34,7 +35,9 @@ def main(argv):
     code.set_ylabel("trim code")
     code.set_xlabel("time after power-up (us)")
     figure.suptitle(f"Whole macro on transistors, tt (integrator core extracted): code {figures['code']}, "
-                    f"count {figures['count']}, slope {figures['slope_err_pct']:+.2f}%", fontsize=9)
+                    f"count {figures['count']}, slope {figures['slope_err_pct']:+.2f}%\n"
+                    f"check trial count {figures['count_hg']}, ramp_hg slope {figures['hg_slope_err_pct']:+.2f}%",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[2])
 

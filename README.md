@@ -104,7 +104,7 @@ The specification's rows, judged with hg_en high and both ramps running:
 | The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.163% to +0.257% | | |
 | Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
 | The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0003% to +0.0006% | | |
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | WHOLE_SLOPE | not run (tt only) | not run (tt only) |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 511); ramp_hg +0.147% | not run (tt only) | not run (tt only) |
 | INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
 | INL of the 1024-code ramp, model (cal) | 1 mV | 0.0042 mV | 0.0034 mV | 0.0051 mV |
 | The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0026 mV | 0.0041 mV |
@@ -146,7 +146,14 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
 | Phase margin, ramp_hg buffer with 5 pF (stability) | 55 deg | 74.2 deg | 76.1 deg | 71.6 deg |
 | ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.070 mV | 0.064 mV | 0.069 mV |
 | ramp_hg with hg_en or en low (start) | 10 mV | 16 uV | 10 uV | 21 uV |
-| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | WHOLE_COUNT_HG | not run (tt only) | not run (tt only) |
+| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | 511, cal_fail_hg low | not run (tt only) | not run (tt only) |
+
+Under mismatch at the other corners (`signoff sim signoff/skiramp.toml cal --corner
+ss_cold,ff_hot --samples 5`, 5 samples each, extracted core) the search on the model leaves
+ramp_out at -0.43% to -0.06% at ss_cold and -0.08% to +0.28% at ff_hot, and ramp_hg at -0.41% to
+0.00% and -0.14% to +0.23%. The slope ratio reads -0.059% to -0.009% and +0.017% to +0.063%, the
+model agrees with the transistors within 0.022% on both ramps, and the check trial counts 510 to
+514. CI does not repeat this run.
 
 The hg reset path's time constant reads 146, 173 and 121 ns at tt, ss_cold and ff_hot (start
 bench, hg_reset_ns), against the plan's 200 ns at the slowest corner and crossing.
@@ -168,8 +175,8 @@ step reads the flow's own single-corner extraction, not max RC at slow and min R
 The cal bench takes the model's parameters from runs of the macro's own netlists at its corner
 or sample: the Rtrim current at each code and the start levels from DC sweeps with the
 integrator held by a source across Cint, the level terms a and b (I(k, v) = I(k) (1 + a (v - 0.9)
-+ b (v - 0.9)^2)) from 131 held levels between 0.30 and 1.60 V, both buffers' errors from the same
-sweep with hg held from 0.25 to 0.84 V, Cint and the divider's gain g from one ramp (the ratio of
++ b (v - 0.9)^2)) from 116 held levels between 0.35 and 1.5 V, both buffers' errors from the same
+sweep (vint 0.30 to 1.60 V, hg held from 0.25 to 0.84 V), Cint and the divider's gain g from one ramp (the ratio of
 the fitted slopes of hg and vint over 128 clocks), and the comparator's trip levels at the taps,
 its hysteresis and its delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search with
 the check trial on the model with the RTL, and a 1024-clock ramp at the chosen code, and the macro
@@ -177,7 +184,9 @@ on transistors ramps at the same code for 1024 clocks (no logic). At tt the mode
 10.01 pF, g 0.250015, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
 delay of 200 ns.
 
-WHOLE_PARAGRAPH
+The whole bench runs at start code 15, where the search is shortest. At tt the search with its
+check trial took 303.9 us of simulated time, and the bench took WHOLE_CPU s of CPU in the CI run,
+against the plan's budget of 10 minutes.
 
 Five faults are planted, each a patch applied to a copy by `signoff run`:
 
@@ -197,7 +206,16 @@ hold the step at each corner's typical values, and none holds it under mismatch.
 widens the search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5%
 limit. The smallest step stays at 0.766% or more and the span at 50.13% or more.
 
-CROSSINGS_PARAGRAPH
+At the crossings (`make crossings`, doc/crossings.rst, 54 runs on the extracted core with both
+ramps running, none failed) every row holds but ramp_hg's start noise, which reads 22.6 to
+32.3 uVrms there. The OTA keeps 62.3 deg or more, the buffers 69.4 and 71.1 deg or more, the rail
+rejection 51.0 dB (ramp_out) and 62.7 dB (ramp_hg) or more, and the start errors 0.313 and
+0.091 mV or less. At ss, 85 C and 3.0 V with wcs passives the hg reset path reads 183.5 ns, and
+4 us after the check trial's code change ramp_hg sits within 0.01 uV of its held level. With
+wcs passives at 85 C and 3.0 V the search on the model chose code 2 with ss transistors (-0.25% on
+the model, -0.27% on transistors) and with ff transistors (-0.23%, -0.25%), the same code as
+before the divider, which leaves 2 codes (1.6% of slope) of margin at that end of the range. The
+slope ratio stays within 0.039% of 4 at every crossing.
 
 The start error is the settled ramp extrapolated back to its release (less the buffer's own
 delay) against the held level; the start bench also reads x, which shows that nearly all of it
