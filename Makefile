@@ -21,7 +21,7 @@ build/rtl/skiramp_ctrl.vvp: rtl/skiramp_clock_gate.sv rtl/skiramp_ctrl.sv
 # integrator core: OTA, Cint, trim array and reset switch
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.py layout/ota.py layout/trim.py
+build/layout/core.gds: layout/draw.py layout/core.py layout/ota.py layout/trim.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/core.py
 

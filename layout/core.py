@@ -6,10 +6,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ota  # noqa: E402
 import trim  # noqa: E402
-from ota import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1,  # noqa: E402
-                 rect, cuts, label, tap)
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1, VIA2,  # noqa: E402
+                  cuts, label, landing, new_layout, pcell, pin, place, rect, stack, tap, write)
 
 # CINT
 # Four cap_cmim of 2.5 pF in a 2 x 2 block; the bottom plates (Metal5) are vint, the top plates x.
@@ -39,31 +37,6 @@ DUMMY_ORIGIN = (7.5, 130.0)
 X_BAR = (128.6, 129.2)          # Metal2 joining the x strips
 VINT_STACK = (4.7, 126.3)
 TAP_ORIGIN = (2.5, 125.8)
-
-
-def pcell(layout, name, **parameters):
-    return layout.create_cell(name, "SG13_dev", parameters)
-
-
-def place(top, cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def stack(top, x, y, bottom, upper):
-    """The kit's via stack, centred at x, y."""
-    cell = pcell(top.layout(), "via_stack", b_layer=bottom, t_layer=upper, vn_columns=2, vn_rows=2)
-    place(top, cell, x, y)
-
-
-def pin(top, layer, name, x1, y1, x2, y2):
-    label(top, layer, name, rect(top, layer, x1, y1, x2, y2))
-
-
-def landing(top, x, y):
-    """Metal1 pad with one Via1 up to Metal2."""
-    rect(top, METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(top, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # CINT
@@ -164,7 +137,7 @@ def draw_pins(top):
     # avss strap under the OTA to the trim array's ring
     rect(top, METAL3, 0.0, 2.0, 6.0, oy + 2.5)
     rect(top, METAL2, 0.0, 2.0, tx - 1.6, 5.0)
-    cuts(top, ota.VIA2, 0.2, 2.2, 5.8, 4.8, 0.19, 0.29)
+    cuts(top, VIA2, 0.2, 2.2, 5.8, 4.8, 0.19, 0.29)
     cuts(top, VIA1, tx - 2.4, 2.2, tx - 1.7, 4.8, 0.19, 0.29)
 
     # vint at the upper edge, from the bottom plate sheet
@@ -191,9 +164,6 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    cell = draw(layout)
-    os.makedirs(os.path.join(ROOT, "build", "layout"), exist_ok=True)
-    layout.write(os.path.join(ROOT, "build", "layout", "core.gds"))
+    layout = new_layout()
+    draw(layout)
+    write(layout, "core")

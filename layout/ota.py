@@ -1,6 +1,12 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, THICKGATEOX,  # noqa: E402
+                  TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA4, Row, bar, bar_via, cuts, label, new_layout, rect,
+                  tap, via, write)
 
 # COMPENSATION SIZES
 MILLER_W = 42.0  # cap_cmim w (um)
@@ -13,28 +19,6 @@ DRIVE_W = 64.0      # Xdrive w (um)
 DRIVE_L = 2.0       # Xdrive l (um)
 DRIVE_FINGERS = 8
 SOURCE_UNITS = 8    # Xsource fingers, each one 4u x 4u like Xref
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
-CUTS = [VIA1, VIA2, VIA3, VIA4]
 
 # FLOORPLAN
 CENTER = 19.2           # axis of every transistor row
@@ -52,116 +36,8 @@ AVSS_RIGHT_TRACK = 32.8
 FIRST_TRACK = 34.2
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*layer)
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(index).insert(box)
-    return box
-
-
-def cuts(cell, layer, x1, y1, x2, y2, size, space):
-    pitch = size + space
-    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
-    bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-            rect(cell, layer, x, y, x + size, y + size)
-
-
-def via(cell, x1, y1, x2, y2, lower, upper):
-    # Levels count from Metal1
-    for level in range(lower, upper + 1):
-        rect(cell, METALS[level - 1], x1, y1, x2, y2)
-    for level in range(lower, upper):
-        cuts(cell, CUTS[level - 1], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
-
-
 def track(cell, x, y1, y2):
     return rect(cell, METAL3, x - TRACK / 2, y1, x + TRACK / 2, y2)
-
-
-def label(cell, layer, name, box):
-    layout = cell.layout()
-    cell.shapes(layout.layer(layer[0], 2)).insert(box)
-    cell.shapes(layout.layer(layer[0], 25)).insert(db.DText(name, box.center().x, box.center().y))
-
-
-# TRANSISTOR ROWS
-
-class Row:
-    """Single-finger PCells placed at the poly pitch, so that neighbors share a diffusion."""
-
-    def __init__(self, layout, cell, kind, width, length, x, y, count):
-        parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"}
-        finger = layout.create_cell(kind, "SG13_dev", parameters)
-        self.pitch = snap(length + 0.38)
-        self.bottom, self.top, self.length = y, y + width, length
-        for i in range(count):
-            trans = db.DTrans(db.DVector(snap(x + i * self.pitch), y))
-            cell.insert(db.DCellInstArray(finger.cell_index(), trans))
-        self.strips = [snap(x + 0.15 + i * self.pitch) for i in range(count + 1)]
-        self.gates = [(snap(x + 0.34 + i * self.pitch), snap(x + 0.34 + i * self.pitch + length)) for i in range(count)]
-        self.left, self.right = x, snap(x + count * self.pitch + 0.3)
-
-        # Widen the diffusion straps so that Via1 lands on them
-        for strip in self.strips:
-            rect(cell, METAL1, strip - 0.13, self.bottom, strip + 0.13, self.top)
-
-    def edge(self, side):
-        return self.top if side > 0 else self.bottom
-
-    def bus(self, cell, y1, y2, strips, extend=()):
-        xs = [self.strips[i] for i in strips] + list(extend)
-        rect(cell, METAL2, min(xs) - 0.3, y1, max(xs) + 0.3, y2)
-        for i in strips:
-            cuts(cell, VIA1, self.strips[i] - 0.1, y1 + 0.06, self.strips[i] + 0.1, y2 - 0.06, 0.19, 0.29)
-
-    def dummy(self, cell, gate, strip, side):
-        # Gate tied to its outer diffusion
-        x1, x2 = self.gates[gate]
-        edge = self.edge(side)
-        center = (x1 + x2) / 2
-        rect(cell, GATPOLY, x1, edge, x2, edge + side * 0.9)
-        rect(cell, CONT, center - 0.08, edge + side * 0.57, center + 0.08, edge + side * 0.73)
-        rect(cell, METAL1, self.strips[strip] - 0.13, edge, self.strips[strip] + 0.13, edge + side * 0.78)
-        rect(cell, METAL1, min(self.strips[strip] - 0.13, center - 0.13), edge + side * 0.52,
-             max(self.strips[strip] + 0.13, center + 0.13), edge + side * 0.78)
-
-
-def bar(cell, fingers, y1, left=None):
-    # A bar at y1..y1+0.5 collects (row, gate) fingers from the rows above and below it.
-    # Gates of the other net stop 0.18 short of the activ, which leaves 0.22 of poly space.
-    xs = []
-    for row, gate in fingers:
-        x1, x2 = row.gates[gate]
-        edge = row.top if row.top < y1 + 0.25 else row.bottom
-        rect(cell, GATPOLY, x1, edge, x2, y1 if edge > y1 else y1 + 0.5)
-        xs += [x1, x2]
-        for x in [x1 + 0.25 + 0.5 * k for k in range(int((x2 - x1 - 0.41) / 0.5) + 1)]:
-            rect(cell, CONT, x, y1 + 0.17, x + 0.16, y1 + 0.33)
-    rect(cell, GATPOLY, min(xs), y1, max(xs), y1 + 0.5)
-    return rect(cell, METAL1, min(xs) if left is None else left, y1 + 0.12, max(xs), y1 + 0.38)
-
-
-def bar_via(cell, x, y1, to_x=None):
-    rect(cell, VIA1, x - 0.095, y1 + 0.155, x + 0.095, y1 + 0.345)
-    stub_x = x if to_x is None else to_x
-    return rect(cell, METAL2, max(0.0, min(x, stub_x) - 0.2), y1 + 0.05, max(x, stub_x) + 0.2, y1 + 0.45)
-
-
-def tap(cell, x1, y1, x2, y2, well):
-    rect(cell, ACTIV, x1, y1, x2, y2)
-    if not well:
-        rect(cell, PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    cuts(cell, CONT, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.2)
-    rect(cell, METAL1, x1, y1, x2, y2)
 
 
 def draw(layout):
@@ -348,11 +224,6 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     draw(layout)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "layout")
-    os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "ota.gds"))
+    write(layout, "ota")

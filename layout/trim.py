@@ -1,12 +1,11 @@
 import os
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ota import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PSD,  # noqa: E402
-                 THICKGATEOX as TGO, VIA1, VIA2, VIA3)
+from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PSD,  # noqa: E402
+                  THICKGATEOX as TGO, VIA1, VIA2, VIA3, VIA_SIZE, VIA_SPACE, box, library, new_layout, nm, write)
 
 # DEVICES
 UNIT = {"w": "1u", "l": "42.07u", "b": "0"}
@@ -47,25 +46,6 @@ METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
 VIA = {1: VIA1, 2: VIA2, 3: VIA3}
 PIN = {level: (layer[0], 2) for level, layer in METAL.items()}
 TEXT = {level: (layer[0], 25) for level, layer in METAL.items()}
-VIA_SIZE, VIA_SPACE = 0.19, 0.29
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-
-
-def library():
-    found = db.Library.library_by_name("SG13_dev")
-    if found is None:
-        base = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-        sys.path += [str(base), str(base / "pycell4klayout-api" / "source" / "python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        found = db.Library.library_by_name("SG13_dev")
-    return found
 
 
 class Shapes:
@@ -464,11 +444,7 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parents[1] / "build" / "layout"
-    target.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     cell = draw(layout)
-    layout.write(str(target / "trimres.gds"))
+    write(layout, "trimres")
     print(f"trimres {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um, box {cell.dbbox()}")

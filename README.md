@@ -284,7 +284,7 @@ flow-report and logic-log code against known inputs, and one run of the logic be
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file |
-| layout/ | the klayout.db scripts of the core and its picture |
+| layout/ | the klayout.db scripts of the drawn blocks, their shared drawing helpers (layout/draw.py) and the pictures |
 | rtl/ | the calibration logic and its clock-gate wrapper |
 | model/ | the real-number model of the analog blocks |
 | flow/ | the OpenROAD flow's configuration and constraints for the logic |
