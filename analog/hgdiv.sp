@@ -1,4 +1,4 @@
-.subckt hgdiv vint hg rst rstb avss
+.subckt hgdiv vint vs hg rst rstb avss
 
 * C1, VINT TO HG
 * Bottom plates sit on vint, which the OTA drives, so their substrate parasitic does not load hg.
@@ -14,10 +14,12 @@ Xc2_5 hg avss cap_cmim w=36.39u l=36.39u ; 7.7 fF under C1's unit, so six of the
 Xc2_6 hg avss cap_cmim w=36.39u l=36.39u ; 7.7 fF under C1's unit, so six of them and the 44 fF on hg make three times C1
 
 * RESET PATH
-* The rppd sets the time constant with the divider's 16 pF, so the short switch's spread over the
-* corners hardly moves it. It is as long as the 200 ns limit allows, because hg follows vint's noise
-* below the path's corner and the release freezes three quarters of it.
-Xpath vint path avss rppd w=1u l=33u ; 8.6 kohm at tt, 9.5 kohm wcs at 85 C, 190 ns with 17.6 pF wcs at ss, 85 C, 3.0 V
+* The path returns hg to the start wiper vs, the OTA's reference, and not to vint. The release freezes
+* hg - vint / 4, so vs's noise enters at three quarters but the OTA's own at a quarter, as it does in
+* the ramp; a path to vint froze three quarters of both. The string's tap and the wiper (about
+* 11 kohm) now set hg's settling with C2, so the rppd is short and only keeps the switch's spread
+* over the corners out of it.
+Xpath vs path avss rppd w=1u l=3u ; 0.8 kohm at tt
 Xswitch path rst hg avss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.8 to 1.2 kohm, little charge on hg
 * The rppd side of the switch is high impedance for a fast edge, so most of its channel charge lands on
 * hg. A half-size dummy left -0.23 mV on hg at tt and a full-size one +0.16 mV.

@@ -22,7 +22,7 @@ Xlssel dvdd dvss avdd avss cmpsel selh selbh lshift
 * ANALOG
 Xbias avdd avss enh enbh hgh ibota ibbuf ibhg ibcmp bias
 Xdac vref avss s0 s0b s1 s1b s2 s2b s3 s3b winh winbh winhgh winhgbh vs vlo vwin refdac
-Xdiv vint hg rsth rstbh avss hgdiv
+Xdiv vint vs hg rsth rstbh avss hgdiv
 Xbuf avdd avss vint ramp_out ramp_out ibbuf enh enbh buffer
 Xbufhg avdd avss hg ramp_hg ramp_hg ibhg hgh hgbh buffer
 Xcmp avdd avss dvdd dvss ramp_out ramp_hg vwin cmp ibcmp cmph cmpbh selh selbh comparator

@@ -221,20 +221,21 @@ module logic_bench;
   int  check_length;
   bit  check_close;
 
-  // Integrator level at which ramp_hg reaches a threshold, through hg = V0 + g (v - V0)
-  function automatic real hg_level_at(input real threshold, input real release_level);
+  // Integrator level at which ramp_hg reaches a threshold, through hg = W + g (v - V0) with W the wiper
+  function automatic real hg_level_at(input real threshold, input real wiper, input real release_level);
     real level;
     level = threshold;
     repeat (4) level = threshold - analog.buffer_hg_offset(level);
-    return release_level + (level - release_level) / analog.gain_hg;
+    return release_level + (level - wiper) / analog.gain_hg;
   endfunction
 
   task automatic predict_check(input logic [5:0] code);
-    real release_level, low_level, high_level, slope;
+    real wiper, release_level, low_level, high_level, slope;
     int  window;
-    release_level = analog.start_level[0] + analog.ota_offset;
-    low_level     = hg_level_at(analog.window_hg + analog.offset_low + analog.hysteresis / 2, release_level);
-    high_level    = hg_level_at(analog.window_low + analog.offset_low + analog.hysteresis / 2, release_level);
+    wiper         = analog.start_level[0];
+    release_level = wiper + analog.ota_offset;
+    low_level     = hg_level_at(analog.window_hg + analog.offset_low + analog.hysteresis / 2, wiper, release_level);
+    high_level    = hg_level_at(analog.window_low + analog.offset_low + analog.hysteresis / 2, wiper, release_level);
     predict_trial(code, release_level, low_level, high_level, check_count, check_length, window, slope, check_close);
   endtask
 

@@ -26,7 +26,7 @@ Xlssel dvdd 0 avdd 0 0 selh selbh lshift
 Xbias avdd 0 enh enbh hgh ibota ibbuf ibhg ibcmp bias
 Xdac vref 0 s0 s0b s1 s1b s2 s2b s3 s3b winh winbh winhgh winhgbh vs vlo vwin refdac
 Xcore avdd 0 vs vlo x otaout vint ibota t0b t1b t2b t3b t4b t5b rsth rstbh core
-Xdiv vint hg rsth rstbh 0 hgdiv
+Xdiv vint vs hg rsth rstbh 0 hgdiv
 Xbuf avdd 0 vint bufout bufdrive ibbuf enh enbh buffer
 Xbufhg avdd 0 hg hgout hgdrive ibhg hgh hgbh buffer
 Xcmp avdd 0 dvdd 0 bufout hgout vwin cmp ibcmp cmph cmpbh selh selbh comparator

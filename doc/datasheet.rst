@@ -30,7 +30,7 @@ Block diagram
           │                     Cint 10 pF from x to vint, reset switch across it
           │                                  vint ──► buffer ──► ramp_out ──► 5 pF
           │                                   │
-          │                   C1 4 pF, reset path across it
+          │                   C1 4 pF from vint, reset path from vs
           │                                   hg ──► buffer (hg_en) ──► ramp_hg ──► 5 pF
           │                   C2 12 pF to avss
           │                   comparator (+) ◄── ramp_out or ramp_hg
@@ -40,10 +40,12 @@ Block diagram
 The resistor returns to a second wiper of the start DAC, 256 mV below the start tap, so the
 current into Cint does not depend on the start level. One comparator times both window edges
 against a switched reference, so its offset and delay cancel in the count. ramp_hg is a
-capacitive copy of vint: while the integrator is in reset a switch and an rppd hold hg at vint,
-and once they open hg = V0 + g (vint - V0) with g = C1 / (C1 + C2 + Cp) = 1/4, where V0 is the
-start level and Cp the 44 fF of the second buffer's input and the wiring, which C2's smaller units
-make up for. One search therefore trims both ramps, and their ratio rests on the matching of one
+capacitive copy of vint: while the integrator is in reset a switch and an rppd hold hg at the
+start wiper vs, and once they open hg = W + g (vint - V0) with g = C1 / (C1 + C2 + Cp) = 1/4,
+where W is the wiper's level, V0 the start level of vint (W plus the OTA's offset) and Cp the
+44 fF of the second buffer's input and the wiring, which C2's smaller units make up for. Holding
+hg at the wiper rather than at vint keeps the OTA's reset noise out of ramp_hg's start level but
+for a quarter of it. One search therefore trims both ramps, and their ratio rests on the matching of one
 capacitor unit. The comparator is powered down outside calibration, and the logic's clock is
 gated off while ramp_run is high.
 
@@ -634,8 +636,8 @@ Model against transistors
 
 The model follows its equations: dv/dt = I(k, v)/C with I(k, v) = I(k) (1 + a (v - 0.9) +
 b (v - 0.9)^2), ramp_out = v + e(v) with the buffer's error e(v) from a table, the start level
-held at the start wiper plus the OTA's offset, hg = V0 + g (v - V0) after the release (hg = v in
-reset), ramp_hg = hg + e_hg(hg) while hg_en is high, and a comparator on ramp_out or ramp_hg that
+held at the start wiper W plus the OTA's offset (V0), hg = W + g (v - V0) after the release (hg = W
+in reset), ramp_hg = hg + e_hg(hg) while hg_en is high, and a comparator on ramp_out or ramp_hg that
 trips at its tap plus its offset and half its hysteresis after its delay, seen by the RTL through
 its two flops. The cal bench takes each parameter from transistor runs at the same corner or
 sample: the current at the 64 codes and the start levels from DC sweeps, a and b from the

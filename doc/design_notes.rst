@@ -125,7 +125,24 @@ Start noise of ramp_hg over its row
   rppd. A longer path (38 squares) gave 26.6, and switches five times wider in the start wiper
   25.8. The wider wiper put five times the gate capacitance of avdd-driven gates on vs and cost
   3.6 dB of rail rejection at ss_cold (48.3 dB), so it was taken out again, and the path went back
-  to 33 squares for the 200 ns limit. The row stays open in ``signoff/pending`` with its figures.
+  to 33 squares for the 200 ns limit. The row stood open in ``signoff/pending`` with its figures.
+  Third attempt, which met it: the path now returns hg to the start wiper vs, the OTA's reference,
+  instead of vint. In reset vint is vs plus the OTA's noise, so the frozen hg - vint/4 takes
+  three quarters of the string's noise but only a quarter of the OTA's, and the figure read
+  15.9 uVrms at tt and 18.4 uVrms at ff_hot (noise bench). ramp_hg now starts at the wiper rather
+  than at the wiper plus the OTA's offset, which the model follows.
+
+Reset path through the start wiper
+  With hg's path on vs, the string's tap and the wiper (about 11 kohm at tt) sit in series with
+  the path and charge C2, and vint's return at each reset pulls vs by some 20 mV through the
+  path, so hg's settling follows the wiper's recovery. Measured as hg - vs, the fit broke on
+  that recovery, so hg_reset_ns is now fitted on hg against its own level at the end of the reset.
+  With the 33-square rppd the path read 245 ns at tt, and with 10 squares hg settled with 187 ns
+  at tt and 242 ns at ss, 85 C, 3.0 V. The rppd became 3 squares, which gives 158, 177 and 137 ns at tt, ss_cold and ff_hot and 210 ns at ss,
+  85 C, 3.0 V (start bench), over the plan's 200 ns. The wiper's share cannot shrink without a
+  lower-resistance string. Every settling row holds with margin, because only the ~25 mV
+  disturbance is left to settle: ramp_hg's error 2 us after a full ramp reads 0.0004 mV at tt and
+  0.006 mV at ss, 85 C, 3.0 V. The 200 ns figure stands open in ``signoff/pending``.
 
 Rail rejection sweep past its 10 minutes
   Every code's operating point needed gmin stepping after the divider, the second buffer and

@@ -205,18 +205,21 @@ Findings
      - serious
      - The noise bench reads v(hg) - v(vint) / 4 and v(vint) - v(x) in the reset state through
        noiseless E-sources, 10 kHz to 1 GHz. The divider is 16 pF. The OTA's Miller capacitor went
-       to 42 x 42 um and its zero resistor to 32 squares. The start noise of ramp_hg still misses
-       its row, because hg follows vint's low-frequency noise fully below the reset path's corner,
-       and stays in ``signoff/pending`` with its figures.
+       to 42 x 42 um and its zero resistor to 32 squares. With the reset path across C1 the start
+       noise of ramp_hg missed its row, because hg followed vint's low-frequency noise fully below
+       the path's corner; the path now returns hg to the start wiper vs, so the OTA's noise is
+       frozen at a quarter only.
      - hg_start_noise and start_noise rows of the noise bench; pm_ota in the stability bench with
        the divider in
    * - DG3
      - A long hgsw makes the hg reset path 309 ns at ss, 85 C, 3.0 V, and the check trial's code
        change leaves 0.19 mV on ramp_hg at the next release.
      - serious
-     - A 33-square rppd in series with a 2u/0.45u switch and a 1.6u dummy, 190 ns or less with the
-       wcs 17.6 pF at the slowest crossing. The logic holds 80 clocks (4 us) of reset after the
-       check trial.
+     - A 3-square rppd in series with a 2u/0.45u switch and a 1.6u dummy, from the start wiper to
+       hg. The string's tap and the wiper now sit in the path, and hg settles with 210 ns at the
+       slowest crossing, over the 200 ns (open in ``signoff/pending``); only the disturbance left
+       after vint's return must settle, and ramp_hg's settling rows hold. The logic holds 80
+       clocks (4 us) of reset after the check trial.
      - start bench: hg_reset_ns and hg_check_mv at every corner and at the crossings (``make
        crossings``); logic bench case ``hg_reset_after_check``
    * - DG4

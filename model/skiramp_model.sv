@@ -31,7 +31,7 @@ module skiramp_analog (
   real offset_low, offset_high;
   real hysteresis;
   real delay_s;
-  real gain_hg;               // hg = V0 + g (v - V0) after release
+  real gain_hg;               // hg = W + g (v - V0) after release, W the start wiper
   real buffer_in [2][BUFFER_POINTS];
   real buffer_error [2][BUFFER_POINTS];
   int  buffer_points [2] = '{0, 0};
@@ -149,6 +149,7 @@ module skiramp_analog (
   real v = 0.0;
   real hg = 0.0;
   real release_level = 0.0;   // V0, v when the reset opens
+  real release_hg = 0.0;      // W, the start wiper that the hg reset path held hg at
   real last_ns = 0.0;
   real previous_out = 0.0;
   real previous_hg = 0.0;
@@ -156,6 +157,7 @@ module skiramp_analog (
   always @(negedge int_rst) begin
     v = start_level[start_sel] + ota_offset;
     release_level = v;
+    release_hg = start_level[start_sel];
     last_ns = $realtime;
   end
 
@@ -176,11 +178,12 @@ module skiramp_analog (
       end
       last_ns = $realtime;
 
-      // HG divider: hg = V0 + g (v - V0) once the reset opens
+      // HG divider: the reset path holds hg at the start wiper W, without the OTA's offset, and
+      // hg = W + g (v - V0) once the reset opens
       if (int_rst !== 1'b0)
-        hg = v;
+        hg = start_level[start_sel];
       else
-        hg = release_level + gain_hg * (v - release_level);
+        hg = release_hg + gain_hg * (v - release_level);
 
       ramp_out = (loaded && en === 1'b1) ? v + buffer_offset(v) : 0.0;
       ramp_hg = (loaded && en === 1'b1 && hg_on === 1'b1) ? hg + buffer_hg_offset(hg) : 0.0;

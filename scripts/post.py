@@ -111,7 +111,10 @@ def start(folder):
     figure("buffer_delay_ns", delay * 1e9)
     figure("hg_buffer_delay_ns", hg_delay * 1e9)
     figure("loop_lag_mv", lag)
-    figure("hg_reset_ns", 1e9 * reset_time_constant(time, hg - vint, RAMP_END_S, RAMP_END_S + SETTLE_S, 30e-3, 0.3e-3))
+    # hg returns to the start wiper with the wiper's own recovery, so its settling is fitted against its
+    # level at the end of the reset, past the undershoot
+    hg_end = measure.level_at(time, hg, RAMP_END_S + SETTLE_S)
+    figure("hg_reset_ns", 1e9 * reset_time_constant(time, hg - hg_end, RAMP_END_S, RAMP_END_S + SETTLE_S, 3e-3, 0.3e-3))
     figure("settle_mv", max(ramp_out.values()))
     figure("hg_settle_mv", max(ramp_hg.values()))
 

@@ -142,13 +142,15 @@ def start_run(reset_tau=RESET_TAU, powerdown_hg=-1.5e-3, hgen_low=4e-3):
     x = np.full_like(time, 0.384)
     x[ramping] -= 0.25e-3                              # the OTA holds x lower while it ramps
 
-    # hg follows vint in the reset with reset_tau and ramps at a quarter of its slope
+    # hg settles to the start wiper in the reset with reset_tau, 0.4 mV under vint (the OTA's offset),
+    # and ramps at a quarter of vint's slope
+    wiper = HELD - 0.4e-3
     hg_slope = slope / 4
     hg = np.full_like(time, HELD)
     hg_ramping = during(10e-6, 61.2e-6)
     hg[hg_ramping] = HELD + 0.02e-3 + hg_slope * (time[hg_ramping] - 10e-6)
     reset = time >= 61.2e-6
-    hg[reset] = vint[reset] + 0.2 * np.exp(-(time[reset] - 61.2e-6) / reset_tau)
+    hg[reset] = wiper + 0.2 * np.exp(-(time[reset] - 61.2e-6) / reset_tau)
 
     # ramp_hg
     hg_held = HELD + HG_OFFSET
@@ -206,7 +208,7 @@ def test_start_sees_each_error_of_ramp_hg(tmp_path, capsys):
     assert result["hg_buffer_delay_ns"] == pytest.approx(300, rel=1e-3)
     assert result["hg_settle_mv"] == pytest.approx(0.09, abs=1e-4)
     assert result["hg_powerdown_mv"] == pytest.approx(4.0, abs=1e-6)
-    assert result["hg_reset_ns"] == pytest.approx(1e9 * RESET_TAU, rel=1e-5)
+    assert result["hg_reset_ns"] == pytest.approx(1e9 * RESET_TAU, rel=1e-4)
 
 
 @pytest.mark.parametrize("powerdown_hg, hgen_low, expected", [(-1.5e-3, 4e-3, 4.0), (-5e-3, 1e-3, 5.0)])
