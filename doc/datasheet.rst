@@ -247,9 +247,9 @@ at tt.
      -
      - extracted core, noise bench (.noise estimate)
    * - Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz
-     - 17.5
-     - 20.9
-     - 24.3
+     - 17.3
+     - 20.7
+     - 24.0
      - uVrms
      - 100
      - extracted core, noise bench (.noise estimate)
@@ -282,9 +282,9 @@ at tt.
      - at least 55
      - extracted core, stability bench
    * - Start level error 2 us after reset release
-     - 0.283
-     - 0.297
-     - 0.298
+     - 0.285
+     - 0.300
+     - 0.302
      - mV
      - 0.5
      - extracted core, start bench
@@ -423,11 +423,11 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      -
      - extracted core, noise bench (.noise estimate)
    * - Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz
-     - 22.7
-     - 27.5
-     - 32.1
+     - 13.3
+     - 15.9
+     - 18.4
      - uVrms
-     - 25 (missed, open)
+     - 25
      - extracted core, noise bench (.noise estimate)
    * - Rejection of avdd at ramp_hg at 100 kHz, worst of 64 codes
      - 63.46
@@ -451,9 +451,9 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - at least 55
      - extracted core, stability bench
    * - ramp_hg start error, every case
-     - 0.064
-     - 0.070
-     - 0.070
+     - 0.006
+     - 0.034
+     - 0.078
      - mV
      - 0.125
      - extracted core, start bench
@@ -464,12 +464,12 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - mV
      - 10
      - extracted core, start bench
-   * - Reset time constant of hg
-     - 121
-     - 146
-     - 173
+   * - Settling time constant of hg in the reset
+     - 137
+     - 158
+     - 177
      - ns
-     -
+     - 200 (plan, open at a crossing)
      - extracted core, start bench
    * - Divider gain g, from one ramp
      - 0.24992
@@ -618,9 +618,10 @@ list of the same run (the shares add in power to the total):
 Each ramp also starts with a random offset that the release freezes, and that changes from ramp
 to ramp. It is the noise of v(vint) - v(x) across Cint for ramp_out, and of v(hg) - v(vint)/4 for
 ramp_hg, both read as ``.noise`` in the reset state from 10 kHz to 1 GHz. ramp_out's is close to
-kT/Cint. ramp_hg's misses its 25 uVrms row at tt and ff_hot (27.5 and 32.1 uVrms), because below
-the hg reset path's corner, about 1 MHz, hg follows vint fully, so three quarters of vint's noise
-there is frozen beside the divider's own kT/C. This row stands open in ``signoff/pending``.
+kT/Cint. ramp_hg's reads 15.9, 13.3 and 18.4 uVrms at tt, ss_cold and ff_hot (CI run, extracted
+core) against 25 uVrms. In reset hg is held at the start wiper, not at vint, so the release
+freezes three quarters of the string's noise but only a quarter of the OTA's, beside the
+divider's own kT/C. With the path across C1 it read 27.5 and 32.1 uVrms at tt and ff_hot.
 
 Loop gains
 ----------
@@ -693,5 +694,6 @@ Open items
 These stand in ``signoff/pending``:
 
 - The core is 243 x 162 um against the plan's 200 x 150 um.
-- ramp_hg's start noise is 27.5 and 32.1 uVrms at tt and ff_hot against 25 uVrms (22.7 uVrms at
-  ss_cold), for the reason given under Noise.
+- hg settles in the reset with 210 ns at ss, 85 C, 3.0 V with wcs passives against the plan's
+  200 ns, because the string's tap and the start wiper are now in its path. ramp_hg's settling
+  rows hold there.
