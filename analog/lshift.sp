@@ -1,7 +1,8 @@
 .subckt lshift dvdd dvss avdd avss in out outb
 
 * INPUT INVERTER
-Xinv_n inb in dvss dvss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one pull-down gate
+* The nmos body is avss, because only avss ties the substrate in the layout. dvss reaches the source alone.
+Xinv_n inb in dvss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one pull-down gate
 Xinv_p inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the nmos for even edges
 
 * LATCH
