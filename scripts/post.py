@@ -207,8 +207,40 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
+# Each edge of in and the edge that it must give on each output
+LSHIFT_EDGES = {"rise_out": (1, "v(out)", 1), "rise_outb": (1, "v(outb)", -1),
+                "fall_out": (-1, "v(out)", -1), "fall_outb": (-1, "v(outb)", 1)}
+
+
+def lshift_delays(table):
+    """Delay of each output edge from in at half dvdd to the output at half avdd, keyed as LSHIFT_EDGES."""
+    time = column(table, "time")
+    inputs = measure.crossings(time, column(table, "v(in)"), float(np.mean(column(table, "v(dvdd)"))) / 2)
+    high = float(np.mean(column(table, "v(avdd)"))) / 2
+    delays = {}
+    for name, (edge, output, direction) in LSHIFT_EDGES.items():
+        word = "rising" if edge > 0 else "falling"
+        starts = [instant for instant, sign in inputs if sign == edge]
+        if not starts:
+            raise measure.MeasureError(f"in has no {word} edge")
+        found = [(instant, sign) for instant, sign in measure.crossings(time, column(table, output), high)
+                 if instant > starts[0]]
+        if not found or found[0][1] != direction:
+            raise measure.MeasureError(f"{output} does not follow the {word} edge of in")
+        delays[name] = found[0][0] - starts[0]
+    return delays
+
+
+def lshift_delay(folder):
+    delays = lshift_delays(read_table(folder / "lshift_delay.dat"))
+    for name, value in delays.items():
+        figure(f"{name}_ns", 1e9 * value)
+    _, worst = measure.worst(delays, max)
+    figure("delay_ns", 1e9 * worst)
+
+
 BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
-           "stability": stability}
+           "stability": stability, "lshiftdelay": lshift_delay}
 
 
 def main(argv):

@@ -379,8 +379,71 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
         post.inl128(tmp_path)
 
 
+# LEVEL SHIFTER DELAY
+EDGE_S = 150e-12
+IN_EDGES_S = (2e-9, 22e-9)
+KNOWN_NS = {"rise_out": 1.2, "rise_outb": 0.7, "fall_out": 0.9, "fall_outb": 1.6}
+
+
+def edge(time, middle, length=1e-9):
+    """0 before and 1 after a linear edge whose half-way point is at middle."""
+    return np.clip((time - middle) / length + 0.5, 0.0, 1.0)
+
+
+def lshift_run(path, delays_ns, dvdd=1.08, avdd=3.0, outb_follows_in=False, out_stays_high=False):
+    time = np.arange(0.0, 40e-9, 5e-12)
+    rise, fall = (start + EDGE_S / 2 for start in IN_EDGES_S)
+    vin = dvdd * (edge(time, rise, EDGE_S) - edge(time, fall, EDGE_S))
+    out = edge(time, rise + 1e-9 * delays_ns["rise_out"])
+    if not out_stays_high:
+        out = out - edge(time, fall + 1e-9 * delays_ns["fall_out"])
+    outb = 1.0 - edge(time, rise + 1e-9 * delays_ns["rise_outb"]) + edge(time, fall + 1e-9 * delays_ns["fall_outb"])
+    if outb_follows_in:
+        outb = 1.0 - outb
+    write(path / "lshift_delay.dat", ["time", "v(in)", "v(out)", "v(outb)", "v(dvdd)", "v(avdd)"],
+          [time, vin, avdd * out, avdd * outb, np.full_like(time, dvdd), np.full_like(time, avdd)])
+
+
+@pytest.mark.parametrize("dvdd, avdd", [(1.08, 3.0), (1.32, 3.6)])
+def test_lshift_delay_reads_each_edge_at_half_supply(tmp_path, capsys, dvdd, avdd):
+    lshift_run(tmp_path, KNOWN_NS, dvdd, avdd)
+    post.lshift_delay(tmp_path)
+    result = figures(capsys)
+    for name, value in KNOWN_NS.items():
+        assert result[f"{name}_ns"] == pytest.approx(value, abs=1e-3)
+    assert result["delay_ns"] == pytest.approx(1.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest, runner_up", [("rise_out", "fall_outb"), ("fall_outb", "rise_out")])
+def test_lshift_delay_takes_the_slowest_edge_either_way(tmp_path, capsys, slowest, runner_up):
+    delays = dict(KNOWN_NS, **{slowest: 1.9, runner_up: 1.5})
+    lshift_run(tmp_path, delays)
+    post.lshift_delay(tmp_path)
+    assert figures(capsys)["delay_ns"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_lshift_delay_refuses_an_output_of_the_wrong_sense(tmp_path):
+    lshift_run(tmp_path, KNOWN_NS, outb_follows_in=True)
+    with pytest.raises(measure.MeasureError):
+        post.lshift_delay(tmp_path)
+
+
+def test_lshift_delay_fails_without_the_falling_output(tmp_path):
+    lshift_run(tmp_path, KNOWN_NS, out_stays_high=True)
+    with pytest.raises(measure.MeasureError):
+        post.lshift_delay(tmp_path)
+
+
+def test_lshift_delay_fails_without_outb(tmp_path):
+    time = np.arange(0.0, 40e-9, 5e-12)
+    write(tmp_path / "lshift_delay.dat", ["time", "v(in)", "v(out)", "v(dvdd)", "v(avdd)"],
+          [time, 1.08 * edge(time, 2e-9, EDGE_S), 3.0 * edge(time, 3e-9), np.full_like(time, 1.08), np.full_like(time, 3.0)])
+    with pytest.raises(measure.MeasureError):
+        post.lshift_delay(tmp_path)
+
+
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
+    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability", "lshiftdelay"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 
