@@ -185,20 +185,28 @@ def psrr(folder):
         figure(f"{prefix}psrr_db", value)
 
 
-def loop(folder, name):
+def loop_figures(folder, name):
+    """Phase margin, crossover and low-frequency gain of the loop whose two probe runs are NAME_voltage.dat
+    and NAME_current.dat."""
     voltage = read_table(folder / f"{name}_voltage.dat")
     current = read_table(folder / f"{name}_current.dat")
     frequency = column(voltage, "frequency")
-    if not np.allclose(frequency, column(current, "frequency")):
+    if len(frequency) != len(column(current, "frequency")) or not np.allclose(frequency, column(current, "frequency")):
         raise measure.MeasureError(f"{name}: the two probe runs have different frequencies")
     drive = column(voltage, "drive_re") + 1j * column(voltage, "drive_im")
     load = column(voltage, "load_re") + 1j * column(voltage, "load_im")
     into_load = column(current, "current_re") + 1j * column(current, "current_im")
     gain = measure.tian_loop_gain(drive, load, into_load)
+    # A return ratio below zero at the lowest frequency is positive feedback, whose margin means nothing.
+    if gain[0].real <= 0:
+        raise measure.MeasureError(f"{name}: the loop is not negative feedback at {frequency[0]:.4g} Hz")
     margin, crossing = measure.phase_margin_deg(frequency, gain)
-    figure(f"{name}_pm_deg", margin)
-    figure(f"{name}_ugf_mhz", crossing / 1e6)
-    figure(f"{name}_gain_100hz_db", 20 * np.log10(abs(gain[0])))
+    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6, "gain_100hz_db": 20 * np.log10(abs(gain[0]))}
+
+
+def loop(folder, name):
+    for key, value in loop_figures(folder, name).items():
+        figure(f"{name}_{key}", value)
 
 
 def stability(folder):
@@ -207,8 +215,14 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
+def buffer_pm(folder):
+    """The extracted buffer's own loop, alone with its column load."""
+    for key, value in loop_figures(folder, "buffer").items():
+        figure(key, value)
+
+
 BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
-           "stability": stability}
+           "stability": stability, "bufferpm": buffer_pm}
 
 
 def main(argv):

@@ -352,6 +352,83 @@ def test_stability_without_the_hg_buffer_loop_fails(tmp_path):
         post.stability(tmp_path)
 
 
+# BUFFER LOOP ALONE
+# A driver of gain A behind an output resistance R into a capacitive load Z: T = A Z / (R + Z), so the
+# load gives the second pole. With R finite both probe runs carry part of T.
+FIRST_POLE = 100.0
+SECOND_POLE = 5e6
+OUTPUT_OHMS = 1e3
+CROSSING_GAIN = np.sqrt(2 * (1 + (SECOND_POLE / FIRST_POLE) ** 2))   # |T| = 1 exactly at the second pole
+
+
+def two_pole_loop(frequency, scale=1.0):
+    return scale * CROSSING_GAIN / (1 + 1j * frequency / FIRST_POLE) / (1 + 1j * frequency / SECOND_POLE)
+
+
+def write_tian(folder, name, scale=1.0):
+    frequency = np.logspace(2, 9, 281)
+    gain = scale * CROSSING_GAIN / (1 + 1j * frequency / FIRST_POLE)
+    load = OUTPUT_OHMS * SECOND_POLE / (1j * frequency)
+    # 1 V in series from drive to load, then 1 A into the drive node
+    v_load = 1 / (1 + gain + OUTPUT_OHMS / load)
+    v_drive = v_load - 1
+    into_load = 1 / ((1 + gain) / OUTPUT_OHMS + 1 / load) / load
+    write(folder / f"{name}_voltage.dat", ["frequency", "drive_re", "drive_im", "load_re", "load_im"],
+          [frequency, v_drive.real, v_drive.imag, v_load.real, v_load.imag])
+    write(folder / f"{name}_current.dat", ["frequency", "current_re", "current_im"],
+          [frequency, into_load.real, into_load.imag])
+
+
+def test_buffer_pm_known_two_pole_loop(tmp_path, capsys):
+    write_tian(tmp_path, "buffer")
+    post.buffer_pm(tmp_path)
+    result = figures(capsys)
+    assert result["pm_deg"] == pytest.approx(135 - np.degrees(np.arctan(SECOND_POLE / FIRST_POLE)), abs=0.1)
+    assert result["ugf_mhz"] == pytest.approx(SECOND_POLE / 1e6, rel=5e-3)
+    assert result["gain_100hz_db"] == pytest.approx(20 * np.log10(abs(two_pole_loop(100.0))), abs=0.01)
+
+
+def test_buffer_pm_with_twice_the_gain(tmp_path, capsys):
+    write_tian(tmp_path, "buffer", scale=2.0)
+    post.buffer_pm(tmp_path)
+    result = figures(capsys)
+    frequency = np.logspace(6, 8, 200001)
+    crossing = frequency[np.argmin(abs(abs(two_pole_loop(frequency, 2.0)) - 1))]
+    assert result["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=5e-3)
+    assert result["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(two_pole_loop(crossing, 2.0))), abs=0.1)
+
+
+def test_buffer_pm_refuses_positive_feedback(tmp_path):
+    write_tian(tmp_path, "buffer", scale=-1.0)
+    with pytest.raises(measure.MeasureError):
+        post.buffer_pm(tmp_path)
+
+
+def test_buffer_pm_reads_only_the_buffer_runs(tmp_path):
+    write_tian(tmp_path, "buffer_hg")
+    with pytest.raises(measure.MeasureError):
+        post.buffer_pm(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "text", "ragged", "frequencies"])
+def test_buffer_pm_fails_on_damaged_probe_data(tmp_path, damage):
+    write_tian(tmp_path, "buffer")
+    current = tmp_path / "buffer_current.dat"
+    lines = current.read_text().splitlines()
+    if damage == "missing":
+        current.unlink()
+    else:
+        if damage == "text":
+            lines[5] = " ".join([lines[5].split()[0], "-nan", lines[5].split()[2]])
+        elif damage == "ragged":
+            lines[5] = " ".join(lines[5].split()[:2])
+        else:
+            lines = lines[:-3]
+        current.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.buffer_pm(tmp_path)
+
+
 @pytest.mark.parametrize("bowed", ["v(ramp_out)", "v(ramp_hg)"])
 def test_inl128_reads_each_ramp(tmp_path, capsys, bowed):
     # a x (1 - x) over the 128 clocks from 7 us lies a/6 from its best-fit line at the ends
@@ -380,7 +457,7 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
 
 
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
+    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability", "bufferpm"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 
