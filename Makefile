@@ -18,12 +18,17 @@ build/rtl/skiramp_ctrl.vvp: rtl/skiramp_clock_gate.sv rtl/skiramp_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# integrator core: OTA, Cint, trim array and reset switch
-layout: build/layout/core.gds
+# integrator core (OTA, Cint, trim array and reset switch) and the drawn leaf blocks
+BLOCKS := buffer lshift
+layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/core.gds: layout/draw.py layout/core.py layout/ota.py layout/trim.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/core.py
+
+build/layout/%.gds: layout/draw.py layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/$*.py
 
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py
@@ -45,6 +50,7 @@ logic:
 	signoff sim $(CONFIG) logic --corner tt --out build/logic_sim
 
 signoff: rtl layout
+	for block in $(BLOCKS); do signoff run signoff/skiramp_$$block.toml || exit 1; done
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
