@@ -210,8 +210,28 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
+# Divider bench: vint ramps from 3 us, and both slopes are fitted from 5 us over 960 clocks
+DIVIDER_FIT_S = 5e-6
+DIVIDER_FIT_CLOCKS = 960
+DIVIDER_GAIN = 0.25
+
+
+def hgdivratio(folder):
+    table = read_table(folder / "hgdiv_ratio.dat")
+    time = column(table, "time")
+    slopes = {}
+    for name in ("v(vint)", "v(hg)"):
+        instants, samples = measure.clock_samples(time, column(table, name), DIVIDER_FIT_S, DIVIDER_FIT_CLOCKS)
+        slopes[name], _ = measure.fit_line(instants, samples)
+    if slopes["v(vint)"] < 0.5 * measure.TARGET_SLOPE:
+        raise measure.MeasureError(f"vint ramps at {slopes['v(vint)'] * 1e-3:.3g} V/ms, not near 20 V/ms")
+    gain = slopes["v(hg)"] / slopes["v(vint)"]
+    figure("g", gain)
+    figure("g_error_pct", 100 * (gain / DIVIDER_GAIN - 1))
+
+
 BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
-           "stability": stability}
+           "stability": stability, "hgdivratio": hgdivratio}
 
 
 def main(argv):

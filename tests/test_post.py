@@ -381,8 +381,61 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
         post.inl128(tmp_path)
 
 
+def divider_ramp(gain, points=6001):
+    """vint held to 3 us and ramping at 20 V/ms after it; hg follows at gain, with a step at the release."""
+    time = np.linspace(0, 54e-6, points)
+    vint = 0.384 + measure.TARGET_SLOPE * np.clip(time - 3e-6, 0, None)
+    hg = 0.384 + gain * (vint - 0.384) + np.where(time > 2e-6, 0.2e-3, 0.0)
+    return time, vint, hg
+
+
+@pytest.mark.parametrize("gain, error_pct", [(0.2505, 0.2), (0.2495, -0.2), (0.125, -50.0)])
+def test_hgdivratio_reads_the_slope_ratio(tmp_path, capsys, gain, error_pct):
+    time, vint, hg = divider_ramp(gain)
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(vint)", "v(hg)"], [time, vint, hg])
+    post.hgdivratio(tmp_path)
+    result = figures(capsys)
+    assert result["g"] == pytest.approx(gain, rel=1e-5)
+    assert result["g_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+
+
+def test_hgdivratio_takes_the_columns_by_name(tmp_path, capsys):
+    time, vint, hg = divider_ramp(0.2505)
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(hg)", "v(vint)"], [time, hg, vint])
+    post.hgdivratio(tmp_path)
+    assert figures(capsys)["g_error_pct"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_hgdivratio_refuses_a_vint_that_does_not_ramp(tmp_path):
+    time, _, hg = divider_ramp(0.25)
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(vint)", "v(hg)"], [time, np.full_like(time, 0.384), hg])
+    with pytest.raises(measure.MeasureError):
+        post.hgdivratio(tmp_path)
+
+
+def test_hgdivratio_refuses_a_short_run(tmp_path):
+    time, vint, hg = divider_ramp(0.25)
+    inside = time < 40e-6
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(vint)", "v(hg)"], [time[inside], vint[inside], hg[inside]])
+    with pytest.raises(measure.MeasureError):
+        post.hgdivratio(tmp_path)
+
+
+def test_hgdivratio_refuses_a_garbled_table(tmp_path):
+    time, vint, hg = divider_ramp(0.25, points=11)
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(vint)", "v(hg)"], [time, vint, hg])
+    text = (tmp_path / "hgdiv_ratio.dat").read_text().splitlines()
+    text[5] = text[5].replace(text[5].split()[2], "nan(ind)")
+    (tmp_path / "hgdiv_ratio.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.hgdivratio(tmp_path)
+    write(tmp_path / "hgdiv_ratio.dat", ["time", "v(vint)"], [time, vint])
+    with pytest.raises(measure.MeasureError):
+        post.hgdivratio(tmp_path)
+
+
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
+    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability", "hgdivratio"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 
