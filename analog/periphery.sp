@@ -28,6 +28,7 @@ Xbufhg avdd avss hg ramp_hg ramp_hg ibhg hgh hgbh buffer
 Xcmp avdd avss dvdd dvss ramp_out ramp_hg vwin cmp ibcmp cmph cmpbh selh selbh comparator
 
 * estimated wire loads
+Cwhgdiv hg avss 20f ; divider to the second buffer, between avss shields
 Cwout ramp_out avss 100f ; output route to the macro edge
 Cwhg ramp_hg avss 100f ; output route to the macro edge
 .ends periphery

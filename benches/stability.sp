@@ -34,6 +34,7 @@ Cwvint vint 0 30f
 Cwout bufout 0 100f
 Cwhg hgout 0 100f
 Cwwin vwin 0 30f
+Cwhgdiv hg 0 20f
 Cload bufout 0 5p
 Cloadhg hgout 0 5p
 

@@ -175,6 +175,26 @@ Layout fault that LVS caught first
   of a unit to the MSB group, and the 31-to-32 step reads 0.837% on the extracted core (faults
   check of the CI run of signoff/skiramp_core.toml).
 
+Divider gain 0.204% low once drawn
+  The drawn capacitor block puts 58 fF from hg to avss and 8 fF from hg to vint on top of the
+  junctions, the second buffer's input and the 20 fF route, so with C2's units at 36.39 um the
+  extracted divider read g 0.204% low at tt. C2's units became 36.335 um, one size for all six,
+  for +0.006% at tt. The parasitic does not follow the MIM corners, so g spreads by +-0.055% over
+  them (hgdiv_gain of signoff/skiramp_hgdiv.toml).
+
+Buffer's first cut against the kit's deck
+  The first buffer layout broke NW.e1 (n-tap enclosure), TGO.a at the substrate ties, M2.c1 at
+  the line that feeds the drive gates, V1.c at the pull-down drain and Slt.c.M4 on the 48 um
+  Metal4 shield under the Miller capacitor. The well grew by 0.62 um, the ties lost 0.3 um, the
+  line reaches the last vias, the drain's Metal1 is wider, and the shield has two 1 um slits.
+
+Level shifter's two grounds
+  dvss and avss both tap the substrate, so a cell that ties each to its own tap shorts them.
+  Only avss ties the substrate in the level shifter, and the input inverter's nmos body is on
+  avss in the schematic as well, so LVS matches. dvss reaches only that nmos source. Every bench
+  ties both grounds to 0, so the macro's behaviour is unchanged. Rows of the cell pass DRC only
+  once the level above joins dvdd between neighbours (NW.b1).
+
 Benches and tools
 -----------------
 
