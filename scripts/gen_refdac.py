@@ -41,10 +41,6 @@ def netlist():
               f"Xwin_384 tap48 winhg vwin_low avss {GATE_SWITCH} ; gate load only",
               f"Xwin_low vwin_low winb vwin avss {GATE_SWITCH} ; gate load only",
               f"Xwin_high vref win vwin avss {GATE_SWITCH} ; gate load only, 2 V of drive at 3.0 V",
-              "", "* WIRING",
-              "Cwire_vs vs avss 50f ; estimated wire load, string to OTA",
-              "Cwire_vlo vlo avss 50f ; estimated wire load, string to trim array",
-              "Cwire_vwin vwin avss 50f ; estimated wire load, string to comparator",
               ".ends refdac"]
     return "\n".join(lines) + "\n"
 
