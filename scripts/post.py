@@ -204,6 +204,28 @@ def loop(folder, name):
     figure(f"{name}_gain_100hz_db", 20 * np.log10(abs(gain[0])))
 
 
+# Window bench: the selector holds the 1024 mV top until 2 us, the 512 mV tap until 4 us and the 384 mV tap after.
+WINDOW_HOLDS_S = {"top": (1.4e-6, 1.9e-6), "low": (3.4e-6, 3.9e-6), "hg": (5.4e-6, 5.9e-6)}
+WINDOW_SETTLED_V = 20e-6
+
+
+def refdacwindow(folder):
+    table = read_table(folder / "refdacwindow.dat")
+    time, vwin = column(table, "time"), column(table, "v(vwin)")
+    levels = {}
+    for name, (start, stop) in WINDOW_HOLDS_S.items():
+        # a selector input that is still settling would shift the window, so every hold must be flat
+        drift = abs(measure.level_at(time, vwin, stop) - measure.level_at(time, vwin, start))
+        if drift > WINDOW_SETTLED_V:
+            raise measure.MeasureError(f"vwin moves {1e6 * drift:.1f} uV while it holds the {name} tap")
+        levels[name] = measure.held_level(time, vwin, start, stop)
+    figure("top_mv", 1e3 * levels["top"])
+    figure("low_mv", 1e3 * levels["low"])
+    figure("hg_mv", 1e3 * levels["hg"])
+    figure("window_mv", 1e3 * (levels["top"] - levels["low"]))
+    figure("hg_window_mv", 1e3 * (levels["low"] - levels["hg"]))
+
+
 def stability(folder):
     loop(folder, "ota")
     loop(folder, "buffer")
@@ -211,7 +233,7 @@ def stability(folder):
 
 
 BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
-           "stability": stability}
+           "stability": stability, "refdacwindow": refdacwindow}
 
 
 def main(argv):

@@ -382,7 +382,7 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
 
 
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
+    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability", "refdacwindow"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 
@@ -392,3 +392,73 @@ def test_main_exits_non_zero_on_missing_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post.main(["post.py", "trim"])
     assert stop.value.code != 0
+
+
+# WINDOW OF THE STRING
+TOP, LOW, HG = 1.02368, 0.51184, 0.38388
+
+
+def window_run(tau=20e-9, levels=(TOP, LOW, HG)):
+    """vwin through the deck's three selector states, each settling with tau from the one before."""
+    time = np.linspace(0, 6e-6, 6001)
+    vwin = np.full_like(time, levels[0])
+    for edge, before, after in ((2e-6, levels[0], levels[1]), (4e-6, levels[1], levels[2])):
+        later = time > edge
+        vwin[later] = after + (before - after) * np.exp(-(time[later] - edge) / tau)
+    return time, vwin
+
+
+def test_window_known_answer(tmp_path, capsys):
+    time, vwin = window_run()
+    write(tmp_path / "refdacwindow.dat", ["time", "v(vwin)", "v(vref)"], [time, vwin, np.full_like(time, TOP)])
+    post.refdacwindow(tmp_path)
+    result = figures(capsys)
+    assert result["window_mv"] == pytest.approx(1e3 * (TOP - LOW), abs=1e-4)
+    assert result["hg_window_mv"] == pytest.approx(1e3 * (LOW - HG), abs=1e-4)
+    assert result["low_mv"] == pytest.approx(1e3 * LOW, abs=1e-4)
+
+
+def test_window_takes_the_top_first(tmp_path, capsys):
+    # the low tap held first and the top second gives a negative window, not the same one
+    time, vwin = window_run(levels=(LOW, TOP, HG))
+    write(tmp_path / "refdacwindow.dat", ["time", "v(vwin)"], [time, vwin])
+    post.refdacwindow(tmp_path)
+    assert figures(capsys)["window_mv"] == pytest.approx(-1e3 * (TOP - LOW), abs=1e-4)
+
+
+def test_window_refuses_an_unsettled_tap(tmp_path):
+    time, vwin = window_run(tau=0.5e-6)
+    write(tmp_path / "refdacwindow.dat", ["time", "v(vwin)"], [time, vwin])
+    with pytest.raises(measure.MeasureError):
+        post.refdacwindow(tmp_path)
+
+
+def test_window_refuses_a_short_or_garbled_run(tmp_path):
+    time, vwin = window_run()
+    short = time < 5e-6
+    write(tmp_path / "refdacwindow.dat", ["time", "v(vwin)"], [time[short], vwin[short]])
+    with pytest.raises(measure.MeasureError):
+        post.refdacwindow(tmp_path)
+    write(tmp_path / "refdacwindow.dat", ["time", "v(vref)"], [time, vwin])
+    with pytest.raises(measure.MeasureError):
+        post.refdacwindow(tmp_path)
+    (tmp_path / "refdacwindow.dat").write_text("time v(vwin)\n0 1.02\n1e-6 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        post.refdacwindow(tmp_path)
+
+
+def test_window_holds_lie_in_the_deck_states():
+    deck = (ROOT / "benches" / "refdac_window.sp").read_text()
+
+    def edges(source):
+        text = re.search(rf"^{source} \w+ 0 pwl\(([^)]*)\)", deck, re.M).group(1)
+        fields = text.replace("{vdd}", "3.3").split()
+        instants = [float(field[:-1]) * 1e-6 if field.endswith("u") else float(field) for field in fields[0::2]]
+        return instants[1:]
+
+    stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.M).group(1)) * 1e-6
+    win_falls, winhg_rises = edges("Vwin")[0], edges("Vwinhg")[0]
+    assert edges("Vwinb")[0] == win_falls and edges("Vwinhgb")[0] == winhg_rises
+    states = {"top": (0, win_falls), "low": (edges("Vwin")[1], winhg_rises), "hg": (edges("Vwinhg")[1], stop)}
+    for name, (start, end) in post.WINDOW_HOLDS_S.items():
+        assert states[name][0] + 1e-6 <= start < end < states[name][1], name
