@@ -29,6 +29,9 @@ Xcmp avdd avss dvdd dvss ramp_out ramp_hg vwin cmp ibcmp cmph cmpbh selh selbh c
 
 * estimated wire loads
 Cwhgdiv hg avss 20f ; divider to the second buffer, between avss shields
+Cwvs vs avss 50f ; string to the OTA
+Cwvlo vlo avss 50f ; string to the trim array
+Cwvwin vwin avss 50f ; string to the comparator
 Cwout ramp_out avss 100f ; output route to the macro edge
 Cwhg ramp_hg avss 100f ; output route to the macro edge
 .ends periphery

@@ -35,6 +35,9 @@ Cwout bufout 0 100f
 Cwhg hgout 0 100f
 Cwwin vwin 0 30f
 Cwhgdiv hg 0 20f
+Cwvs vs 0 50f
+Cwvlo vlo 0 50f
+Cwvwin vwin 0 50f
 Cload bufout 0 5p
 Cloadhg hgout 0 5p
 
