@@ -132,6 +132,31 @@ def startup(folder):
     figure("settle_us", 1e6 * measure.settle_time(time, out, 100e-6, final, 0.5e-3))
 
 
+# Bias start bench: avdd ramps until 100 us, and the current is taken as settled over the last 4 us.
+AVDD_RAMP_END_S = 100e-6
+BIAS_FINAL_S = (116e-6, 120e-6)
+BIAS_FLOOR_A = 1e-6       # a bias that never started carries nA
+BIAS_BAND = 0.01
+
+
+def biasstart(folder):
+    table = read_table(folder / "biasstart.dat")
+    time, current = column(table, "time"), column(table, "i(Vsense)")
+
+    # Vsense measures the current from the OTA's mirror into ib_ota
+    final = measure.held_level(time, current, *BIAS_FINAL_S)
+    figure("final_ua", 1e6 * final)
+    if final < BIAS_FLOOR_A:
+        raise measure.MeasureError(f"final current {1e6 * final:.4g} uA is under {1e6 * BIAS_FLOOR_A:.3g} uA: "
+                                   "the bias has not started")
+    band = BIAS_BAND * final
+    window = (time >= BIAS_FINAL_S[0]) & (time <= BIAS_FINAL_S[1])
+    if np.max(np.abs(current[window] - final)) > band:
+        raise measure.MeasureError(f"the current still moves by more than {1e6 * band:.3g} uA "
+                                   f"between {1e6 * BIAS_FINAL_S[0]:.4g} and {1e6 * BIAS_FINAL_S[1]:.4g} us")
+    figure("settle_us", 1e6 * measure.settle_time(time, current, AVDD_RAMP_END_S, final, band))
+
+
 def supply(folder):
     table = read_table(folder / "supply.dat")
     time, current = column(table, "time"), column(table, "idd")
@@ -210,7 +235,7 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
-BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
+BENCHES = {"biasstart": biasstart, "noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
            "stability": stability}
 
 

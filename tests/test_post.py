@@ -382,7 +382,7 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
 
 
 def test_missing_data_fails(tmp_path):
-    for bench in ("inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
+    for bench in ("biasstart", "inl128", "start", "startup", "supply", "trim", "psrr", "stability"):
         with pytest.raises(measure.MeasureError):
             post.BENCHES[bench](tmp_path)
 
@@ -392,3 +392,74 @@ def test_main_exits_non_zero_on_missing_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post.main(["post.py", "trim"])
     assert stop.value.code != 0
+
+
+# BIAS START
+
+BIAS_FINAL = 5e-6
+
+
+def bias_run(path, current):
+    time = np.linspace(0, 120e-6, 12001)
+    write(path / "biasstart.dat", ["time", "i(Vsense)"], [time, current(time)])
+
+
+def settling(start_error, tau):
+    """Current that tracks the ramp, then decays from start_error (relative) after 100 us."""
+    def current(time):
+        after = np.clip(time - 100e-6, 0, None)
+        ramp = BIAS_FINAL * np.clip(time / 100e-6, 0, 1)
+        return np.where(time < 100e-6, ramp, BIAS_FINAL * (1 + start_error * np.exp(-after / tau)))
+    return current
+
+
+@pytest.mark.parametrize("start_error", [0.1, -0.1])
+def test_biasstart_known_answer_from_either_side(tmp_path, capsys, start_error):
+    # 10% decays into the 1% band after tau ln 10
+    bias_run(tmp_path, settling(start_error, 0.3e-6))
+    post.biasstart(tmp_path)
+    result = figures(capsys)
+    assert result["settle_us"] == pytest.approx(0.3 * np.log(10), abs=0.02)
+    assert result["final_ua"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_biasstart_settled_during_the_ramp_reads_zero(tmp_path, capsys):
+    bias_run(tmp_path, settling(0.005, 0.3e-6))
+    post.biasstart(tmp_path)
+    assert figures(capsys)["settle_us"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.02), (0.02, 0.05)])
+def test_biasstart_takes_the_last_excursion(tmp_path, capsys, first, second):
+    def current(time):
+        value = np.full_like(time, BIAS_FINAL)
+        value[(time >= 100.4e-6) & (time < 100.6e-6)] *= 1 + first
+        value[(time >= 101.4e-6) & (time < 101.6e-6)] *= 1 - second
+        return value
+    bias_run(tmp_path, current)
+    post.biasstart(tmp_path)
+    assert figures(capsys)["settle_us"] == pytest.approx(1.6, abs=0.011)
+
+
+@pytest.mark.parametrize("current", [
+    lambda time: np.full_like(time, 0.2e-9),                               # stuck at zero current
+    lambda time: np.full_like(time, -BIAS_FINAL),                          # sensed the wrong way round
+    lambda time: BIAS_FINAL * (1 + 0.05 * np.sin(2 * np.pi * time / 1e-6)),  # never settles
+])
+def test_biasstart_refuses_a_bias_that_does_not_settle(tmp_path, current):
+    bias_run(tmp_path, current)
+    with pytest.raises(measure.MeasureError):
+        post.biasstart(tmp_path)
+
+
+def test_biasstart_refuses_garbled_data(tmp_path):
+    (tmp_path / "biasstart.dat").write_text("time i(Vsense)\n0 0\n1e-6 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        post.biasstart(tmp_path)
+
+
+def test_biasstart_without_its_column_fails(tmp_path):
+    time = np.linspace(0, 120e-6, 1201)
+    write(tmp_path / "biasstart.dat", ["time", "i(Vbuf)"], [time, np.full_like(time, BIAS_FINAL)])
+    with pytest.raises(measure.MeasureError):
+        post.biasstart(tmp_path)
