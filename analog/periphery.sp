@@ -32,6 +32,10 @@ Cwhgdiv hg avss 20f ; divider to the second buffer, between avss shields
 Cwvs vs avss 50f ; string to the OTA
 Cwvlo vlo avss 50f ; string to the trim array
 Cwvwin vwin avss 50f ; string to the comparator
+Cwibota ibota avss 100f ; bias line to the OTA, across the macro
+Cwibbuf ibbuf avss 100f ; bias line to the buffer
+Cwibhg ibhg avss 100f ; bias line to the second buffer
+Cwibcmp ibcmp avss 100f ; bias line to the comparator
 Cwout ramp_out avss 100f ; output route to the macro edge
 Cwhg ramp_hg avss 100f ; output route to the macro edge
 .ends periphery

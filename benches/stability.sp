@@ -38,6 +38,10 @@ Cwhgdiv hg 0 20f
 Cwvs vs 0 50f
 Cwvlo vlo 0 50f
 Cwvwin vwin 0 50f
+Cwibota ibota 0 100f ; bias line to the OTA, across the macro
+Cwibbuf ibbuf 0 100f ; bias line to the buffer
+Cwibhg ibhg 0 100f ; bias line to the second buffer
+Cwibcmp ibcmp 0 100f ; bias line to the comparator
 Cload bufout 0 5p
 Cloadhg hgout 0 5p
 
