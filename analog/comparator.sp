@@ -17,8 +17,8 @@ XMbias_off pbias en avdd avdd sg13_hv_pmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.
 XMtail tail pbias avdd avdd sg13_hv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; twice the bias unit, 10 uA, long L against common-mode swing
 XMinp left inp tail tail sg13_hv_pmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; wide for gm, long L so the trip does not move with common mode
 XMinn right inn tail tail sg13_hv_pmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; matched to XMinp
-XMload_left left left avss avss sg13_hv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; W/L of 1 keeps the pair saturated at 0.5 V input, ss and cold
-XMload_right right right avss avss sg13_hv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matched to XMload_left
+XMload_left left left avss avss sg13_hv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; W/L of 1 keeps the pair saturated at 0.5 V input, ss and cold
+XMload_right right right avss avss sg13_hv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; matched to XMload_left
 
 * HYSTERESIS
 * The output steers a small current into the preamplifier side that holds its state. The hysteresis
@@ -40,6 +40,5 @@ XMstage_off stage en avdd avdd sg13_hv_pmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1
 * Thick-oxide devices take the full avdd swing of stage on their gates.
 XMout_p out stage dvdd dvdd sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the NMOS width for a balanced edge at 1.08 V
 XMout_n out stage dvss dvss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum L, drives one logic input
-Cout_wire out avss 20f ; estimated wire load, route to the logic
 
 .ends comparator

@@ -210,8 +210,35 @@ def stability(folder):
     loop(folder, "buffer_hg")
 
 
+# Comparator shift bench: the reference steps from 512 mV to 1024 mV at 9 us, between the two ramps
+REFERENCE_STEP_S = 9e-6
+
+
+def trip_levels(time, ramp, reference, output, threshold, split):
+    """The ramp less the reference where the output first rises, before split and after it."""
+    rising = [instant for instant, direction in measure.crossings(time, output, threshold) if direction > 0]
+    levels = []
+    for name, inside in (("before", lambda t: t < split), ("after", lambda t: t >= split)):
+        found = [instant for instant in rising if inside(instant)]
+        if len(found) != 1:
+            raise measure.MeasureError(f"{len(found)} rising edges of the output {name} {split:.4g} s, expected one")
+        levels.append(measure.level_at(time, ramp, found[0]) - measure.level_at(time, reference, found[0]))
+    return levels
+
+
+def cmpshift(folder):
+    table = read_table(folder / "cmpshift.dat")
+    time = column(table, "time")
+    threshold = 0.5 * measure.held_level(time, column(table, "v(dvdd)"), time[0], time[-1])
+    low, high = trip_levels(time, column(table, "v(ramp)"), column(table, "v(inn)"), column(table, "v(out)"),
+                            threshold, REFERENCE_STEP_S)
+    figure("trip_low_mv", 1e3 * low)
+    figure("trip_high_mv", 1e3 * high)
+    figure("shift_mv", 1e3 * (high - low))
+
+
 BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
-           "stability": stability}
+           "stability": stability, "cmpshift": cmpshift}
 
 
 def main(argv):

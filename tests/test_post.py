@@ -392,3 +392,68 @@ def test_main_exits_non_zero_on_missing_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post.main(["post.py", "trim"])
     assert stop.value.code != 0
+
+
+def comparator_run(trips, falling=(), glitch=None):
+    """Columns of the shift bench whose output rises where the ramp passes each reference plus its trip."""
+    time = np.linspace(0, 17.5e-6, 17501)
+    reference = np.where(time < 9.00015e-6, 0.512, 1.024)
+    ramp = np.select([time < 3e-6, time < 8e-6, time < 9e-6, time < 12e-6],
+                     [0.462, 0.462 + 20e3 * (time - 3e-6), 0.562, 0.974], 0.974 + 20e3 * (time - 12e-6))
+    out = np.zeros_like(time)
+    for start, stop, trip in ((3e-6, 9e-6, trips[0]), (12e-6, 17.5e-6, trips[1])):
+        level = 0.512 if stop < 10e-6 else 1.024
+        out[(time >= start) & (time < stop) & (ramp > level + trip)] = 1.2
+    for start, stop in falling:
+        out[(time >= start) & (time < stop)] = 1.2
+    if glitch is not None:
+        out[(time >= glitch) & (time < glitch + 50e-9)] = 1.2
+    return time, ramp, reference, out
+
+
+def write_comparator(path, columns):
+    time, ramp, reference, out = columns
+    write(path / "cmpshift.dat", ["time", "v(ramp)", "v(inn)", "v(out)", "v(dvdd)"],
+          [time, ramp, reference, out, np.full_like(time, 1.2)])
+
+
+@pytest.mark.parametrize("trips", [(3.0e-3, 3.4e-3), (3.4e-3, 3.0e-3)])
+def test_cmpshift_known_answer_either_way(tmp_path, capsys, trips):
+    write_comparator(tmp_path, comparator_run(trips))
+    post.cmpshift(tmp_path)
+    result = figures(capsys)
+    assert result["trip_low_mv"] == pytest.approx(1e3 * trips[0], abs=0.03)
+    assert result["trip_high_mv"] == pytest.approx(1e3 * trips[1], abs=0.03)
+    assert result["shift_mv"] == pytest.approx(1e3 * (trips[1] - trips[0]), abs=0.05)
+
+
+def test_cmpshift_takes_the_rising_edge_only(tmp_path, capsys):
+    # out starts high and falls at 1 us, which must not count as a trip
+    write_comparator(tmp_path, comparator_run((2.0e-3, 2.5e-3), falling=[(0.0, 1e-6)]))
+    post.cmpshift(tmp_path)
+    result = figures(capsys)
+    assert result["trip_low_mv"] == pytest.approx(2.0, abs=0.03)
+    assert result["shift_mv"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_cmpshift_refuses_a_second_rising_edge(tmp_path):
+    write_comparator(tmp_path, comparator_run((2.0e-3, 2.5e-3), glitch=10.5e-6))
+    with pytest.raises(measure.MeasureError):
+        post.cmpshift(tmp_path)
+
+
+def test_cmpshift_refuses_a_ramp_that_never_trips(tmp_path):
+    write_comparator(tmp_path, comparator_run((2.0e-3, 80e-3)))
+    with pytest.raises(measure.MeasureError):
+        post.cmpshift(tmp_path)
+
+
+def test_cmpshift_refuses_missing_and_garbled_data(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.cmpshift(tmp_path)
+    (tmp_path / "cmpshift.dat").write_text("time v(ramp) v(inn) v(out) v(dvdd)\n0 0.46 0.512 nan 1.2\n1e-9 0.46 0.512\n")
+    with pytest.raises(measure.MeasureError):
+        post.cmpshift(tmp_path)
+    write(tmp_path / "cmpshift.dat", ["time", "v(ramp)", "v(out)", "v(dvdd)"], [np.arange(3.0), np.zeros(3), np.zeros(3), np.ones(3)])
+    with pytest.raises(measure.MeasureError):
+        post.cmpshift(tmp_path)
