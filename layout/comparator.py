@@ -1,8 +1,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1,  # noqa: E402
                   Row, bar, bar_via, cuts, landing, new_layout, pin, rect, tap, via, write)
@@ -116,7 +114,6 @@ def draw_output(top, layout):
     landing(top, sum(well_tie) / 2, OUT_Y)
     pin(top, METAL2, "dvdd", sum(well_tie) / 2 - 0.3, 0.0, sum(well_tie) / 2 + 0.3, OUT_Y + 0.2)
     rect(top, NWELL, pmos.left - 0.62, OUT_Y - 1.12, well_tie[1] + 0.62, pmos.top + 0.62)
-    return pmos.top + 0.62
 
 
 # PMOS ON AVDD
@@ -237,7 +234,6 @@ def draw_pmos(top, layout):
     mirror_bar = MIRROR_Y - 0.9
     bar(top, [(mirror, 0), (mirror, 1)], mirror_bar, left=mirror.strips[0] - 0.13)
     strap(top, mirror, 0, mirror_bar + 0.38)
-    return mirror_band
 
 
 # NMOS LOADS AND GAIN STAGE
@@ -268,7 +264,7 @@ def draw_loads(top, layout):
     via(top, STAGE_BAR_TRACK - TRACK / 2, LOAD_Y, STAGE_BAR_TRACK + TRACK / 2, inverter.top, 1, 3)
     gate = head(top, inverter, 0, +1)
     rect(top, METAL2, STAGE_TRACK - TRACK / 2, gate[1] - 0.2, gate[0] + 0.2, gate[1] + 0.2)
-    return band, gate_bar
+    return band
 
 
 # INPUT PAIR
@@ -323,7 +319,7 @@ def draw_pair(top, layout):
         bar_via(top, AXIS, y1)
         drop(top, AXIS, y1 + 0.05, y1 + 0.45)
         outer.append(y1)
-    return low, high, inn_bar, outer
+    return high, inn_bar, outer
 
 
 # INPUT SELECTOR
@@ -331,19 +327,15 @@ def draw_pair(top, layout):
 def draw_selector(top, layout):
     """XMsel_out (ramp, selb) and XMsel_hg (ramp_hg, sel), mirror images about the axis: the same
     device and the same route for either ramp. Their inner strips are inp."""
-    cell = layout.create_cell("nmosHV", "SG13_dev", {"w": "2u", "l": "0.45u", "ng": "1"})
-    rows = []
-    for name, x in (("ramp", AXIS - 1.0 - 1.13), ("ramp_hg", AXIS + 1.0)):
-        row = Row(layout, top, "nmosHV", 2, 0.45, x, SELECT_Y, 1)
-        rows.append((name, row))
-    left, right = rows[0][1], rows[1][1]
+    left = Row(layout, top, "nmosHV", 2, 0.45, AXIS - 1.0 - 1.13, SELECT_Y, 1)
+    right = Row(layout, top, "nmosHV", 2, 0.45, AXIS + 1.0, SELECT_Y, 1)
 
     # inp between the inner strips, on the axis
     rect(top, METAL1, left.strips[1] - 0.13, SELECT_Y + 0.6, right.strips[0] + 0.13, SELECT_Y + 1.4)
     via(top, AXIS - TRACK / 2, SELECT_Y + 0.6, AXIS + TRACK / 2, SELECT_Y + 1.4, 1, 3)
 
     # ramps straight up from the outer strips, gates out and up on Metal3
-    for (name, row), strip, gate_name, side in ((rows[0], 0, "selb", -1), (rows[1], 1, "sel", +1)):
+    for row, strip, name, gate_name, side in ((left, 0, "ramp", "selb", -1), (right, 1, "ramp_hg", "sel", +1)):
         x = row.strips[strip]
         landing(top, x, SELECT_Y + 1.5)
         pin(top, METAL2, name, x - 0.2, SELECT_Y + 1.3, x + 0.2, HEIGHT)
@@ -371,8 +363,8 @@ def draw(layout):
     top = layout.create_cell("comparator")
     draw_output(top, layout)
     draw_pmos(top, layout)
-    load_band, load_bar = draw_loads(top, layout)
-    low, high, inn_bar, outer = draw_pair(top, layout)
+    load_band = draw_loads(top, layout)
+    high, inn_bar, outer = draw_pair(top, layout)
     inp_y = draw_selector(top, layout)
 
     # VERTICAL TRACKS
