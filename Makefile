@@ -19,7 +19,7 @@ build/rtl/skiramp_ctrl.vvp: rtl/skiramp_clock_gate.sv rtl/skiramp_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # integrator core (OTA, Cint, trim array and reset switch) and the drawn leaf blocks
-BLOCKS := buffer lshift hgdiv refdac bias
+BLOCKS := buffer lshift hgdiv refdac bias comparator
 layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/core.gds: layout/draw.py layout/core.py layout/ota.py layout/trim.py

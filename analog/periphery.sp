@@ -36,6 +36,7 @@ Cwibota ibota avss 100f ; bias line to the OTA, across the macro
 Cwibbuf ibbuf avss 100f ; bias line to the buffer
 Cwibhg ibhg avss 100f ; bias line to the second buffer
 Cwibcmp ibcmp avss 100f ; bias line to the comparator
+Cwcmp cmp avss 20f ; comparator output to the logic
 Cwout ramp_out avss 100f ; output route to the macro edge
 Cwhg ramp_hg avss 100f ; output route to the macro edge
 .ends periphery

@@ -42,6 +42,7 @@ Cwibota ibota 0 100f ; bias line to the OTA, across the macro
 Cwibbuf ibbuf 0 100f ; bias line to the buffer
 Cwibhg ibhg 0 100f ; bias line to the second buffer
 Cwibcmp ibcmp 0 100f ; bias line to the comparator
+Cwcmp cmp 0 20f ; comparator output to the logic
 Cload bufout 0 5p
 Cloadhg hgout 0 5p
 

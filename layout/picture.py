@@ -4,7 +4,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-BLOCKS = ["core", "buffer", "hgdiv", "lshift", "refdac", "bias"]
+BLOCKS = ["core", "buffer", "hgdiv", "lshift", "refdac", "bias", "comparator"]
 WIDTH = 600
 
 # A small PNG of each drawn block for the README and the datasheet
