@@ -694,6 +694,6 @@ Open items
 These stand in ``signoff/pending``:
 
 - The core is 243 x 162 um against the plan's 200 x 150 um.
-- hg settles in the reset with 210 ns at ss, 85 C, 3.0 V with wcs passives against the plan's
+- hg settles in the reset with 209.6 ns at ss, 85 C, 3.0 V with wcs passives against the plan's
   200 ns, because the string's tap and the start wiper are now in its path. ramp_hg's settling
   rows hold there.

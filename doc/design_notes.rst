@@ -138,8 +138,9 @@ Reset path through the start wiper
   path, so hg's settling follows the wiper's recovery. Measured as hg - vs, the fit broke on
   that recovery, so hg_reset_ns is now fitted on hg against its own level at the end of the reset.
   With the 33-square rppd the path read 245 ns at tt, and with 10 squares hg settled with 187 ns
-  at tt and 242 ns at ss, 85 C, 3.0 V. The rppd became 3 squares, which gives 158, 177 and 137 ns at tt, ss_cold and ff_hot and 210 ns at ss,
-  85 C, 3.0 V (start bench), over the plan's 200 ns. The wiper's share cannot shrink without a
+  at tt and 242 ns at ss, 85 C, 3.0 V. The rppd became 3 squares, which gives 158, 177 and
+  137 ns at tt, ss_cold and ff_hot and 209.6 ns at ss, 85 C, 3.0 V (start bench, CI run and
+  ``make crossings``), over the plan's 200 ns. The wiper's share cannot shrink without a
   lower-resistance string. Every settling row holds with margin, because only the ~25 mV
   disturbance is left to settle: ramp_hg's error 2 us after a full ramp reads 0.0004 mV at tt and
   0.006 mV at ss, 85 C, 3.0 V. The 200 ns figure stands open in ``signoff/pending``.
