@@ -33,6 +33,10 @@ Vwinhg winhg 0 pwl(0 0 31.5u 0 31.50015u {vdd_lv})
 * 1.5 us of ramp (as it has in the search); a ramp from 22 mV below tripped 1.9 mV early.
 Vin vin 0 pwl(0 0.46 3u 0.46 8u 0.56 8.5u 0.56 13.5u 0.46 14u 0.46 24u 0.56 24.1u 0.56 25u 0.98 26u 0.98 31u 1.08)
 
+* With every block extracted, tt mismatch sample 3 found no operating point in the default 100
+* iterations of each gmin step, so the deck goes straight to gmin stepping with 1000 of them.
+.option noopiter itl1=1000
+
 .control
 save v(ramp_out) v(cmp) v(xper.vwin) v(dvdd)
 * With a 10 ns step limit one mismatch sample stalled at the 1024 mV trip.

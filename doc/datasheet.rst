@@ -680,13 +680,97 @@ depends only on the rising trip at 20 V/ms at each tap, which the model reproduc
 Layout
 ------
 
+Every analog leaf block is its own cell, clean in the kit's DRC deck, matched by LVS and
+extracted (capacitance only) in its own configuration, signoff/skiramp_<block>.toml, which also
+judges one row of the block alone. The kit's density and antenna rules were not run on them.
+The routes between the blocks stay estimated wire loads in analog/periphery.sp until the top
+level is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Placed
+     - Own row
+   * - core
+     - 242.58 x 162.15
+     - 39,334
+     - once
+     - trim span and largest step
+   * - hgdiv
+     - 160.84 x 84.32
+     - 13,562
+     - once
+     - divider gain g against 1/4, within 0.1%
+   * - refdac
+     - 114.50 x 73.08
+     - 8,368
+     - once
+     - 512 mV window, 510.976 to 513.024 mV
+   * - buffer
+     - 48.40 x 47.60
+     - 2,304
+     - twice
+     - phase margin into 5 pF, at least 55 deg
+   * - bias
+     - 52.70 x 34.10
+     - 1,797
+     - once
+     - start-up after a 100 us avdd ramp, 2 us
+   * - comparator
+     - 32.70 x 47.00
+     - 1,537
+     - once
+     - trip shift between the 512 and 1024 mV references, within 0.77 mV
+   * - lshift
+     - 15.40 x 8.94
+     - 138
+     - 17 times
+     - worst delay into 0.5 pF, 2.5 ns
+
 .. image:: core_layout.png
 
-The integrator core measures 243 x 162 um. The OTA's input pair and mirror are common-centroid
-with end dummies, its Miller capacitor is a 42 x 42 um cap_cmim, Cint is a 2 x 2 block of
-cap_cmim with its bottom plate on vint, and the 157 trim units stand in rows with a dummy at each
-end. The core is clean in the kit's DRC deck and matched by LVS (the kit's density and antenna
-rules were not run on it). The other blocks, the divider among them, are not drawn yet.
+The integrator core's OTA input pair and mirror are common-centroid with end dummies, its Miller
+capacitor is a 42 x 42 um cap_cmim, Cint is a 2 x 2 block of cap_cmim with its bottom plate on
+vint, and the 157 trim units stand in rows with a dummy at each end.
+
+.. image:: hgdiv_layout.png
+
+The divider's eight units stand in a 4 x 2 block with C1's two units on its diagonal, so both
+capacitors share the block's centre, inside a ring of avss dummies. hg leaves at a free corner
+between avss shields and crosses no control line. The drawn block adds 58 fF from hg to avss,
+which C2's units (36.335 um against C1's 36.46 um) make up for.
+
+.. image:: refdac_layout.png
+
+The string is 8 rows of 16 segments with a dummy segment at each row end. The taps run in order
+onto their switches, the low wiper between rows 0 and 1, and the start wiper and the window
+selector between rows 2 and 3, so the window taps and the start wiper come from the same rows.
+The two halves of the window (rows 0 to 3 against 4 to 7) are not common-centroid.
+
+.. image:: buffer_layout.png
+
+The buffer's input pair and mirrors are common-centroid between end dummies, and its Miller
+capacitor sits over the transistors on an avss shield with its bottom plate on out, the
+low-impedance side.
+
+.. image:: comparator_layout.png
+
+The comparator's input pair is drawn AB over BA with end dummies in a well of its own on tail,
+and its selector is a mirror image about the pair's axis, with equal routes for ramp_out and
+ramp_hg. The 1.2 V output stage sits on a substrate region of its own for dvss.
+
+.. image:: bias_layout.png
+
+The bias cell's 1:4 core pair shares one centroid, the PMOS pair is interdigitated with end
+dummies, and the rppd lies between dummy bodies. The start-up branch is kept apart from the pair.
+
+.. image:: lshift_layout.png
+
+The level shifter's latch and output buffers are a mirror image, so out and outb are loaded
+alike. Only avss ties the substrate in the cell, and the input inverter's nmos body is on avss.
 
 Open items
 ----------

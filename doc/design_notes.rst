@@ -199,6 +199,21 @@ Level shifter's two grounds
 Benches and tools
 -----------------
 
+Comparator deck without an operating point on the drawn string
+  With every block extracted, the cal bench's comparator deck found no operating point at tt
+  mismatch sample 3 ("timestep too small", trouble at vref), and the sample gave no figures in
+  the CI run. Going straight to gmin stepping (.option noopiter, as the start and rail rejection
+  decks do) was not enough, and the same deck converged with any one block on its schematic, so
+  the operating point was marginal rather than broken. With 1000 iterations a step (itl1=1000)
+  the sample converges.
+
+Whole bench past its time with every block extracted
+  The whole bench, the power-up search with the check trial on transistors with the RTL, took
+  650 s of CPU with the core alone extracted. With the string, the divider, both buffers, the
+  comparator, the bias and the 17 level shifters extracted as well, it did not finish in its
+  15 minutes in the CI run. The macro's benches stay on the schematics of those blocks until the
+  whole bench is shortened; the blocks are signed off extracted in their own configurations.
+
 Rtrim current read from a renamed device
   The cal bench read the Rtrim current from the reset switch's drain current. On the extracted
   core the devices are renumbered, so the deck now wires the macro from its blocks and reads

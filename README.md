@@ -23,9 +23,12 @@ Four choices set the design apart:
 Every block is designed on the kit's sg13_hv devices, rppd and cap_cmim. Every analog leaf block
 (the integrator core with its OTA, Cint, trim array and reset switch, the bias, the string, the
 divider, the buffer, the comparator and the level shifter) is drawn by its own klayout.db script,
-clean in the kit's DRC deck, matched by LVS and extracted, and every bench of the macro simulates
-those extractions. The routes between the blocks are estimated wire loads in the levels above
-until the top level is drawn. The power-up search runs on a real-number model of the analog blocks around
+clean in the kit's DRC deck, matched by LVS and extracted, and signed off with one row on its
+extraction alone. The macro's benches simulate the extracted core and the schematics of the other
+blocks: with every block extracted, the whole bench did not finish in its time and one cal
+mismatch sample found no operating point, so that step is open (see `signoff/pending`). The
+routes between the blocks are estimated wire loads in the levels above until the top level is
+drawn. The power-up search runs on a real-number model of the analog blocks around
 the unchanged RTL, whose parameters the cal bench takes from transistor runs at each corner and
 mismatch sample. The logic has a self-checking bench around the model and goes through the kit's
 stock OpenROAD flow. The datasheet is doc/datasheet.rst.
@@ -69,7 +72,7 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 Each block is one cell, drawn on the kit's PCells through the shared helpers of layout/draw.py,
 and `make layout` writes them all to build/layout/. The buffer is placed twice and the level
-shifter 17 times, so the leaf blocks other than the core take 32,213 um2 against the core's own
+shifter 17 times, so the leaf blocks other than the core take 32,212 um2 against the core's own
 39,334 um2.
 
 | Cell | Size (um) | Area (um2) | Budget (um2) | Matching | Picture |
@@ -95,22 +98,36 @@ take half of it (see `signoff/pending`).
 
 ## Results
 
-Two configurations are signed off by `.ci/run`. The CI run on a clean clone with an empty HOME
-took 25.5 minutes on 8 cores, tests included, while three layout jobs shared the machine (the CI
-run below):
+`.ci/run` signs off eight configurations: one for each drawn block and one for the macro. The
+CI run on a clean clone with an empty HOME took CI_MINUTES minutes on 8 cores, tests included
+(the CI run below).
 
-- `signoff run signoff/skiramp_core.toml`: the drawn core alone, DRC, LVS, a capacitance-only
-  extraction and the trim rows of the core (coretrim bench) at the three corners. This run ends in
-  SIGNOFF PASS: 0 DRC errors, LVS matched (236 devices, 16 ports), 1886 fF of extracted wiring,
-  core_trim_span 50.157% to 50.176% and core_trim_step 0.79629% to 0.79653% over the corners,
-  against at least 50% and at most 0.8%. The kit's density and antenna rules were not run on the
-  core: the sign-off runs density only on cells marked for it, and no antenna rules.
-- `signoff run signoff/skiramp.toml`: the whole macro, every row of the specification with both
-  ramps running, the second ramp's own rows, the logic bench, the flow and the planted faults. It
-  ends in SIGNOFF PASS. `signoff/pending` holds two figures of the plan that no row judges: the
-  core's area and the settling constant of hg's reset path at the slowest crossing. Each
-  figure in the tables comes from the CI run, with the integrator core extracted and the other
-  blocks on their schematics; it takes the mismatch samples at tt.
+Each drawn block has its own configuration of kind analog, signoff/skiramp_<block>.toml, with the
+three corners, 0 DRC errors in the kit's deck, an LVS match, a capacitance-only extraction and
+one row on the extracted block alone. Every one ends in SIGNOFF PASS. The kit's density and
+antenna rules were not run: the sign-off runs density only on cells marked for it, and no antenna
+rules.
+
+| Configuration | LVS | Extracted wiring | Own row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| skiramp_core | 236 devices, 16 ports | 1886 fF | core_trim_span, core_trim_step (coretrim) | at least 50%, at most 0.8% | 50.166%, 0.7964% | 50.176%, 0.7965% | 50.157%, 0.7963% |
+| skiramp_buffer | 12 devices, 8 ports | 431 fF | buffer_pm, follower into 5 pF and 100 fF (bufferpm) | at least 55 deg | 73.8 deg | 79.8 deg | 68.1 deg |
+| skiramp_hgdiv | 11 devices, 6 ports | 123 fF | hgdiv_gain, g against 1/4 with the second buffer's input and 20 fF on hg (hgdivratio) | within 0.1% | +0.006% | +0.056% | -0.055% |
+| skiramp_refdac | 192 devices, 17 ports | 977 fF | refdac_window, the 512 mV window (refdacwindow) | 510.976 to 513.024 mV | 511.841 mV | 511.854 mV | 511.825 mV |
+| skiramp_comparator | 22 devices, 13 ports | 80 fF | comparator_trip_shift, trip at 1024 mV less trip at 512 mV at 20 V/ms (cmpshift) | within 0.77 mV | -0.016 mV | -0.009 mV | -0.032 mV |
+| skiramp_bias | 21 devices, 9 ports | 154 fF | bias_start, ib_ota within 1% after a 100 us avdd ramp (biasstart) | 2 us | 0 us | 0 us | 0 us |
+| skiramp_lshift | 14 devices, 7 ports | 18 fF | lshift_delay, worst of four edges into 0.5 pF (lshiftdelay) | 2.5 ns | 1.58 ns | 1.86 ns | 1.40 ns |
+
+The bias row reads 0 us because ib_ota is within 1% of its final value before avdd's ramp ends;
+a bias that does not start fails the bench.
+
+`signoff run signoff/skiramp.toml` judges the whole macro: every row of the specification with
+both ramps running, the second ramp's own rows, the logic bench, the flow and the planted faults.
+It ends in SIGNOFF PASS. `signoff/pending` holds three figures of the plan that no row judges (the
+core's area, the settling constant of hg's reset path at the slowest crossing and the whole
+bench's CPU time) and the open step of simulating the macro on every extracted block. Each figure
+in the tables below comes from the CI run with the integrator core extracted and the other blocks
+on their schematics (the routes between blocks estimated), and takes the mismatch samples at tt.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
