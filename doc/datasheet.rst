@@ -684,7 +684,9 @@ Every analog leaf block is its own cell, clean in the kit's DRC deck, matched by
 extracted (capacitance only) in its own configuration, signoff/skiramp_<block>.toml, which also
 judges one row of the block alone. The kit's density and antenna rules were not run on them.
 The routes between the blocks stay estimated wire loads in analog/periphery.sp until the top
-level is drawn.
+level is drawn. The macro's figures in this datasheet simulate the extracted core and the
+schematics of the other blocks: with every block extracted the whole bench did not finish in its
+15 minutes, and that step stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -214,6 +214,12 @@ Whole bench past its time with every block extracted
   15 minutes in the CI run. The macro's benches stay on the schematics of those blocks until the
   whole bench is shortened; the blocks are signed off extracted in their own configurations.
 
+Whole bench at its 15 minutes with the core alone extracted
+  On this machine the whole bench takes 650 s of CPU run alone, and in a CI run with a second
+  simulation sharing the cores it reached its 15-minute time-out and gave no figures. Its
+  time-out is now 25 minutes. The plan's 10 minutes for the bench stays open in
+  ``signoff/pending`` (whole_cpu).
+
 Rtrim current read from a renamed device
   The cal bench read the Rtrim current from the reset switch's drain current. On the extracted
   core the devices are renumbered, so the deck now wires the macro from its blocks and reads
