@@ -177,9 +177,9 @@ at tt.
      - within 1.5
      - model, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.162
+     - -0.392
      -
-     - +0.257
+     - +0.091
      - %
      - within 1.5
      - model, cal bench
@@ -191,9 +191,9 @@ at tt.
      - within 1.5
      - extracted core, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.163
+     - -0.392
      -
-     - +0.257
+     - +0.090
      - %
      - within 1.5
      - extracted core, cal bench
@@ -261,7 +261,7 @@ at tt.
      - at least 40
      - extracted core, psrr bench
    * - The same, 10 mismatch samples at tt
-     - 52.01
+     - 52.00
      -
      - 52.03
      - dB
@@ -353,37 +353,37 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - Source
 
    * - Slope ratio of ramp_out to ramp_hg, error against 4
-     - -0.034
-     - -0.003
-     - +0.039
+     - -0.260
+     - -0.228
+     - -0.186
      - %
      - within 0.5
      - extracted core, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.027
+     - -0.283
      -
-     - +0.022
+     - -0.219
      - %
      - within 0.5
      - extracted core, cal bench
    * - ramp_hg slope after the power-up search, error against 5 V/ms
-     - -0.117
-     - +0.146
-     - +0.146
+     - +0.109
+     - +0.372
+     - +0.372
      - %
      - within 1.5
      - model, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.173
+     - -0.169
      -
-     - +0.278
+     - +0.351
      - %
      - within 1.5
      - model, cal bench
    * - ramp_hg slope at the searched code over 128 clocks
-     - -0.137
-     - +0.145
-     - +0.145
+     - +0.088
+     - +0.371
+     - +0.371
      - %
      - within 1.5
      - extracted core, cal bench
@@ -424,22 +424,22 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - extracted core, noise bench (.noise estimate)
    * - Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz
      - 13.3
-     - 15.9
-     - 18.4
+     - 16.0
+     - 18.5
      - uVrms
      - 25
      - extracted core, noise bench (.noise estimate)
    * - Rejection of avdd at ramp_hg at 100 kHz, worst of 64 codes
-     - 63.46
-     - 63.83
-     - 64.15
+     - 63.44
+     - 63.81
+     - 64.13
      - dB
      - at least 52
      - extracted core, psrr bench
    * - The same, 10 mismatch samples at tt
-     - 63.80
+     - 63.64
      -
-     - 63.92
+     - 63.87
      - dB
      - at least 52
      - extracted core, psrr bench
@@ -451,7 +451,7 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - at least 55
      - extracted core, stability bench
    * - ramp_hg start error, every case
-     - 0.006
+     - 0.007
      - 0.034
      - 0.078
      - mV
@@ -467,20 +467,20 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
    * - Settling time constant of hg in the reset
      - 137
      - 158
-     - 177
+     - 176
      - ns
      - 200 (plan, open at a crossing)
      - extracted core, start bench
    * - Divider gain g, from one ramp
-     - 0.24992
-     - 0.25001
-     - 0.25009
+     - 0.25048
+     - 0.25058
+     - 0.25065
      -
      -
      - extracted core, cal bench
    * - cal_count_hg after the power-up search with the RTL in d_cosim, tt only
      -
-     - 511
+     - 510
      -
      -
      - 505 to 519
@@ -514,7 +514,7 @@ and cal_count_hg reads 0.
    * - Item
      - Value
    * - Search length from the release of rst_n, check trial included
-     - 303.9 us at start code 15 (extracted core, whole bench at tt); 303.5 to 315.9 us at
+     - 303.5 us at start code 15 (extracted core, whole bench at tt); 303.5 to 315.9 us at
        start code 15 (model, cal bench)
    * - cal_fail
      - set when the kept count lies outside 505 to 519
@@ -618,7 +618,7 @@ list of the same run (the shares add in power to the total):
 Each ramp also starts with a random offset that the release freezes, and that changes from ramp
 to ramp. It is the noise of v(vint) - v(x) across Cint for ramp_out, and of v(hg) - v(vint)/4 for
 ramp_hg, both read as ``.noise`` in the reset state from 10 kHz to 1 GHz. ramp_out's is close to
-kT/Cint. ramp_hg's reads 15.9, 13.3 and 18.4 uVrms at tt, ss_cold and ff_hot (CI run, extracted
+kT/Cint. ramp_hg's reads 16.0, 13.3 and 18.5 uVrms at tt, ss_cold and ff_hot (CI run, extracted
 core) against 25 uVrms. In reset hg is held at the start wiper, not at vint, so the release
 freezes three quarters of the string's noise but only a quarter of the OTA's, beside the
 divider's own kT/C. With the path across C1 it read 27.5 and 32.1 uVrms at tt and ff_hot.
@@ -655,17 +655,17 @@ across the taps. The check trial's 384 mV tap uses the 512 mV tap's offset.
    * - Cint
      - 10.01 pF
    * - g
-     - 0.250015
+     - 0.25058
    * - a, b
      - -1.1e-4 /V, 4.0e-5 /V^2
    * - Window taps
      - 511.84 mV apart
    * - Comparator offset at 512 and 1024 mV
-     - 5.08 and 5.05 mV
+     - 5.02 and 4.44 mV
    * - Comparator hysteresis
      - 2.0 mV
    * - Comparator delay at 20 V/ms
-     - 200 ns
+     - 226 ns
 
 The model's slope at the searched code lies within 0.021% of the transistors' at every corner on
 both ramps, and within 0.001% over the mismatch samples. The plot shows both 1024-clock ramps of
@@ -685,8 +685,8 @@ extracted (capacitance only) in its own configuration, signoff/skiramp_<block>.t
 judges one row of the block alone. The kit's density and antenna rules were not run on them.
 The routes between the blocks stay estimated wire loads in analog/periphery.sp until the top
 level is drawn. The macro's figures in this datasheet simulate the extracted core and the
-schematics of the other blocks: with every block extracted the whole bench did not finish in its
-15 minutes, and that step stands open in ``signoff/pending``.
+schematics of the other blocks: with every block extracted the whole bench did not finish in the
+15 minutes that it then had, and that step stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -210,8 +210,8 @@ Comparator deck without an operating point on the drawn string
 Whole bench past its time with every block extracted
   The whole bench, the power-up search with the check trial on transistors with the RTL, took
   650 s of CPU with the core alone extracted. With the string, the divider, both buffers, the
-  comparator, the bias and the 17 level shifters extracted as well, it did not finish in its
-  15 minutes in the CI run. The macro's benches stay on the schematics of those blocks until the
+  comparator, the bias and the 17 level shifters extracted as well, it did not finish in the
+  15 minutes that it then had in the CI run. The macro's benches stay on the schematics of those blocks until the
   whole bench is shortened; the blocks are signed off extracted in their own configurations.
 
 Whole bench at its 15 minutes with the core alone extracted

@@ -99,7 +99,7 @@ take half of it (see `signoff/pending`).
 ## Results
 
 `.ci/run` signs off eight configurations: one for each drawn block and one for the macro. The
-CI run on a clean clone with an empty HOME took CI_MINUTES minutes on 8 cores, tests included
+CI run on a clean clone with an empty HOME took 24.6 minutes on 8 cores, tests included
 (the CI run below).
 
 Each drawn block has its own configuration of kind analog, signoff/skiramp_<block>.toml, with the
@@ -142,19 +142,19 @@ The specification's rows, judged with hg_en high and both ramps running:
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Slope after the search on the model (cal) | within 1.5% | +0.143% (code 23, count 511) | -0.150% (code 4, count 513) | -0.078% (code 49, count 513) |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.162% to +0.257% | | |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.392% to +0.091% | | |
 | Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.142% | -0.172% | -0.057% |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.163% to +0.257% | | |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.392% to +0.090% | | |
 | Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
-| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0003% to +0.0006% | | |
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 511); ramp_hg +0.147% | not run (tt only) | not run (tt only) |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | +0.0006% to +0.0006% | | |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 511); ramp_hg +0.373% | not run (tt only) | not run (tt only) |
 | INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
 | INL of the 1024-code ramp, model (cal) | 1 mV | 0.0042 mV | 0.0034 mV | 0.0051 mV |
 | The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0026 mV | 0.0041 mV |
 | Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.2 uVrms | 30.8 uVrms | 40.9 uVrms |
 | The same, 10 kHz to 100 kHz (noise, no limit) | | 22.0 uVrms | 17.7 uVrms | 26.6 uVrms |
 | Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.04 dB | 51.76 dB | 52.17 dB |
-| The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.01 to 52.03 dB | | |
+| The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.00 to 52.03 dB | | |
 | Phase margin, integrator OTA with the divider (stability) | 55 deg | 69.0 deg | 70.4 deg | 65.5 deg |
 | Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.7 deg | 74.8 deg | 69.9 deg |
 | Start level error 2 us after release (start) | 0.5 mV | 0.300 mV | 0.285 mV | 0.302 mV |
@@ -172,24 +172,30 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope ratio of ramp_out to ramp_hg against 4, transistors at the searched code (cal) | within 0.5% | -0.003% | -0.034% | +0.039% |
-| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.027% to +0.022% | | |
-| ramp_hg slope after the search on the model, against 5 V/ms (cal) | within 1.5% | +0.146% | -0.117% | -0.115% |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.173% to +0.278% | | |
-| ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.145% | -0.137% | -0.096% |
+| Slope ratio of ramp_out to ramp_hg against 4, transistors at the searched code (cal) | within 0.5% | -0.228% | -0.260% | -0.186% |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.283% to -0.219% | | |
+| ramp_hg slope after the search on the model, against 5 V/ms (cal) | within 1.5% | +0.372% | +0.109% | +0.110% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.169% to +0.351% | | |
+| ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.371% | +0.088% | +0.129% |
 | Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0009% | +0.021% | -0.019% |
 | INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0014 mV |
 | INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0010 mV | 0.0010 mV | 0.0007 mV |
 | ramp_hg noise, 10 kHz to 1 MHz (noise) | 37.5 uVrms | 21.2 uVrms | 18.5 uVrms | 22.9 uVrms |
 | The same, 10 kHz to 100 kHz (noise, no limit) | | 11.4 uVrms | 9.7 uVrms | 12.7 uVrms |
 | Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz (noise) | 100 uVrms | 20.7 uVrms | 17.3 uVrms | 24.0 uVrms |
-| Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz (noise) | 25 uVrms | 15.9 uVrms | 13.3 uVrms | 18.4 uVrms |
-| Rail rejection at ramp_hg at 100 kHz, worst of 64 codes (psrr) | 52 dB | 63.83 dB | 63.46 dB | 64.15 dB |
-| The same, 10 mismatch samples at tt (psrr) | 52 dB | 63.80 to 63.92 dB | | |
+| Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz (noise) | 25 uVrms | 16.0 uVrms | 13.3 uVrms | 18.5 uVrms |
+| Rail rejection at ramp_hg at 100 kHz, worst of 64 codes (psrr) | 52 dB | 63.81 dB | 63.44 dB | 64.13 dB |
+| The same, 10 mismatch samples at tt (psrr) | 52 dB | 63.64 to 63.87 dB | | |
 | Phase margin, ramp_hg buffer with 5 pF (stability) | 55 deg | 74.2 deg | 76.1 deg | 71.6 deg |
-| ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.034 mV | 0.006 mV | 0.078 mV |
+| ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.034 mV | 0.007 mV | 0.078 mV |
 | ramp_hg with hg_en or en low (start) | 10 mV | 16 uV | 10 uV | 21 uV |
-| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | 511, cal_fail_hg low | not run (tt only) | not run (tt only) |
+| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | 510, cal_fail_hg low | not run (tt only) | not run (tt only) |
+
+The divider's C2 units are sized for the drawn block, whose 58 fF from hg to avss the schematic
+does not carry, so on the divider's schematic g reads 0.25058 at tt and the slope ratio -0.23%.
+With the divider extracted (`signoff sim signoff/skiramp.toml cal --corner tt` with the core,
+buffer, level shifter and divider extracted, before the other blocks were drawn) the ratio read
++0.016% at tt, and the divider's own row reads g within 0.056% of 1/4 at every corner.
 
 Under mismatch at the other corners (`signoff sim signoff/skiramp.toml cal --corner
 ss_cold,ff_hot --samples 5`, 5 samples each, extracted core) the search on the model leaves
@@ -200,7 +206,7 @@ model agrees with the transistors within 0.022% on both ramps, and the check tri
 level and no slope, and it was not repeated; CI does not run it.
 
 hg's reset path runs from the start wiper, so the string's tap and the wiper charge C2 in series
-with it, and hg settles in the reset with 158, 177 and 137 ns at tt, ss_cold and ff_hot (start
+with it, and hg settles in the reset with 158, 176 and 137 ns at tt, ss_cold and ff_hot (start
 bench, hg_reset_ns, fitted on hg against its level at the end of the reset). The plan asks for
 200 ns at the slowest corner and crossing, and the ss, 85 C, 3.0 V crossing gives 209.6 ns (`make crossings`, see
 `signoff/pending`). Only the disturbance that vint's return leaves on the wiper has to settle, so
@@ -229,15 +235,16 @@ the fitted slopes of hg and vint over 128 clocks), and the comparator's trip lev
 its hysteresis and its delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search with
 the check trial on the model with the RTL, and a 1024-clock ramp at the chosen code, and the macro
 on transistors ramps at the same code for 1024 clocks (no logic). At tt the model reads Cint
-10.01 pF, g 0.250015, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
-delay of 200 ns.
+10.01 pF, g 0.25058, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
+delay of 226 ns.
 
 The whole bench runs at start code 15, where the search is shortest. At tt the search with its
-check trial took 303.9 us of simulated time. Run alone by `make setup whole` on a clean clone
-(the machine otherwise nearly idle, load about 1.5 of 8 cores) the bench took 650 s of CPU, and
-615 s in the CI run, against the plan's budget of 10 minutes (see `signoff/pending`). The same
-run of the bench as it stood before hg's reset path moved took 685 s on the same machine, so the
-change did not cause the excess.
+check trial took 303.5 us of simulated time, and the bench took 592 s of CPU in the CI run.
+Run alone by `make setup whole` on a clean clone of the macro with hg's reset path on the start
+wiper and no other block drawn yet (the machine otherwise nearly idle, load about 1.5 of 8 cores)
+it took 650 s, and the same bench before the reset path moved 685 s, against the plan's budget of
+10 minutes (see `signoff/pending`). The bench has a 25-minute time-out, because under load it ran
+past 15.
 
 Five faults are planted, each a patch applied to a copy by `signoff run`:
 
