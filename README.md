@@ -328,10 +328,11 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 Two commands do all the set-up on a fresh machine:
 
     make setup whole    # Python packages, the RTL and the core's GDS, then the whole macro at tt; writes doc/whole_tt.png
-    bash .ci/run        # installs what it uses, builds, runs `signoff run` on both configurations, prints the pending list, runs `make test`
+    bash .ci/run        # installs what it uses, builds, runs `signoff run` on every configuration, prints the pending list, runs `make test`
 
-`make layout` draws the core into build/layout/core.gds and prints each trim group's bypass bus
-resistance; `make layout-png` redraws doc/core_layout.png. `make sim BENCH=psrr CORNER=ss_cold`
+`make layout` draws every block into build/layout/ and prints each trim group's bypass bus
+resistance; `make layout-png` redraws doc/<block>_layout.png. `make signoff` signs off every
+block's configuration, the core's and the macro's. `make sim BENCH=psrr CORNER=ss_cold`
 runs one bench at one corner. `make logic` runs the logic bench and reset test, and `make flow`
 the OpenROAD flow (about 6 minutes, built under build/flow). `make crossings` runs each block's
 shortest bench at the crossings of the ranges and rewrites doc/crossings.rst (outside CI).
@@ -350,6 +351,6 @@ flow-report and logic-log code against known inputs, and one run of the logic be
 | flow/ | the OpenROAD flow's configuration and constraints for the logic |
 | benches/ | ngspice decks, their shared includes, and the SystemVerilog benches of the search and the logic |
 | scripts/ | measurement, co-simulation, model parameters, logic and flow benches, plots, crossings and netlist generators |
-| signoff/ | both configurations, the locked limits (copied, never edited) and the pending list |
+| signoff/ | the configurations of the macro, the core and each drawn block, the locked limits (copied, never edited), the blocks' own corners and the pending list |
 | tests/ | own tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings and plots |
