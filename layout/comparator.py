@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1,  # noqa: E402
-                  Row, bar, bar_via, cuts, landing, new_layout, pin, rect, tap, via, write)
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, Row, bar,  # noqa: E402
+                  bar_via, cuts, landing, new_layout, pin, rect, tap, track, via, write)
 
 DIGISUB = (60, 0)   # the kit's marker that gives the substrate under it a net of its own
 DIGIBND = (16, 0)   # the same region as Magic reads it
@@ -42,10 +42,6 @@ STAGE_BAR_TRACK = AXIS + 14.14  # over the inverter NMOS drain
 STAGE_LOW = HYST_Y + 1.65       # level with the gate heads of the switches
 STAGE_BAR_LINE = HYST_Y + 2.45
 STAGE_HIGH = HYST_Y + 3.25
-
-
-def track(cell, x, y1, y2):
-    return rect(cell, METAL3, x - TRACK / 2, y1, x + TRACK / 2, y2)
 
 
 def drop(cell, x, y1, y2):
@@ -126,7 +122,7 @@ def draw_pmos(top, layout):
     for y1, y2 in (lower_tie, upper_tie):
         tap(top, 1.0, y1, WIDTH - 1.0, y2, well=True)
         via(top, SUPPLY_TRACK - TRACK / 2, y1, SUPPLY_TRACK + TRACK / 2, y2, 1, 3)
-    track(top, SUPPLY_TRACK, lower_tie[0], upper_tie[1])
+    track(top, SUPPLY_TRACK, lower_tie[0], upper_tie[1], TRACK)
     pin(top, METAL3, "avdd", 0.0, lower_tie[0], SUPPLY_TRACK + TRACK / 2, lower_tie[1])
 
     # BIAS MIRROR
@@ -368,15 +364,15 @@ def draw(layout):
     inp_y = draw_selector(top, layout)
 
     # VERTICAL TRACKS
-    track(top, SUPPLY_TRACK, TIE_Y, SELECT_Y + 0.7)
-    track(top, TAIL_TRACK, BIAS_Y + 0.6, high.bottom + 1.3)
-    track(top, MIRROR_TRACK, MIRROR_Y + 0.6, load_band[1])
-    track(top, STAGE_TRACK, OUT_Y + 2.45, load_band[1])
-    track(top, STAGE_BAR_TRACK, HYST_Y + 0.25, LOAD_Y + 0.5)
+    track(top, SUPPLY_TRACK, TIE_Y, SELECT_Y + 0.7, TRACK)
+    track(top, TAIL_TRACK, BIAS_Y + 0.6, high.bottom + 1.3, TRACK)
+    track(top, MIRROR_TRACK, MIRROR_Y + 0.6, load_band[1], TRACK)
+    track(top, STAGE_TRACK, OUT_Y + 2.45, load_band[1], TRACK)
+    track(top, STAGE_BAR_TRACK, HYST_Y + 0.25, LOAD_Y + 0.5, TRACK)
     for x in (LEFT_TRACK, RIGHT_TRACK):
-        track(top, x, HYST_Y + 0.25, high.bottom + 4.7)
-    track(top, AXIS, outer[0] + 0.05, inp_y + 0.4)
-    track(top, INN_TRACK, inn_bar + 0.05, HEIGHT)
+        track(top, x, HYST_Y + 0.25, high.bottom + 4.7, TRACK)
+    track(top, AXIS, outer[0] + 0.05, inp_y + 0.4, TRACK)
+    track(top, INN_TRACK, inn_bar + 0.05, HEIGHT, TRACK)
     pin(top, METAL3, "inn", INN_TRACK - TRACK / 2, HEIGHT - 1.0, INN_TRACK + TRACK / 2, HEIGHT)
 
     rect(top, THICKGATEOX, 0.3, 0.3, WIDTH - 0.3, HEIGHT - 0.3)

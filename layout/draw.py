@@ -206,3 +206,51 @@ def write(layout, name):
     path = os.path.join(folder, f"{name}.gds")
     layout.write(path)
     return path
+
+
+def track(cell, x, y1, y2, width=0.8):
+    """A vertical Metal3 track centred on x."""
+    return rect(cell, METAL3, x - width / 2, y1, x + width / 2, y2)
+
+
+def input_pair(top, pair_low, pair_high, tail_track, mirror_track, first_track, inp_track):
+    """The common-centroid PMOS input pair of the OTA and the buffer on two rows of 14 fingers, with
+    its tail, mirror and first buses; returns the buses of each row and the stub of the inn bar."""
+    # Each row holds six drain-sharing pairs between two dummies. The rows are mirror
+    # images (ABBAAB over BAABBA, A is Xinn), so both devices share one centroid.
+    pattern = {pair_high: "ABBAAB", pair_low: "BAABBA"}
+    buses = {}
+    for row, sequence in pattern.items():
+        side = +1 if row is pair_high else -1
+        row.dummy(top, 0, 0, side)
+        row.dummy(top, 13, 14, side)
+        drains = {kind: [2 + 2 * k for k, one in enumerate(sequence) if one == kind] for kind in "AB"}
+        sources = [0, 1] + [3 + 2 * k for k in range(6)] + [14]
+        inner, outer = (row.top - 2.0, row.top - 0.4), (row.bottom + 0.4, row.bottom + 2.0)
+        if row is pair_high:
+            inner, outer = (row.bottom + 0.4, row.bottom + 2.0), (row.top - 2.0, row.top - 0.4)
+        buses[row] = {"tail": inner, "mirror": (row.bottom + 3.2, row.bottom + 4.8), "first": outer}
+        row.bus(top, *inner, sources, extend=[row.left - 0.9, row.right + 0.9, tail_track])
+        row.bus(top, *buses[row]["mirror"], drains["A"], extend=[mirror_track])
+        row.bus(top, *outer, drains["B"], extend=[first_track])
+        for x in (row.left - 1.2, row.right + 0.6):
+            cuts(top, VIA1, x + 0.1, inner[0] + 0.06, x + 0.5, inner[1] - 0.06, 0.19, 0.29)
+
+    for x in (pair_low.left - 1.2, pair_low.right + 0.6):
+        tap(top, x, pair_low.bottom, x + 0.6, pair_high.top, well=True)
+
+    def fingers(row, kind):
+        return [(row, i) for i in range(1, 13) if pattern[row][(i - 1) // 2] == kind]
+
+    # Xinn gates on the middle bar, Xinp gates on the outer bars
+    inn_bar = bar(top, fingers(pair_low, "A") + fingers(pair_high, "A"), pair_low.top + 0.4)
+    inn_stub = bar_via(top, inn_bar.left + 0.3, pair_low.top + 0.4, to_x=0.0)
+    start = pair_low.gates[1][0]
+    low_bar, high_bar = pair_low.bottom - 0.9, pair_high.top + 0.4
+    bar(top, fingers(pair_low, "B"), low_bar, left=start)
+    bar(top, fingers(pair_high, "B"), high_bar, left=start)
+    for y in (low_bar, high_bar):
+        bar_via(top, start + 0.3, y, to_x=inp_track)
+        via(top, inp_track - 0.4, y + 0.05, inp_track + 0.4, y + 0.45, 2, 3)
+    rect(top, METAL3, 0.0, low_bar, 0.8, high_bar + 0.5)
+    return buses, inn_stub

@@ -4,9 +4,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, THICKGATEOX,  # noqa: E402
-                  TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA4, Row, bar, bar_via, cuts, label, new_layout, rect,
-                  tap, via, write)
+from draw import (METAL1, METAL2, METAL3, METAL5, NWELL, PSD, THICKGATEOX, TOPMETAL1, TOPVIA1, VIA1,  # noqa: E402
+                  VIA2, VIA4, Row, bar, bar_via, cuts, input_pair, label, new_layout, rect, tap, track,
+                  via, write)
 
 # COMPENSATION SIZES
 MILLER_W = 42.0  # cap_cmim w (um)
@@ -34,10 +34,6 @@ TAIL_TRACK = 2.4
 MIRROR_TRACK = 3.8
 AVSS_RIGHT_TRACK = 32.8
 FIRST_TRACK = 34.2
-
-
-def track(cell, x, y1, y2):
-    return rect(cell, METAL3, x - TRACK / 2, y1, x + TRACK / 2, y2)
 
 
 def draw(layout):
@@ -109,43 +105,7 @@ def draw(layout):
     bar_via(top, load.gates[1][0] + 0.3, mirror_bar, to_x=MIRROR_TRACK)
 
     # INPUT PAIR
-    # Each row holds six drain-sharing pairs between two dummies. The rows are mirror
-    # images (ABBAAB over BAABBA, A is Xinn), so both devices share one centroid.
-    pattern = {pair_high: "ABBAAB", pair_low: "BAABBA"}
-    buses = {}
-    for row, sequence in pattern.items():
-        side = +1 if row is pair_high else -1
-        row.dummy(top, 0, 0, side)
-        row.dummy(top, 13, 14, side)
-        drains = {kind: [2 + 2 * k for k, one in enumerate(sequence) if one == kind] for kind in "AB"}
-        sources = [0, 1] + [3 + 2 * k for k in range(6)] + [14]
-        inner, outer = (row.top - 2.0, row.top - 0.4), (row.bottom + 0.4, row.bottom + 2.0)
-        if row is pair_high:
-            inner, outer = (row.bottom + 0.4, row.bottom + 2.0), (row.top - 2.0, row.top - 0.4)
-        buses[row] = {"tail": inner, "mirror": (row.bottom + 3.2, row.bottom + 4.8), "first": outer}
-        row.bus(top, *inner, sources, extend=[row.left - 0.9, row.right + 0.9, TAIL_TRACK])
-        row.bus(top, *buses[row]["mirror"], drains["A"], extend=[MIRROR_TRACK])
-        row.bus(top, *outer, drains["B"], extend=[FIRST_TRACK])
-        for x in (row.left - 1.2, row.right + 0.6):
-            cuts(top, VIA1, x + 0.1, inner[0] + 0.06, x + 0.5, inner[1] - 0.06, 0.19, 0.29)
-
-    for x in (pair_low.left - 1.2, pair_low.right + 0.6):
-        tap(top, x, pair_low.bottom, x + 0.6, pair_high.top, well=True)
-
-    def fingers(row, kind):
-        return [(row, i) for i in range(1, 13) if pattern[row][(i - 1) // 2] == kind]
-
-    # Xinn gates on the middle bar, Xinp gates on the outer bars
-    inn_bar = bar(top, fingers(pair_low, "A") + fingers(pair_high, "A"), pair_low.top + 0.4)
-    inn_stub = bar_via(top, inn_bar.left + 0.3, pair_low.top + 0.4, to_x=0.0)
-    start = pair_low.gates[1][0]
-    low_bar, high_bar = pair_low.bottom - 0.9, pair_high.top + 0.4
-    bar(top, fingers(pair_low, "B"), low_bar, left=start)
-    bar(top, fingers(pair_high, "B"), high_bar, left=start)
-    for y in (low_bar, high_bar):
-        bar_via(top, start + 0.3, y, to_x=INP_TRACK)
-        via(top, INP_TRACK - 0.4, y + 0.05, INP_TRACK + 0.4, y + 0.45, 2, 3)
-    rect(top, METAL3, 0.0, low_bar, 0.8, high_bar + 0.5)
+    buses, inn_stub = input_pair(top, pair_low, pair_high, TAIL_TRACK, MIRROR_TRACK, FIRST_TRACK, INP_TRACK)
 
     # BIAS MIRROR
     # lower row: Xref then Xtail, strips ib, avdd, tail, avdd, ... tail
