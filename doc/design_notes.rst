@@ -196,6 +196,14 @@ Level shifter's two grounds
   ties both grounds to 0, so the macro's behaviour is unchanged. Rows of the cell pass DRC only
   once the level above joins dvdd between neighbours (NW.b1).
 
+Comparator's dvss shorted to avss, and contacts past the gate
+  The comparator's 1.2 V output nmos sits on a substrate region of its own. With only DigiSub
+  (60/0) drawn over it, Magic ignored the layer and LVS reported avss and dvss shorted, while the
+  KLayout deck and the sign-off's open check read 60/0 alone, so both DigiSub and DigiBnd (16/0)
+  are drawn there. The shared bar() helper put one contact 0.01 um past the last finger's poly
+  on a 0.4 um gate (Cnt.g, Cnt.h, M1.c), and stacked rows at the same x got overlapping contacts
+  (ContBar); the comparator draws those gate bars itself.
+
 Benches and tools
 -----------------
 
