@@ -163,9 +163,8 @@ actrl [clk {' '.join(INPUTS)}] [{' '.join(OUTPUTS)}] ctrl
 aout [{' '.join(OUTPUTS)}] [{' '.join(name + '_a' for name in OUTPUTS)}] out_of_logic
 .model out_of_logic dac_bridge out_low=0 out_high={{vdd_lv}} t_rise=150p t_fall=150p
 
-* Where the check trial ends, the reset closes and the wipers step on one clock edge, and with the
-* default charge tolerance the step size collapsed there. A tighter one takes the edge.
-.option chgtol=1e-16
+* KLU takes about a sixth off the run; the deck has no .noise, which KLU breaks.
+.options klu
 
 .control
 save v(ramp_out) v(ramp_hg) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
