@@ -10,13 +10,14 @@ crosses a 512 mV window, and both slopes then lie within 1.5% of their targets a
 The integrator and the buffers are designed for low noise between 10 kHz and 100 kHz, where ramp
 noise shows as horizontal lines, and nothing in the macro switches while a ramp runs.
 
-Every figure below names its source. "Extracted core" means the integrator core (OTA, Cint, trim
-array and reset switch) simulated from its drawn and extracted layout, with the bias, string,
-divider, buffers, comparator and level shifters on their schematics with estimated wire loads.
-"Model" means the real-number model of model/skiramp_model.sv with the unchanged RTL, whose
-parameters come from transistor runs of the same netlists at the same corner. The run is ``signoff
-run signoff/skiramp.toml`` as .ci/run makes it on a clean clone (the CI run), and the core's own
-rows come from ``signoff run signoff/skiramp_core.toml`` in the same run.
+"Extracted blocks" means every drawn block (the integrator core with its OTA, Cint, trim array
+and reset switch, the bias, string, divider, both buffers, comparator and level shifters)
+simulated from its drawn and extracted layout, with estimated wire loads for the routes between
+blocks. "Model" means the real-number model of model/skiramp_model.sv with the unchanged RTL,
+whose parameters come from transistor runs of the same netlists at the same corner. Every figure
+below names its source. The run is ``signoff run signoff/skiramp.toml`` of commit 72ec6fc (the
+sign-off run), and the blocks' own rows come from their own configurations,
+signoff/skiramp_<block>.toml, as .ci/run runs them.
 
 Block diagram
 -------------
@@ -153,7 +154,7 @@ The corners are tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss transistors, wcs passi
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical (tt) and greatest value over the three corners of the CI run,
+Each figure is the least, typical (tt) and greatest value over the three corners of the sign-off run,
 with hg_en high and both ramps running. Mismatch figures are over the samples that the run draws
 at tt.
 
@@ -170,173 +171,173 @@ at tt.
      - Source
 
    * - Ramp slope after the power-up search, error against 20 V/ms
-     - -0.150
-     - +0.143
-     - +0.143
+     - -0.151
+     - +0.142
+     - +0.142
      - %
      - within 1.5
      - model, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.392
+     - -0.435
      -
-     - +0.091
+     - +0.369
      - %
      - within 1.5
      - model, cal bench
    * - Ramp slope at the searched code over 128 clocks
-     - -0.172
-     - +0.142
-     - +0.142
+     - -0.173
+     - +0.141
+     - +0.141
      - %
      - within 1.5
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.392
+     - -0.434
      -
-     - +0.090
+     - +0.368
      - %
      - within 1.5
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - Power-up search and ramp with the RTL in d_cosim, tt only
      -
      - +0.144
      -
      - %
      - within 1.5
-     - extracted core, whole bench
+     - extracted blocks, whole bench
    * - Model against transistors, slope at the searched code
-     - -0.0207
+     - -0.0206
      - +0.0006
      - +0.0214
      - %
      - within 0.5
-     - model and extracted core, cal bench
+     - model and extracted blocks, cal bench
    * - INL over 128 clocks, best-fit line
      - 0.0003
      - 0.0010
      - 0.0036
      - mV
      - 0.5
-     - extracted core, inl128 bench
+     - extracted blocks, inl128 bench
    * - INL over 1024 clocks, best-fit line
-     - 0.0034
-     - 0.0042
-     - 0.0051
+     - 0.0032
+     - 0.0040
+     - 0.0048
      - mV
      - 1
      - model, cal bench
    * - INL over the same 1024 clocks on transistors
-     - 0.0026
-     - 0.0033
-     - 0.0041
+     - 0.0024
+     - 0.0030
+     - 0.0058
      - mV
      -
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - Output noise, 10 kHz to 1 MHz, at mid-scale
-     - 30.8
+     - 30.9
      - 36.2
-     - 40.9
+     - 40.8
      - uVrms
      - 150 (stretch 80)
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - Output noise, 10 kHz to 100 kHz, at mid-scale
      - 17.7
      - 22.0
      - 26.6
      - uVrms
      -
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz
      - 17.3
      - 20.7
      - 24.0
      - uVrms
      - 100
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - Rejection of avdd at 100 kHz, worst of 64 codes
-     - 51.76
-     - 52.04
-     - 52.17
+     - 52.01
+     - 52.29
+     - 52.42
      - dB
      - at least 40
-     - extracted core, psrr bench
+     - extracted blocks, psrr bench
    * - The same, 10 mismatch samples at tt
-     - 52.00
+     - 52.25
      -
-     - 52.03
+     - 52.28
      - dB
      - at least 40
-     - extracted core, psrr bench
+     - extracted blocks, psrr bench
    * - Phase margin of the integrator OTA, with the divider
-     - 65.5
-     - 69.0
-     - 70.4
+     - 65.8
+     - 69.3
+     - 70.7
      - deg
      - at least 55
-     - extracted core, stability bench
+     - extracted blocks, stability bench
    * - Phase margin of the ramp_out buffer with 5 pF
-     - 69.9
-     - 72.7
-     - 74.8
+     - 69.2
+     - 72.2
+     - 74.6
      - deg
      - at least 55
-     - extracted core, stability bench
+     - extracted blocks, stability bench
    * - Start level error 2 us after reset release
-     - 0.285
-     - 0.300
-     - 0.302
+     - 0.284
+     - 0.298
+     - 0.299
      - mV
      - 0.5
-     - extracted core, start bench
+     - extracted blocks, start bench
    * - Bias start-up after a 100 us avdd ramp
      - 0
      - 0
      - 0
      - us
      - 2
-     - extracted core, startup bench
+     - extracted blocks, startup bench
    * - Mean avdd current over a ramp cycle, both ramps
      - 0.298
      - 0.392
      - 0.523
      - mA
      - 0.5 at tt
-     - extracted core, supply bench
+     - extracted blocks, supply bench
    * - Mean avdd current over a ramp cycle, hg_en low
      - 0.184
      - 0.241
      - 0.322
      - mA
      -
-     - extracted core, supply bench
+     - extracted blocks, supply bench
    * - Trim span over its centre value
      - 50.157
      - 50.166
      - 50.176
      - %
      - at least 50
-     - extracted core, trim bench
+     - extracted blocks, trim bench
    * - Largest trim step over the centre value
      - 0.7963
      - 0.7964
      - 0.7965
      - %
      - 0.8
-     - extracted core, trim bench
+     - extracted blocks, trim bench
    * - Smallest trim step, 30 mismatch samples at tt
      - 0.766
      -
      - 0.795
      - %
      - above 0
-     - extracted core, trim bench
+     - extracted blocks, trim bench
    * - Integrating capacitance, from one ramp
      - 9.02
      - 10.01
      - 11.01
      - pF
      -
-     - extracted core, cal bench
+     - extracted blocks, cal bench
 
 The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0.25 mV.
 
@@ -353,138 +354,138 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - Source
 
    * - Slope ratio of ramp_out to ramp_hg, error against 4
-     - -0.260
-     - -0.228
-     - -0.186
+     - -0.035
+     - +0.016
+     - +0.081
      - %
      - within 0.5
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.283
+     - -0.010
      -
-     - -0.219
+     - +0.059
      - %
      - within 0.5
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - ramp_hg slope after the power-up search, error against 5 V/ms
-     - +0.109
-     - +0.372
-     - +0.372
+     - -0.156
+     - +0.126
+     - +0.126
      - %
      - within 1.5
      - model, cal bench
    * - The same, 5 mismatch samples at tt
-     - -0.169
+     - -0.463
      -
-     - +0.351
+     - +0.380
      - %
      - within 1.5
      - model, cal bench
    * - ramp_hg slope at the searched code over 128 clocks
-     - +0.088
-     - +0.371
-     - +0.371
+     - -0.138
+     - +0.125
+     - +0.125
      - %
      - within 1.5
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - Model against transistors, ramp_hg slope
-     - -0.0189
-     - +0.0009
-     - +0.0207
+     - -0.0177
+     - +0.0008
+     - +0.0195
      - %
      - within 0.5
-     - model and extracted core, cal bench
+     - model and extracted blocks, cal bench
    * - ramp_hg INL over 128 clocks
      - 0.0000
      - 0.0002
-     - 0.0014
+     - 0.0013
      - mV
      - 0.125
-     - extracted core, inl128 bench
+     - extracted blocks, inl128 bench
    * - ramp_hg INL over 1024 clocks
      - 0.0007
-     - 0.0010
+     - 0.0009
      - 0.0010
      - mV
      - 0.25
      - model, cal bench
    * - ramp_hg noise, 10 kHz to 1 MHz, at mid-scale
-     - 18.5
+     - 18.6
      - 21.2
      - 22.9
      - uVrms
      - 37.5
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - ramp_hg noise, 10 kHz to 100 kHz, at mid-scale
-     - 9.7
-     - 11.4
+     - 9.8
+     - 11.5
      - 12.7
      - uVrms
      -
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz
-     - 13.3
-     - 16.0
-     - 18.5
+     - 13.2
+     - 15.8
+     - 18.3
      - uVrms
      - 25
-     - extracted core, noise bench (.noise estimate)
+     - extracted blocks, noise bench (.noise estimate)
    * - Rejection of avdd at ramp_hg at 100 kHz, worst of 64 codes
-     - 63.44
-     - 63.81
-     - 64.13
+     - 63.69
+     - 64.09
+     - 64.45
      - dB
      - at least 52
-     - extracted core, psrr bench
+     - extracted blocks, psrr bench
    * - The same, 10 mismatch samples at tt
-     - 63.64
+     - 64.01
      -
-     - 63.87
+     - 64.10
      - dB
      - at least 52
-     - extracted core, psrr bench
+     - extracted blocks, psrr bench
    * - Phase margin of the ramp_hg buffer with 5 pF
-     - 71.6
-     - 74.2
-     - 76.1
+     - 70.7
+     - 73.5
+     - 75.7
      - deg
      - at least 55
-     - extracted core, stability bench
+     - extracted blocks, stability bench
    * - ramp_hg start error, every case
-     - 0.007
-     - 0.034
-     - 0.078
+     - 0.008
+     - 0.022
+     - 0.058
      - mV
      - 0.125
-     - extracted core, start bench
+     - extracted blocks, start bench
    * - ramp_hg with hg_en or en low
-     - 0.010
+     - 0.011
      - 0.016
-     - 0.021
+     - 0.022
      - mV
      - 10
-     - extracted core, start bench
+     - extracted blocks, start bench
    * - Settling time constant of hg in the reset
-     - 137
-     - 158
-     - 176
+     - 138
+     - 159
+     - 178
      - ns
      - 200 (plan, open at a crossing)
-     - extracted core, start bench
+     - extracted blocks, start bench
    * - Divider gain g, from one ramp
-     - 0.25048
-     - 0.25058
-     - 0.25065
+     - 0.24982
+     - 0.24997
+     - 0.25009
      -
      -
-     - extracted core, cal bench
+     - extracted blocks, cal bench
    * - cal_count_hg after the power-up search with the RTL in d_cosim, tt only
      -
-     - 510
+     - 511
      -
      -
      - 505 to 519
-     - extracted core, whole bench
+     - extracted blocks, whole bench
 
 Calibration
 -----------
@@ -514,7 +515,7 @@ and cal_count_hg reads 0.
    * - Item
      - Value
    * - Search length from the release of rst_n, check trial included
-     - 303.5 us at start code 15 (extracted core, whole bench at tt); 303.5 to 315.9 us at
+     - 305.5 us at start code 15 (extracted blocks, whole bench at tt); 305.4 to 319.9 us at
        start code 15 (model, cal bench)
    * - cal_fail
      - set when the kept count lies outside 505 to 519
@@ -538,9 +539,9 @@ Power-down
 
 While rst_n is low the bias, the amplifiers and the comparator carry no current, both buffers
 pull their outputs to avss and their mirrors to avdd, and the logic is held in reset. ramp_out
-then reads 0.91 uV or less and the macro draws 3.3 to 14.6 nA from avdd (extracted core, start
-and supply benches, CI run). With rst_n high and hg_en low, the second buffer and its bias
-branch carry no current and ramp_hg stays within 21 uV of avss (start bench).
+then reads 0.34 uV or less and the macro draws 5.0 to 13.9 nA from avdd (extracted blocks, start
+and supply benches, sign-off run). With rst_n high and hg_en low, the second buffer and its bias
+branch carry no current and ramp_hg stays within 22 uV of avss (start bench).
 
 .. list-table::
    :header-rows: 1
@@ -548,13 +549,13 @@ branch carry no current and ramp_hg stays within 21 uV of avss (start bench).
    * - Mode
      - Mean avdd current over a ramp cycle at tt
    * - rst_n low
-     - 3.8 nA
+     - 5.6 nA
    * - hg_en low, ramp_out running
      - 0.241 mA
    * - hg_en high, both ramps running
      - 0.392 mA
 
-The currents come from the supply bench of the CI run (extracted core), over 60 us lines of a
+The currents come from the supply bench of the sign-off run (extracted blocks), over 60 us lines of a
 1024-clock ramp and its reset.
 
 Trim
@@ -589,7 +590,7 @@ The noise is a ``.noise`` estimate at mid-scale, because ngspice has no periodic
 An ideal 0.512 V source and a 1 GH inductor hold Cint, and hg, which has no DC path while the
 reset is open, is held through 1 GH at vs + (vint - vs)/4. Ramp noise between 10 kHz and
 100 kHz shows as horizontal lines, and in that band ramp_out carries 22.0, 17.7 and 26.6 uVrms
-and ramp_hg 11.4, 9.7 and 12.7 uVrms at tt, ss_cold and ff_hot (CI run, extracted core). The
+and ramp_hg 11.5, 9.8 and 12.7 uVrms at tt, ss_cold and ff_hot (sign-off run, extracted blocks). The
 figures from 10 kHz to 1 MHz, which the rows hold, are in the tables above.
 
 .. image:: noise.png
@@ -609,7 +610,7 @@ list of the same run (the shares add in power to the total):
    * - String and start DAC
      - 13.8
    * - Bias
-     - 7.0
+     - 6.9
    * - Reference source, divider, comparator, level shifters
      - under 0.2
    * - Total
@@ -618,8 +619,8 @@ list of the same run (the shares add in power to the total):
 Each ramp also starts with a random offset that the release freezes, and that changes from ramp
 to ramp. It is the noise of v(vint) - v(x) across Cint for ramp_out, and of v(hg) - v(vint)/4 for
 ramp_hg, both read as ``.noise`` in the reset state from 10 kHz to 1 GHz. ramp_out's is close to
-kT/Cint. ramp_hg's reads 16.0, 13.3 and 18.5 uVrms at tt, ss_cold and ff_hot (CI run, extracted
-core) against 25 uVrms. In reset hg is held at the start wiper, not at vint, so the release
+kT/Cint. ramp_hg's reads 15.8, 13.2 and 18.3 uVrms at tt, ss_cold and ff_hot (sign-off run,
+extracted blocks) against 25 uVrms. In reset hg is held at the start wiper, not at vint, so the release
 freezes three quarters of the string's noise but only a quarter of the OTA's, beside the
 divider's own kT/C. With the path across C1 it read 27.5 and 32.1 uVrms at tt and ff_hot.
 
@@ -655,17 +656,17 @@ across the taps. The check trial's 384 mV tap uses the 512 mV tap's offset.
    * - Cint
      - 10.01 pF
    * - g
-     - 0.25058
+     - 0.24997
    * - a, b
      - -1.1e-4 /V, 4.0e-5 /V^2
    * - Window taps
      - 511.84 mV apart
    * - Comparator offset at 512 and 1024 mV
-     - 5.02 and 4.44 mV
+     - 6.43 and 5.86 mV
    * - Comparator hysteresis
      - 2.0 mV
    * - Comparator delay at 20 V/ms
-     - 226 ns
+     - 339 ns
 
 The model's slope at the searched code lies within 0.021% of the transistors' at every corner on
 both ramps, and within 0.001% over the mismatch samples. The plot shows both 1024-clock ramps of
@@ -684,9 +685,8 @@ Every analog leaf block is its own cell, clean in the kit's DRC deck, matched by
 extracted (capacitance only) in its own configuration, signoff/skiramp_<block>.toml, which also
 judges one row of the block alone. The kit's density and antenna rules were not run on them.
 The routes between the blocks stay estimated wire loads in analog/periphery.sp until the top
-level is drawn. The macro's figures in this datasheet simulate the extracted core and the
-schematics of the other blocks: with every block extracted the whole bench did not finish in the
-15 minutes that it then had, and that step stands open in ``signoff/pending``.
+level is drawn. The macro's figures in this datasheet simulate every block extracted from its
+layout.
 
 .. list-table::
    :header-rows: 1

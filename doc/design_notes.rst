@@ -3,9 +3,10 @@ Design notes
 
 Each entry is a failure met while building the macro, with its cause and its fix. The figures of
 a failure come from the ``signoff sim`` run that showed it, on the schematic unless the entry
-says extracted. Figures after a fix name their run: the CI run is ``signoff run`` of both
-configurations as .ci/run makes it, with the integrator core extracted and the other blocks on
-their schematics.
+says extracted. Figures after a fix name their run: the CI run is ``signoff run`` of the
+configurations as .ci/run makes it. Before commit 72ec6fc the macro's benches simulated the
+integrator core extracted and the other blocks on their schematics, and from that commit on they
+simulate every drawn block extracted.
 
 Circuits
 --------
@@ -213,14 +214,28 @@ Comparator deck without an operating point on the drawn string
   the CI run. Going straight to gmin stepping (.option noopiter, as the start and rail rejection
   decks do) was not enough, and the same deck converged with any one block on its schematic, so
   the operating point was marginal rather than broken. With 1000 iterations a step (itl1=1000)
-  the sample converges.
+  the sample converges, and in the sign-off run of commit 72ec6fc all five tt samples gave their
+  figures with every block extracted.
 
 Whole bench past its time with every block extracted
   The whole bench, the power-up search with the check trial on transistors with the RTL, took
   650 s of CPU with the core alone extracted. With the string, the divider, both buffers, the
   comparator, the bias and the 17 level shifters extracted as well, it did not finish in the
-  15 minutes that it then had in the CI run. The macro's benches stay on the schematics of those blocks until the
-  whole bench is shortened; the blocks are signed off extracted in their own configurations.
+  15 minutes that it then had in the CI run, and a ``signoff sim`` run at tt took 1276 s. The
+  deck's charge tolerance of 1e-16, which had taken the check trial's end on the schematics,
+  doubled the time points on the extracted blocks' many small capacitances: over the first 30 us
+  the deck took 5403 accepted points and 195 s with it and 3003 points and 106 s without. The
+  whole 330 us without it passed the check trial's end with no error and no time reversal, and
+  KLU took another sixth off (559 s). Code, counts and slopes came out as with the tight
+  tolerance. The deck now runs on KLU at the default charge tolerance, and took 705 s in the
+  sign-off run of commit 72ec6fc.
+
+Rail rejection deck on KLU without an operating point
+  With every block extracted a rail rejection run takes about 9 minutes, about 900 Newton
+  iterations for each of its 64 operating points. On KLU the operating points of codes 0 and 2
+  failed after gmin and source stepping (singular matrix at a string segment's internal node),
+  and an operating point by transient (optran) left ramp_hg's ripple unsettled. The deck stays on
+  the default solver with gmin stepping.
 
 Whole bench at its 15 minutes with the core alone extracted
   On this machine the whole bench takes 650 s of CPU run alone, and in a CI run with a second

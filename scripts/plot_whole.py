@@ -34,7 +34,7 @@ def main(argv):
     code.step(time, codes, where="post", lw=0.8)
     code.set_ylabel("trim code")
     code.set_xlabel("time after power-up (us)")
-    figure.suptitle(f"Whole macro on transistors, tt (integrator core extracted): code {figures['code']}, "
+    figure.suptitle(f"Whole macro on transistors, tt (every block extracted): code {figures['code']}, "
                     f"count {figures['count']}, slope {figures['slope_err_pct']:+.2f}%\n"
                     f"check trial count {figures['count_hg']}, ramp_hg slope {figures['hg_slope_err_pct']:+.2f}%",
                     fontsize=8)

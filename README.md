@@ -24,11 +24,9 @@ Every block is designed on the kit's sg13_hv devices, rppd and cap_cmim. Every a
 (the integrator core with its OTA, Cint, trim array and reset switch, the bias, the string, the
 divider, the buffer, the comparator and the level shifter) is drawn by its own klayout.db script,
 clean in the kit's DRC deck, matched by LVS and extracted, and signed off with one row on its
-extraction alone. The macro's benches simulate the extracted core and the schematics of the other
-blocks: with every block extracted, the whole bench did not finish in its time and one cal
-mismatch sample found no operating point, so that step is open (see `signoff/pending`). The
-routes between the blocks are estimated wire loads in the levels above until the top level is
-drawn. The power-up search runs on a real-number model of the analog blocks around
+extraction alone. The macro's benches simulate every one of those blocks extracted from its
+layout. The routes between the blocks are estimated wire loads in the levels above until the top
+level is drawn. The power-up search runs on a real-number model of the analog blocks around
 the unchanged RTL, whose parameters the cal bench takes from transistor runs at each corner and
 mismatch sample. The logic has a self-checking bench around the model and goes through the kit's
 stock OpenROAD flow. The datasheet is doc/datasheet.rst.
@@ -99,8 +97,9 @@ take half of it (see `signoff/pending`).
 ## Results
 
 `.ci/run` signs off eight configurations: one for each drawn block and one for the macro. The
-CI run on a clean clone with an empty HOME took 24.6 minutes on 8 cores, tests included
-(the CI run below).
+seven block configurations run one after another on two cores beside the macro's, whose run takes
+most of the time (`signoff run signoff/skiramp.toml` took 39.3 minutes on 8 cores with every block
+extracted, 275 minutes of CPU).
 
 Each drawn block has its own configuration of kind analog, signoff/skiramp_<block>.toml, with the
 three corners, 0 DRC errors in the kit's deck, an LVS match, a capacitance-only extraction and
@@ -125,9 +124,9 @@ a bias that does not start fails the bench.
 both ramps running, the second ramp's own rows, the logic bench, the flow and the planted faults.
 It ends in SIGNOFF PASS. `signoff/pending` holds three figures of the plan that no row judges (the
 core's area, the settling constant of hg's reset path at the slowest crossing and the whole
-bench's CPU time) and the open step of simulating the macro on every extracted block. Each figure
-in the tables below comes from the CI run with the integrator core extracted and the other blocks
-on their schematics (the routes between blocks estimated), and takes the mismatch samples at tt.
+bench's CPU time). Each figure in the tables below comes from `signoff run signoff/skiramp.toml`
+of commit 72ec6fc (the sign-off run), which simulates every drawn block extracted from its layout
+with the routes between blocks estimated, and takes the mismatch samples at tt.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
@@ -141,28 +140,28 @@ The specification's rows, judged with hg_en high and both ramps running:
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope after the search on the model (cal) | within 1.5% | +0.143% (code 23, count 511) | -0.150% (code 4, count 513) | -0.078% (code 49, count 513) |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.392% to +0.091% | | |
-| Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.142% | -0.172% | -0.057% |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.392% to +0.090% | | |
+| Slope after the search on the model (cal) | within 1.5% | +0.142% (code 23, count 511) | -0.151% (code 4, count 511) | -0.078% (code 49, count 512) |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.435% to +0.369% | | |
+| Slope at the searched code over 128 clocks, transistors (cal) | within 1.5% | +0.141% | -0.173% | -0.058% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.434% to +0.368% | | |
 | Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
-| The same, 5 mismatch samples at tt (cal) | within 0.5% | +0.0006% to +0.0006% | | |
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 511); ramp_hg +0.373% | not run (tt only) | not run (tt only) |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0004% to +0.0006% | | |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 510); ramp_hg +0.128% | not run (tt only) | not run (tt only) |
 | INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
-| INL of the 1024-code ramp, model (cal) | 1 mV | 0.0042 mV | 0.0034 mV | 0.0051 mV |
-| The same ramp on transistors (cal, no limit) | | 0.0033 mV | 0.0026 mV | 0.0041 mV |
-| Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.2 uVrms | 30.8 uVrms | 40.9 uVrms |
+| INL of the 1024-code ramp, model (cal) | 1 mV | 0.0040 mV | 0.0032 mV | 0.0048 mV |
+| The same ramp on transistors (cal, no limit) | | 0.0030 mV | 0.0024 mV | 0.0058 mV |
+| Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.2 uVrms | 30.9 uVrms | 40.8 uVrms |
 | The same, 10 kHz to 100 kHz (noise, no limit) | | 22.0 uVrms | 17.7 uVrms | 26.6 uVrms |
-| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.04 dB | 51.76 dB | 52.17 dB |
-| The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.00 to 52.03 dB | | |
-| Phase margin, integrator OTA with the divider (stability) | 55 deg | 69.0 deg | 70.4 deg | 65.5 deg |
-| Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.7 deg | 74.8 deg | 69.9 deg |
-| Start level error 2 us after release (start) | 0.5 mV | 0.300 mV | 0.285 mV | 0.302 mV |
+| Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.29 dB | 52.01 dB | 52.42 dB |
+| The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.25 to 52.28 dB | | |
+| Phase margin, integrator OTA with the divider (stability) | 55 deg | 69.3 deg | 70.7 deg | 65.8 deg |
+| Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.2 deg | 74.6 deg | 69.2 deg |
+| Start level error 2 us after release (start) | 0.5 mV | 0.298 mV | 0.284 mV | 0.299 mV |
 | Bias start-up after a 100 us avdd ramp (startup) | 2 us | 0 us | 0 us | 0 us |
 | Mean avdd current over a ramp cycle, both ramps (supply) | 0.5 mA at tt | 0.392 mA | 0.298 mA | 0.523 mA |
 | The same with hg_en low (supply, no limit) | | 0.241 mA | 0.184 mA | 0.322 mA |
-| ramp_out with en low (start) | 10 mV | 0.013 uV | under 0.001 uV | 0.91 uV |
-| avdd current with en low (supply) | 1 uA | 3.8 nA | 3.3 nA | 14.6 nA |
+| ramp_out with en low (start) | 10 mV | 0.004 uV | under 0.001 uV | 0.34 uV |
+| avdd current with en low (supply) | 1 uA | 5.6 nA | 5.0 nA | 13.9 nA |
 | Trim span over its centre (trim) | at least 50% | 50.166% | 50.176% | 50.157% |
 | Largest trim step over the centre (trim) | 0.8% | 0.7964% | 0.7965% | 0.7963% |
 | Smallest trim step, 30 mismatch samples at tt (trim) | above 0 | 0.766% | | |
@@ -172,42 +171,41 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Slope ratio of ramp_out to ramp_hg against 4, transistors at the searched code (cal) | within 0.5% | -0.228% | -0.260% | -0.186% |
-| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.283% to -0.219% | | |
-| ramp_hg slope after the search on the model, against 5 V/ms (cal) | within 1.5% | +0.372% | +0.109% | +0.110% |
-| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.169% to +0.351% | | |
-| ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.371% | +0.088% | +0.129% |
-| Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0009% | +0.021% | -0.019% |
-| INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0014 mV |
-| INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0010 mV | 0.0010 mV | 0.0007 mV |
-| ramp_hg noise, 10 kHz to 1 MHz (noise) | 37.5 uVrms | 21.2 uVrms | 18.5 uVrms | 22.9 uVrms |
-| The same, 10 kHz to 100 kHz (noise, no limit) | | 11.4 uVrms | 9.7 uVrms | 12.7 uVrms |
+| Slope ratio of ramp_out to ramp_hg against 4, transistors at the searched code (cal) | within 0.5% | +0.016% | -0.035% | +0.081% |
+| The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.010% to +0.059% | | |
+| ramp_hg slope after the search on the model, against 5 V/ms (cal) | within 1.5% | +0.126% | -0.119% | -0.156% |
+| The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.463% to +0.380% | | |
+| ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.125% | -0.138% | -0.138% |
+| Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0008% | +0.020% | -0.018% |
+| INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0013 mV |
+| INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0009 mV | 0.0010 mV | 0.0007 mV |
+| ramp_hg noise, 10 kHz to 1 MHz (noise) | 37.5 uVrms | 21.2 uVrms | 18.6 uVrms | 22.9 uVrms |
+| The same, 10 kHz to 100 kHz (noise, no limit) | | 11.5 uVrms | 9.8 uVrms | 12.7 uVrms |
 | Start noise of ramp_out, v(vint) - v(x) in reset, 10 kHz to 1 GHz (noise) | 100 uVrms | 20.7 uVrms | 17.3 uVrms | 24.0 uVrms |
-| Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz (noise) | 25 uVrms | 16.0 uVrms | 13.3 uVrms | 18.5 uVrms |
-| Rail rejection at ramp_hg at 100 kHz, worst of 64 codes (psrr) | 52 dB | 63.81 dB | 63.44 dB | 64.13 dB |
-| The same, 10 mismatch samples at tt (psrr) | 52 dB | 63.64 to 63.87 dB | | |
-| Phase margin, ramp_hg buffer with 5 pF (stability) | 55 deg | 74.2 deg | 76.1 deg | 71.6 deg |
-| ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.034 mV | 0.007 mV | 0.078 mV |
-| ramp_hg with hg_en or en low (start) | 10 mV | 16 uV | 10 uV | 21 uV |
-| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | 510, cal_fail_hg low | not run (tt only) | not run (tt only) |
+| Start noise of ramp_hg, v(hg) - v(vint)/4 in reset, 10 kHz to 1 GHz (noise) | 25 uVrms | 15.8 uVrms | 13.2 uVrms | 18.3 uVrms |
+| Rail rejection at ramp_hg at 100 kHz, worst of 64 codes (psrr) | 52 dB | 64.09 dB | 63.69 dB | 64.45 dB |
+| The same, 10 mismatch samples at tt (psrr) | 52 dB | 64.01 to 64.10 dB | | |
+| Phase margin, ramp_hg buffer with 5 pF (stability) | 55 deg | 73.5 deg | 75.7 deg | 70.7 deg |
+| ramp_hg error 2 us after power-up, a full ramp and hg_en rising, 4 us after the check trial, and at release (start) | 0.125 mV | 0.022 mV | 0.008 mV | 0.058 mV |
+| ramp_hg with hg_en or en low (start) | 10 mV | 16 uV | 11 uV | 22 uV |
+| cal_count_hg after the power-up search, transistors and RTL (whole) | 505 to 519 | 511, cal_fail_hg low | not run (tt only) | not run (tt only) |
 
-The divider's C2 units are sized for the drawn block, whose 58 fF from hg to avss the schematic
-does not carry, so on the divider's schematic g reads 0.25058 at tt and the slope ratio -0.23%.
-With the divider extracted (`signoff sim signoff/skiramp.toml cal --corner tt` with the core,
-buffer, level shifter and divider extracted, before the other blocks were drawn) the ratio read
-+0.016% at tt, and the divider's own row reads g within 0.056% of 1/4 at every corner.
+The divider's C2 units are sized for the drawn block's 58 fF from hg to avss, so with the divider
+extracted g reads 0.24997 at tt (sign-off run) and the divider's own row reads g within 0.056% of
+1/4 at every corner. On the divider's schematic, which does not carry those 58 fF, g reads
+0.25058 at tt and the slope ratio -0.23%.
 
 Under mismatch at the other corners (`signoff sim signoff/skiramp.toml cal --corner
-ss_cold,ff_hot --samples 5`, 5 samples each, extracted core) the search on the model leaves
-ramp_out at -0.43% to -0.06% at ss_cold and -0.08% to +0.28% at ff_hot, and ramp_hg at -0.41% to
-0.00% and -0.14% to +0.23%. The slope ratio reads -0.059% to -0.009% and +0.017% to +0.063%, the
-model agrees with the transistors within 0.022% on both ramps, and the check trial counts 510 to
-514. That run came before hg's reset path moved to the start wiper, which moves ramp_hg's start
-level and no slope, and it was not repeated; CI does not run it.
+ss_cold,ff_hot --samples 5` with every block extracted, 5 samples each, outside CI) the search on
+the model leaves ramp_out at -0.461% to +0.105% at ss_cold and -0.377% to +0.194% at ff_hot, and
+ramp_hg at -0.470% to +0.152% and -0.500% to +0.104%. On transistors at the searched code
+ramp_out reads -0.483% to +0.084% and -0.356% to +0.215%. The slope ratio reads -0.060% to
++0.007% and +0.053% to +0.126%, the model agrees with the transistors within 0.022% on both
+ramps, and the check trial counts 511 to 515.
 
 hg's reset path runs from the start wiper, so the string's tap and the wiper charge C2 in series
-with it, and hg settles in the reset with 158, 176 and 137 ns at tt, ss_cold and ff_hot (start
-bench, hg_reset_ns, fitted on hg against its level at the end of the reset). The plan asks for
+with it, and hg settles in the reset with 159, 178 and 138 ns at tt, ss_cold and ff_hot (start
+bench, hg_reset_ns, fitted on hg against its level at the end of the reset, sign-off run). The plan asks for
 200 ns at the slowest corner and crossing, and the ss, 85 C, 3.0 V crossing gives 209.6 ns (`make crossings`, see
 `signoff/pending`). Only the disturbance that vint's return leaves on the wiper has to settle, so
 ramp_hg's settling rows hold with margin there too.
@@ -235,16 +233,18 @@ the fitted slopes of hg and vint over 128 clocks), and the comparator's trip lev
 its hysteresis and its delay from ramps at 10 and 20 V/ms. Icarus runs the power-up search with
 the check trial on the model with the RTL, and a 1024-clock ramp at the chosen code, and the macro
 on transistors ramps at the same code for 1024 clocks (no logic). At tt the model reads Cint
-10.01 pF, g 0.25058, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
-delay of 226 ns.
+10.01 pF, g 0.24997, a = -1.1e-4/V, b = 4e-5/V^2, window taps 511.84 mV apart and a comparator
+delay of 339 ns (sign-off run). On the comparator's schematic the delay read 226 ns; the drawn
+comparator's wiring slows it, and the delay cancels in every count because both window edges
+carry it.
 
 The whole bench runs at start code 15, where the search is shortest. At tt the search with its
-check trial took 303.5 us of simulated time, and the bench took 592 s of CPU in the CI run.
-Run alone by `make setup whole` on a clean clone of the macro with hg's reset path on the start
-wiper and no other block drawn yet (the machine otherwise nearly idle, load about 1.5 of 8 cores)
-it took 650 s, and the same bench before the reset path moved 685 s, against the plan's budget of
-10 minutes (see `signoff/pending`). The bench has a 25-minute time-out, because under load it ran
-past 15.
+check trial took 305.5 us of simulated time, and the bench took 705 s of CPU in the sign-off run
+with every block extracted, against the plan's budget of 10 minutes (see `signoff/pending`). A
+copy of its deck run directly by ngspice, with three other simulations sharing the 8 cores, took
+559 s. The bench runs on KLU and without a tightened charge tolerance, which took it from 1276 s
+to that figure with the same code, counts and slope (design notes). It has a 25-minute time-out,
+because under load it ran past 15.
 
 Five faults are planted, each a patch applied to a copy by `signoff run`:
 
@@ -257,7 +257,7 @@ Five faults are planted, each a patch applied to a copy by `signoff run`:
 | divider's C2 drawn with five units instead of six, g about 2/7 | tests/faults/divider_short_unit.patch | hg_gain_ratio |
 
 On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
-0.798% to 0.828% at tt (CI run). The same spread, 0.799% to 0.828% at ss_cold and 0.798% to
+0.798% to 0.828% at tt (sign-off run). The same spread, 0.799% to 0.828% at ss_cold and 0.798% to
 0.828% at ff_hot, came from `signoff sim signoff/skiramp.toml trim --corner C --samples 30` runs
 before the OTA was retuned for the divider; the trim array has not changed since. The locked rows
 hold the step at each corner's typical values, and none holds it under mismatch. A step of 0.83%
@@ -283,7 +283,7 @@ is the integrator loop's lag (0.28 to 0.31 mV at 20 V/ms, grown from 0.21 mV wit
 Miller capacitor) and under 0.02 mV the reset pedestal. ramp_hg's start error is a quarter of
 that lag and what is left of the hg switch's charge.
 
-![Power-up search and first ramp at tt, integrator core extracted, CI run](doc/whole_tt.png)
+![Power-up search and first ramp at tt, every block extracted, sign-off run of commit 72ec6fc](doc/whole_tt.png)
 
 ## Ports
 
