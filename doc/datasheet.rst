@@ -570,9 +570,10 @@ at 1.067 times the typical resistance so that the trim corrects RC from 25% low 
 Code 0 gives 0.799 and code 63 gives 1.335 times the typical resistance at tt. With its
 passives the ss_cold corner needs a low code (the search chose 4) and ff_hot a high one (49). At
 the crossing of wcs passives with 85 C and 3.0 V the search on the model chose code 2, with ss
-and with ff transistors (extracted core, ``make crossings``, doc/crossings.rst), which leaves 2
+and with ff transistors (extracted blocks, ``make crossings``, doc/crossings.rst), which leaves 2
 codes (1.6% of slope) of margin at that end. Under mismatch the
-largest step reads 0.798% to 0.828% over 30 samples at each corner; the locked rows hold the step
+largest step reads 0.798% to 0.828% over 30 samples at each corner (extracted blocks, the
+sign-off run at tt and ``signoff sim`` runs at ss_cold and ff_hot); the locked rows hold the step
 at each corner's typical values only.
 
 The search trims RC at the temperature where it runs. The rppd's temperature coefficient then
@@ -780,6 +781,6 @@ Open items
 These stand in ``signoff/pending``:
 
 - The core is 243 x 162 um against the plan's 200 x 150 um.
-- hg settles in the reset with 209.6 ns at ss, 85 C, 3.0 V with wcs passives against the plan's
+- hg settles in the reset with 210.3 ns at ss, 85 C, 3.0 V with wcs passives against the plan's
   200 ns, because the string's tap and the start wiper are now in its path. ramp_hg's settling
   rows hold there.

@@ -201,13 +201,16 @@ the model leaves ramp_out at -0.461% to +0.105% at ss_cold and -0.377% to +0.194
 ramp_hg at -0.470% to +0.152% and -0.500% to +0.104%. On transistors at the searched code
 ramp_out reads -0.483% to +0.084% and -0.356% to +0.215%. The slope ratio reads -0.060% to
 +0.007% and +0.053% to +0.126%, the model agrees with the transistors within 0.022% on both
-ramps, and the check trial counts 511 to 515.
+ramps, and the check trial counts 511 to 515. The rail rejection under mismatch (`signoff sim
+signoff/skiramp.toml psrr --corner ss_cold,ff_hot --samples 10`, every block extracted, outside
+CI) reads 51.97 to 52.00 dB at ss_cold and 52.39 to 52.41 dB at ff_hot on ramp_out, and 63.62 to
+63.70 dB and 64.36 to 64.46 dB on ramp_hg.
 
 hg's reset path runs from the start wiper, so the string's tap and the wiper charge C2 in series
 with it, and hg settles in the reset with 159, 178 and 138 ns at tt, ss_cold and ff_hot (start
 bench, hg_reset_ns, fitted on hg against its level at the end of the reset, sign-off run). The plan asks for
-200 ns at the slowest corner and crossing, and the ss, 85 C, 3.0 V crossing gives 209.6 ns (`make crossings`, see
-`signoff/pending`). Only the disturbance that vint's return leaves on the wiper has to settle, so
+200 ns at the slowest corner and crossing, and the ss, 85 C, 3.0 V crossing gives 210.3 ns (`make
+crossings` with every block extracted, see `signoff/pending`). Only the disturbance that vint's return leaves on the wiper has to settle, so
 ramp_hg's settling rows hold with margin there too.
 
 The logic rows hold at one corner, because RTL simulation and the flow have none of their own:
@@ -257,25 +260,25 @@ Five faults are planted, each a patch applied to a copy by `signoff run`:
 | divider's C2 drawn with five units instead of six, g about 2/7 | tests/faults/divider_short_unit.patch | hg_gain_ratio |
 
 On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
-0.798% to 0.828% at tt (sign-off run). The same spread, 0.799% to 0.828% at ss_cold and 0.798% to
-0.828% at ff_hot, came from `signoff sim signoff/skiramp.toml trim --corner C --samples 30` runs
-before the OTA was retuned for the divider; the trim array has not changed since. The locked rows
+0.798% to 0.828% at tt (sign-off run), and 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at
+ff_hot (`signoff sim signoff/skiramp.toml trim --corner ss_cold,ff_hot --samples 30` with every
+block extracted, outside CI). The locked rows
 hold the step at each corner's typical values, and none holds it under mismatch. A step of 0.83%
 widens the search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5%
 limit. The smallest step stays at 0.766% or more and the span at 50.13% or more.
 
-At the crossings (`make crossings`, doc/crossings.rst, 54 runs on the extracted core with both
-ramps running, none failed) every row of the specification and of ramp_hg holds. The rows that
-hold at tt alone (the trim array's ratios over typical and the supply current) read outside their
-bounds at some crossings, as they did before. ramp_hg's start noise reads 13.3 to 18.4 uVrms, the
-OTA keeps 62.3 deg or more, the buffers 69.4 and 71.1 deg or more, the rail rejection 51.0 dB
-(ramp_out) and 62.7 dB (ramp_hg) or more, and the start errors 0.315 and 0.061 mV or less. At ss,
-85 C and 3.0 V with wcs passives hg settles in the reset with 209.6 ns, and 4 us after the check
-trial's code change ramp_hg sits within 0.001 uV of its held level. With
-wcs passives at 85 C and 3.0 V the search on the model chose code 2 with ss transistors (-0.25% on
-the model, -0.27% on transistors) and with ff transistors (-0.23%, -0.25%), the same code as
-before the divider, which leaves 2 codes (1.6% of slope) of margin at that end of the range. The
-slope ratio stays within 0.039% of 4 at every crossing.
+At the crossings (`make crossings` of commit 72ec6fc, doc/crossings.rst, 54 runs with every block
+extracted and both ramps running, none failed) every row of the specification and of ramp_hg
+holds. The rows that hold at tt alone (the trim array's ratios over typical and the supply
+current, 0.514 mA at ff, 85 C, 3.0 V) read outside their bounds at some crossings, as they did
+before. ramp_hg's start noise reads 13.2 to 18.3 uVrms, the OTA keeps 63.0 deg or more, the
+buffers 69.0 and 70.5 deg or more, the rail rejection 51.3 dB (ramp_out) and 63.0 dB (ramp_hg) or
+more, and the start errors 0.314 and 0.046 mV or less. At ss, 85 C and 3.0 V with wcs passives hg
+settles in the reset with 210.3 ns, and 4 us after the check trial's code change ramp_hg sits
+within 0.04 uV of its held level at every crossing. With wcs passives at 85 C and 3.0 V the search
+on the model chose code 2 with ss transistors (-0.25% on the model, -0.28% on transistors) and
+with ff transistors (-0.23%, -0.26%), which leaves 2 codes (1.6% of slope) of margin at that end
+of the range. The slope ratio stays within 0.081% of 4 at every crossing.
 
 The start error is the settled ramp extrapolated back to its release (less the buffer's own
 delay) against the held level; the start bench also reads x, which shows that nearly all of it
