@@ -98,12 +98,17 @@ take half of it (see `signoff/pending`).
 
 `.ci/run` signs off eight configurations: one for each drawn block and one for the macro. The
 seven block configurations run one after another on two cores beside the macro's, whose run takes
-most of the time (`signoff run signoff/skiramp.toml` took 39.3 minutes on 8 cores with every block
-extracted, 275 minutes of CPU).
+most of the time. The CI run on a clean clone of commit 54dc8f9 with an empty HOME took 42.5
+minutes on 8 cores and 284 minutes of CPU, tests included, every configuration in SIGNOFF PASS
+(the CI run). That is past the 30 minutes aimed at: with every block extracted each of the rail
+rejection bench's 13 runs takes about 9 minutes for its 64 operating points, and the cal bench
+runs 8 times in the rows and 6 more times in the planted faults. On a machine with 2 cores the
+same work would take about 140 minutes, past CI's 120.
 
 Each drawn block has its own configuration of kind analog, signoff/skiramp_<block>.toml, with the
 three corners, 0 DRC errors in the kit's deck, an LVS match, a capacitance-only extraction and
-one row on the extracted block alone. Every one ends in SIGNOFF PASS. The kit's density and
+one row on the extracted block alone. Every one ends in SIGNOFF PASS, and the table's figures
+come from the CI run. The kit's density and
 antenna rules were not run: the sign-off runs density only on cells marked for it, and no antenna
 rules.
 
@@ -126,7 +131,8 @@ It ends in SIGNOFF PASS. `signoff/pending` holds three figures of the plan that 
 core's area, the settling constant of hg's reset path at the slowest crossing and the whole
 bench's CPU time). Each figure in the tables below comes from `signoff run signoff/skiramp.toml`
 of commit 72ec6fc (the sign-off run), which simulates every drawn block extracted from its layout
-with the routes between blocks estimated, and takes the mismatch samples at tt.
+with the routes between blocks estimated, and takes the mismatch samples at tt. The CI run gave
+the same values.csv.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
@@ -243,7 +249,8 @@ carry it.
 
 The whole bench runs at start code 15, where the search is shortest. At tt the search with its
 check trial took 305.5 us of simulated time, and the bench took 705 s of CPU in the sign-off run
-with every block extracted, against the plan's budget of 10 minutes (see `signoff/pending`). A
+and 593 s in the CI run, both with every block extracted, against the plan's budget of 10 minutes
+(see `signoff/pending`). A
 copy of its deck run directly by ngspice, with three other simulations sharing the 8 cores, took
 559 s. The bench runs on KLU and without a tightened charge tolerance, which took it from 1276 s
 to that figure with the same code, counts and slope (design notes). It has a 25-minute time-out,
