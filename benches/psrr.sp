@@ -1,30 +1,22 @@
-skiramp rail rejection of both ramps at 100 kHz over every trim code
-.include benches/dut.inc
-.include benches/supplies.inc
+skiramp rail rejection of both ramps at 100 kHz over 16 trim codes from first_code
+.include setup.inc
+.include benches/psrr_circuit.inc
 
-* CONTROLS: ramping, both buffers on, comparator off
-Ven en 0 {vdd_lv}
-Vhgen hgen 0 {vdd_lv}
-.param start_code=8 trim_code=0
-.include benches/codes.inc
-Vrst rst 0 0
-Vwin win 0 0
-Vwinhg winhg 0 0
-Vcmpen cmpen 0 0
-Vcmpsel cmpsel 0 0
-
-.include benches/holds.inc
-
-* Every code's operating point fails the direct Newton start and needs gmin stepping, so the deck goes
-* straight to it (about a fifth less time).
-.option noopiter
+* psrr_group.inc, which scripts/psrr.py writes for each run, gives first_code and, as nodesets, the node
+* voltages of psrr_op.sp at that code. Each code's Newton iteration starts from them: about 30 to 90
+* iterations a code instead of about 900 of gmin stepping from scratch. From code 0's voltages alone,
+* codes 40 and up fell back to gmin stepping in a mismatch sample at ss_cold, so each group of 16 codes
+* has its own.
+.include psrr_group.inc
+* KLU orders the extracted netlist in under half of Sparse's time at each operating point.
+.options klu
 
 .control
 alter @Vavdd[acmag] = 1
 let level = @Vdvdd[dc]
-echo "code ripple ripple_hg" > psrr.dat
-let code = 0
-while code < 64
+let code = first_code
+let last = first_code + 16
+while code < last
   .include benches/setcode.inc
   ac lin 1 100k 100k
   let ripple = mag(v(ramp_out))

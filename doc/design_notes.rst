@@ -234,8 +234,36 @@ Rail rejection deck on KLU without an operating point
   With every block extracted a rail rejection run takes about 9 minutes, about 900 Newton
   iterations for each of its 64 operating points. On KLU the operating points of codes 0 and 2
   failed after gmin and source stepping (singular matrix at a string segment's internal node),
-  and an operating point by transient (optran) left ramp_hg's ripple unsettled. The deck stays on
-  the default solver with gmin stepping.
+  and an operating point by transient (optran) left ramp_hg's ripple unsettled. The operating
+  points from scratch stay on the default solver with gmin stepping (benches/psrr_op.sp).
+
+Rail rejection runs of 9 minutes with every block extracted
+  Each of the 64 codes' operating points started from scratch: about 900 iterations of gmin
+  stepping, and Sparse's ordering of the extracted netlist, about 3.5 s of each. Started from a
+  converged operating point's node voltages as nodesets, a code took 27 iterations, 3.9 s on
+  Sparse and 1.8 s on KLU. The bench is now scripts/psrr.py: one run finds the operating points
+  at codes 0, 16, 32 and 48 by gmin stepping, and each group of 16 codes then runs on KLU with
+  its first code's voltages as nodesets. With code 0's voltages alone, codes 40 to 47 and 56 to
+  63 fell back to gmin stepping in mismatch sample 3 at ss_cold (346 s instead of about 195 s);
+  with the four groups no code of that sample or of tt fell back. A run takes about 160 s of
+  CPU instead of about 500 s, and psrr_db and hg_psrr_db read as before to 0.001 dB (52.289 and
+  64.092 dB at tt).
+
+Start levels by DC sweep from scratch at every code
+  With every block extracted, each point of the cal blocks deck's start-code sweep failed the
+  Newton step from the point before and went through gmin stepping from scratch: 112 of the
+  deck's 176 s at tt. The sweep took 108 s on KLU and 131 s with 200 iterations a point and one
+  gmin step, so neither helped. The start levels now come from benches/cal_start.sp, a
+  transient whose start code counts up by one every microsecond, read over the last fifth of
+  each microsecond, beside the other two block decks. It takes about 80 s, and its levels agree
+  with the sweep's within 0.25 uV at tt.
+
+Cal bench past its 10 minutes in CI
+  In the CI run of commit 7cd9244 the cal bench at ss_cold had not finished after its 10
+  minutes (it took 533 s in the sign-off run of commit 72ec6fc on this machine), so its rows
+  failed, and the two planted faults whose rows it gives could catch nothing. With the rail
+  rejection and start-level changes above the bench has less company and less work, and the
+  cal, start and whole benches now have 20, 20 and 30 minutes.
 
 Whole bench at its 15 minutes with the core alone extracted
   On this machine the whole bench takes 650 s of CPU run alone, and in a CI run with a second

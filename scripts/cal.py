@@ -14,6 +14,8 @@ START_CODE = 15          # the highest start code, so the full ramp reaches the 
 LEVEL_CENTRE = 0.9       # level at which the model's current per code is given
 LEVEL_RANGE = (0.35, 1.5)
 BLOCKS_RELEASE_S = 2e-6  # reset release in the blocks deck's ramp
+START_STEP_S = 1e-6      # each start code's time in the start deck, from code 0 at time 0
+START_READ = (0.8, 0.98) # part of each start code's time over which its levels are read
 RAMP_CODE = 24           # code of the blocks deck's level sweep and ramp
 RAMP_RELEASE_S = 3e-6    # reset release in the 1024-clock ramp deck
 SETTLE_S = 2e-6          # every ramp is read from 2 us after its release
@@ -44,6 +46,20 @@ def sweep(folder, name, points):
     if not np.allclose(index, np.arange(points)):
         raise measure.MeasureError(f"{name} does not hold codes 0 to {points - 1} in order")
     return table
+
+
+def start_levels(table):
+    """vs and vint at each of the 16 start codes, each read near the end of its time in the start deck."""
+    time = measure.column(table, "time")
+    if time[-1] < (15 + START_READ[1]) * START_STEP_S:
+        raise measure.MeasureError(f"start.dat ends at {time[-1]:.4g} s, before code 15 is read")
+    levels = []
+    for name in ("v(xdut.vs)", "v(xdut.vint)"):
+        value = measure.column(table, name)
+        levels.append(np.array([measure.held_level(time, value, (code + START_READ[0]) * START_STEP_S,
+                                                   (code + START_READ[1]) * START_STEP_S)
+                                for code in range(16)]))
+    return levels
 
 
 def level_terms(level, current):
@@ -94,9 +110,8 @@ def block_data(folder):
     if np.any(np.diff(held_level) <= 0) or np.any(np.diff(held_hg) <= 0):
         raise measure.MeasureError("held levels are not increasing")
 
-    starts = sweep(folder, "start.dat", 16)
-    start_level = measure.column(starts, "v(xdut.vs)")
-    ota_offset = measure.column(starts, "v(xdut.vint)")[START_CODE] - start_level[START_CODE]
+    start_level, start_vint = start_levels(measure.read_table(folder / "start.dat"))
+    ota_offset = start_vint[START_CODE] - start_level[START_CODE]
 
     # current per code at the centre level
     current = current / level_factor(reset_level, a, b)
@@ -212,11 +227,9 @@ def ramp_figures(table, release, name="ramp_out", target=measure.TARGET_SLOPE):
 def main():
     folder = cosim.run_folder()
     try:
-        cosim.write_spiceinit(folder)
-        (folder / "setup.inc").write_text(f".include {cosim.corner_file('SIGNOFF_HEADER')}\n"
-                                          f".include {cosim.corner_file('SIGNOFF_NETLIST')}\n")
-        # the two block runs are independent, so they run side by side
-        cpu = cosim.run_ngspice_decks(folder, ["cal_blocks.sp", "cal_comparator.sp"])
+        cosim.write_setup(folder)
+        # the three block runs are independent, so they run side by side
+        cpu = cosim.run_ngspice_decks(folder, ["cal_blocks.sp", "cal_start.sp", "cal_comparator.sp"])
         data = block_data(folder)
         write_blocks(folder / "blocks.dat", data)
 

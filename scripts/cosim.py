@@ -55,6 +55,14 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def write_setup(folder):
+    """The run folder's .spiceinit, and setup.inc, which includes the sign-off's corner and netlist for the
+    benches' decks that read it."""
+    write_spiceinit(folder)
+    (folder / "setup.inc").write_text(f".include {corner_file('SIGNOFF_HEADER')}\n"
+                                      f".include {corner_file('SIGNOFF_NETLIST')}\n")
+
+
 def compile_rtl(folder):
     target = folder / "skiramp_ctrl.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(path) for path in RTL_FILES],

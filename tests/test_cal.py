@@ -68,12 +68,22 @@ def comparator_run(time, ramp_out, window, offset, hysteresis):
     return output
 
 
+def start_run(levels, tau=50e-9, step=1e-6):
+    """vs through the start deck's codes, each held for step and settling with tau from the one before."""
+    time = np.linspace(0, 16 * step, 16001)
+    vs = np.full_like(time, levels[0])
+    for code in range(1, 16):
+        later = time > code * step
+        vs[later] = levels[code] + (levels[code - 1] - levels[code]) * np.exp(-(time[later] - code * step) / tau)
+    return time, vs
+
+
 def make_data(folder, codes=np.arange(64), hysteresis_sign=1, gain_hg=GAIN_HG):
     reset = 0.44 + OTA_OFFSET
     write(folder / "current.dat", ["v-sweep", "i(Vhold)", "v(xdut.vint)"],
           [codes, current_at(np.arange(64), reset), np.full(64, reset)])
-    starts = 0.32 + 0.008 * np.arange(16)
-    write(folder / "start.dat", ["v-sweep", "v(xdut.vs)", "v(xdut.vint)"], [np.arange(16), starts, starts + OTA_OFFSET])
+    time, vs = start_run(0.32 + 0.008 * np.arange(16))
+    write(folder / "start.dat", ["time", "v(xdut.vs)", "v(xdut.vint)"], [time, vs, vs + OTA_OFFSET])
     level = np.linspace(0.30, 1.60, 131)
     hg = 0.25 + 0.45 * (level - 0.3)   # the deck's hold of hg
     write(folder / "level.dat",
@@ -97,6 +107,40 @@ def make_data(folder, codes=np.arange(64), hysteresis_sign=1, gain_hg=GAIN_HG):
     output = comparator_run(time, vin, window, offset, hysteresis_sign * HYSTERESIS)
     write(folder / "comparator.dat", ["time", "v(ramp_out)", "v(cmp)", "v(xper.vwin)", "v(dvdd)"],
           [time, vin, output, window, np.full_like(time, 1.2)])
+
+
+# START LEVELS
+
+def test_start_levels_known_answer():
+    levels = 0.32 + 0.008 * np.arange(16) + 1e-4 * np.sin(np.arange(16))
+    time, vs = start_run(levels)
+    table = {"time": time, "v(xdut.vs)": vs, "v(xdut.vint)": vs + 2e-3}
+    start, vint = cal.start_levels(table)
+    assert np.allclose(start, levels, rtol=0, atol=1e-9)
+    assert np.allclose(vint - start, 2e-3, rtol=0, atol=1e-9)
+
+
+def test_start_levels_follow_the_deck_timing():
+    # codes stepped one step late are read one code behind, not matched to their own codes
+    levels = 0.32 + 0.008 * np.arange(16)
+    time, vs = start_run(levels)
+    late = np.interp(time - 1e-6, time, vs)
+    start, _ = cal.start_levels({"time": time, "v(xdut.vs)": late, "v(xdut.vint)": late})
+    assert np.allclose(start[1:], levels[:-1], rtol=0, atol=1e-9)
+
+
+def test_start_levels_refuse_a_short_run():
+    levels = 0.32 + 0.008 * np.arange(16)
+    time, vs = start_run(levels)
+    short = time < 15.9e-6
+    with pytest.raises(measure.MeasureError):
+        cal.start_levels({"time": time[short], "v(xdut.vs)": vs[short], "v(xdut.vint)": vs[short]})
+
+
+def test_start_levels_refuse_a_missing_column():
+    time, vs = start_run(0.32 + 0.008 * np.arange(16))
+    with pytest.raises(measure.MeasureError):
+        cal.start_levels({"time": time, "v(xdut.vs)": vs})
 
 
 # LEVEL TERMS

@@ -152,3 +152,23 @@ def test_time_reversal_is_not_an_error(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(cosim.SimulationError):
         cosim.run_ngspice_decks(tmp_path, ["no_such_deck.sp"])
+
+
+def test_setup_includes_the_corner_and_the_netlist(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    cosim.write_setup(tmp_path)
+    assert (tmp_path / "setup.inc").read_text().splitlines() == [f".include {header}", f".include {netlist}"]
+    assert "osdi" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_setup_without_the_netlist_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(cosim.SimulationError):
+        cosim.write_setup(tmp_path)
