@@ -27,16 +27,4 @@ Xbuf avdd avss vint ramp_out ramp_out ibbuf enh enbh buffer
 Xbufhg avdd avss hg ramp_hg ramp_hg ibhg hgh hgbh buffer
 Xcmp avdd avss dvdd dvss ramp_out ramp_hg vwin cmp ibcmp cmph cmpbh selh selbh comparator
 
-* estimated wire loads
-Cwhgdiv hg avss 20f ; divider to the second buffer, between avss shields
-Cwvs vs avss 50f ; string to the OTA
-Cwvlo vlo avss 50f ; string to the trim array
-Cwvwin vwin avss 50f ; string to the comparator
-Cwibota ibota avss 100f ; bias line to the OTA, across the macro
-Cwibbuf ibbuf avss 100f ; bias line to the buffer
-Cwibhg ibhg avss 100f ; bias line to the second buffer
-Cwibcmp ibcmp avss 100f ; bias line to the comparator
-Cwcmp cmp avss 20f ; comparator output to the logic
-Cwout ramp_out avss 100f ; output route to the macro edge
-Cwhg ramp_hg avss 100f ; output route to the macro edge
 .ends periphery

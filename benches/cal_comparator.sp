@@ -2,10 +2,12 @@ skiramp cal comparator data: trip levels at the window taps, two ramp rates and 
 .include setup.inc
 .include analog/periphery.sp
 .include benches/supplies.inc
+.include benches/routes.inc
 
 * The macro without its integrator, so that a source can drive the buffers' input. The reset is closed,
 * so hg follows it too.
 Xper avdd 0 dvdd 0 vref vin ramp_out ramp_hg en hgen st0 st1 st2 st3 tr0 tr1 tr2 tr3 tr4 tr5 rst win winhg cmpen cmpsel cmp vs vlo ibota t0b t1b t2b t3b t4b t5b rsth rstbh periphery
+Xroutes vin xper.hg vs vlo xper.vwin ibota xper.ibbuf xper.ibhg xper.ibcmp cmp ramp_out ramp_hg 0 routes
 Cload ramp_out 0 5p ; 64 column comparators
 Cloadhg ramp_hg 0 5p ; 64 column comparators of the high-gain conversion
 

@@ -1,5 +1,6 @@
 skiramp loop gain of the integrator OTA and both output buffers
 .include benches/supplies.inc
+.include benches/routes.inc
 
 * The macro is wired here from its blocks, because each loop is opened by a series probe (Tian).
 
@@ -30,19 +31,7 @@ Xdiv vint vs hg rsth rstbh 0 hgdiv
 Xbuf avdd 0 vint bufout bufdrive ibbuf enh enbh buffer
 Xbufhg avdd 0 hg hgout hgdrive ibhg hgh hgbh buffer
 Xcmp avdd 0 dvdd 0 bufout hgout vwin cmp ibcmp cmph cmpbh selh selbh comparator
-Cwvint vint 0 30f
-Cwout bufout 0 100f
-Cwhg hgout 0 100f
-Cwwin vwin 0 30f
-Cwhgdiv hg 0 20f
-Cwvs vs 0 50f
-Cwvlo vlo 0 50f
-Cwvwin vwin 0 50f
-Cwibota ibota 0 100f ; bias line to the OTA, across the macro
-Cwibbuf ibbuf 0 100f ; bias line to the buffer
-Cwibhg ibhg 0 100f ; bias line to the second buffer
-Cwibcmp ibcmp 0 100f ; bias line to the comparator
-Cwcmp cmp 0 20f ; comparator output to the logic
+Xroutes vint hg vs vlo vwin ibota ibbuf ibhg ibcmp cmp bufout hgout 0 routes
 Cload bufout 0 5p
 Cloadhg hgout 0 5p
 

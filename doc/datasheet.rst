@@ -558,6 +558,35 @@ branch carry no current and ramp_hg stays within 22 uV of avss (start bench).
 The currents come from the supply bench of the sign-off run (extracted blocks), over 60 us lines of a
 1024-clock ramp and its reset.
 
+Power-up excursion
+------------------
+
+When rst_n rises, both outputs swing before they settle to the start level, because vint and x
+float while the analog is powered down and the OTA must first pull them to the start wiper. The
+columns see this swing on their inputs; no conversion should start before the first ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (every block extracted)
+     - Level of vint and x before power-up
+     - ramp_out peak
+     - ramp_hg peak
+   * - whole bench at tt, with the logic
+     - 3.2 and 2.25 V
+     - 2.46 V
+     - 0.74 V
+   * - start bench at tt, ss_cold, ff_hot
+     - 0.18 V
+     - 0.72, 0.78, 0.68 V
+     - 0.78, 0.82, 0.74 V
+
+Both peaks are read between power-up and the first release, in ``signoff sim
+signoff/skiramp.toml whole --corner tt`` and ``signoff sim signoff/skiramp.toml start --corner
+tt,ss_cold,ff_hot`` of commit a3ea9e1's benches with the peak figures added. In the whole bench
+ramp_out is back within 2 mV of the start level 1.5 us after rst_n rises, long before the search's
+first release (5.7 us at tt). No row bounds the excursion.
+
 Trim
 ----
 
@@ -685,8 +714,8 @@ Layout
 Every analog leaf block is its own cell, clean in the kit's DRC deck, matched by LVS and
 extracted (capacitance only) in its own configuration, signoff/skiramp_<block>.toml, which also
 judges one row of the block alone. The kit's density and antenna rules were not run on them.
-The routes between the blocks stay estimated wire loads in analog/periphery.sp until the top
-level is drawn. The macro's figures in this datasheet simulate every block extracted from its
+The routes between the blocks stay estimated wire loads, listed once in benches/routes.inc, until
+the top level is drawn. The macro's figures in this datasheet simulate every block extracted from its
 layout.
 
 .. list-table::

@@ -146,6 +146,16 @@ Reset path through the start wiper
   disturbance is left to settle: ramp_hg's error 2 us after a full ramp reads 0.0004 mV at tt and
   0.006 mV at ss, 85 C, 3.0 V. The 200 ns figure stands open in ``signoff/pending``.
 
+Power-up excursion of ramp_out to 2.46 V
+  In the whole bench at tt ramp_out rose from avss to 2.46 V about 0.47 us after rst_n and came
+  back to the start level within about 1 us more; ramp_hg reached 0.74 V. While the analog is
+  powered down, vint and x are held by nothing but leakage, and the whole deck's operating point
+  left them at 3.21 and 2.25 V. When en rises the OTA pulls them down to the start wiper, and the
+  buffer follows vint. The start bench's operating point leaves them at 0.18 V, and its outputs
+  peak at 0.68 to 0.78 V (ramp_out) and 0.74 to 0.82 V (ramp_hg) over the three corners. The
+  circuit is unchanged: the datasheet states the excursion, and both benches print each output's
+  peak between power-up and the first release (powerup_peak_v, hg_powerup_peak_v).
+
 Rail rejection sweep past its 10 minutes
   Every code's operating point needed gmin stepping after the divider, the second buffer and
   their holds came in, about 6 s a code at ss_cold with the other benches running, and the sweep
@@ -248,6 +258,13 @@ Rail rejection runs of 9 minutes with every block extracted
   with the four groups no code of that sample or of tt fell back. A run takes about 160 s of
   CPU instead of about 500 s, and psrr_db and hg_psrr_db read as before to 0.001 dB (52.289 and
   64.092 dB at tt).
+
+Stability deck's vwin loaded twice
+  The stability deck wires the macro from its blocks and carried its own copy of the route loads,
+  with 30 fF and 50 fF on vwin. The loads are now one list, benches/routes.inc, which every bench
+  that wires the macro places once; without the extra 30 fF the OTA's margin at tt reads 69.22
+  instead of 69.32 degrees (`signoff sim signoff/skiramp.toml stability --corner tt`, every block
+  extracted).
 
 Start levels by DC sweep from scratch at every code
   With every block extracted, each point of the cal blocks deck's start-code sweep failed the

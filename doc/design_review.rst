@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 plan. Each finding below was worked as a concrete case, the plan was fixed, and no limit was eased.
 A second reading of the plan added the cases S1 to S5. A review of the first cut on transistors
 added F1 to F5, a review of the plan's layout, model and logic sections added L1 to L5, and a review
-of the dual-gain ramp added DG1 to DG5. "Covered by" names the bench, test or run
+of the dual-gain ramp added DG1 to DG5, and a review of the plan's top level added TL1 to TL5.
+"Covered by" names the bench, test or run
 that exercises the case. Where a case is only partly covered, the open part is listed in
 ``signoff/pending``.
 
@@ -233,3 +234,35 @@ Findings
      - moderate
      - The whole bench runs at start code 15, where the search is shortest, and prints its CPU time.
      - whole.cpu_s, recorded in the README with its run
+   * - TL1
+     - The top schematic keeps the estimated wire loads, so LVS of the macro cannot match.
+     - serious
+     - The route loads moved to one bench-side list, benches/routes.inc, which every bench that
+       wires the macro places; the hierarchy under analog/ holds kit devices only.
+     - tests/test_netlist.py on analog/skiramp.sp. LVS of the top cell is not run yet: the top
+       level is not drawn.
+   * - TL2
+     - The logic's planned die cannot hold its cells, and the floorplan does not fit.
+     - serious
+     - Die sized from the cells at about 60% with a power grid fed from the top's ring, and a
+       floorplan of about 425 x 325 um. Not built yet.
+     - not yet covered: the top level and the fixed-die flow are not built
+   * - TL3
+     - The own row with the logic in transistors runs far past its time.
+     - serious
+     - Clock only the forced load and the hold, hold clk low through the ramp, start from the reset
+       state's initial conditions, and time one corner first. Not built yet.
+     - not yet covered: the top configuration is not built
+   * - TL4
+     - Level shifters stacked in a column short their rails.
+     - serious
+     - Side by side as drawn, in two rows of 9 and 8 mirrored about a shared avss rail. Not drawn
+       yet.
+     - not yet covered: the top level is not drawn
+   * - TL5
+     - More of the clock switches during a ramp than the rule named.
+     - moderate
+     - The free clock is every net that switches during a ramp, kept 20 um from every analog net;
+       the clock gate and the ungated flop in a region beside the clk pin, the flop out of latency
+       balancing. Not built yet.
+     - not yet covered: the flow bench does not print the free clock's cells yet

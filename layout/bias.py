@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA1, VIA2,  # noqa: E402
-                  Row, bar, bar_via, cuts, landing, new_layout, pcell, pin, place, rect, tap, via, write)
+                  Row, bar, bar_via, cuts, landing, new_layout, pcell, pin, place, rect, tap, track, via, write)
 
 # FLOORPLAN
 WIDTH = 52.7
@@ -55,10 +55,6 @@ HG_TAIL = 36.5
 ENB = 49.5
 KICK = 50.9
 TRACK = 0.8
-
-
-def track(cell, x, y1, y2):
-    return rect(cell, METAL3, x, y1, x + TRACK, y2)
 
 
 def riser(cell, x, y1, y2):
@@ -289,19 +285,19 @@ def draw(layout):
     rect(top, METAL1, pull_right - 0.13, low - 1.0, KICK + TRACK, low + 0.3)
     via(top, KICK, low - 1.0, KICK + TRACK, low - 0.2, 1, 3)
 
-    # VERTICAL TRACKS
-    track(top, AVSS_LEFT, 0.0, pads[5][2][1])
-    track(top, DEGEN, degen_bus[0], degen_y[1])
+    # VERTICAL TRACKS, each TRACK wide from its left edge
+    track(top, AVSS_LEFT + TRACK / 2, 0.0, pads[5][2][1])
+    track(top, DEGEN + TRACK / 2, degen_bus[0], degen_y[1])
     via(top, DEGEN, degen_bus[0], DEGEN + TRACK, degen_bus[1], 2, 3)
-    track(top, AVSS_RIGHT, level_a[0], pads[5][2][1])
+    track(top, AVSS_RIGHT + TRACK / 2, level_a[0], pads[5][2][1])
     for x in (AVSS_LEFT, AVSS_RIGHT):
         via(top, x, level_a[0], x + TRACK, level_a[1], 2, 3)
-    track(top, VBP, vbp_bus[0], pair_bar + 0.45)
+    track(top, VBP + TRACK / 2, vbp_bus[0], pair_bar + 0.45)
     via(top, VBP, vbp_bus[0], VBP + TRACK, vbp_bus[1], 2, 3)
-    track(top, VBN, bar_y + 0.05, vbn_bus[1])
-    track(top, HG_TAIL, level_c[0], UNDER["hg_tail"] + LINE)
-    track(top, ENB, OVER["enb"], low - 0.2)
-    track(top, KICK, UNDER["kick"], low - 0.2)
+    track(top, VBN + TRACK / 2, bar_y + 0.05, vbn_bus[1])
+    track(top, HG_TAIL + TRACK / 2, level_c[0], UNDER["hg_tail"] + LINE)
+    track(top, ENB + TRACK / 2, OVER["enb"], low - 0.2)
+    track(top, KICK + TRACK / 2, UNDER["kick"], low - 0.2)
 
     # PINS
     pin(top, METAL3, "avss", 0.0, 0.0, 1.0, 2.5)

@@ -213,6 +213,12 @@ def track(cell, x, y1, y2, width=0.8):
     return rect(cell, METAL3, x - width / 2, y1, x + width / 2, y2)
 
 
+def hline(cell, layer, x1, x2, y, width=0.3):
+    """A horizontal track of width centred on y, from x1 to x2 in either order (0.3 as the string draws
+    them)."""
+    return rect(cell, layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
 def input_pair(top, pair_low, pair_high, tail_track, mirror_track, first_track, inp_track):
     """The common-centroid PMOS input pair of the OTA and the buffer on two rows of 14 fingers, with
     its tail, mirror and first buses; returns the buses of each row and the stub of the inn bar."""

@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PSD, THICKGATEOX, VIA1, VIA3,  # noqa: E402
-                  Row, cuts, library, new_layout, pcell, pin, rect, via, write)
+                  Row, cuts, hline, library, new_layout, pcell, pin, rect, via, write)
 
 # STRING
 SEGMENT = {"w": "5.5u", "l": "5.02u", "b": "0"}
@@ -30,7 +30,6 @@ MARGIN = 1.05                      # row body to switch activ, and back
 MIDDLE = 2.64                      # lower activ top to upper activ bottom: two gate bars and a tie
 STEP = PITCH / 2                   # switch positions lie half a junction apart
 LEVELS = (0.2, 0.5, 0.8)           # node tracks over a switch, as fractions of its width
-TRACK = 0.3
 
 # EDGES
 RAIL = (-2.0, -0.95)               # substrate ties under Metal1, over 0.31 from the dummies' EXTBlock (EXTB.c)
@@ -147,10 +146,6 @@ def via1_at(top, x, y):
     rect(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def track(top, layer, x1, x2, y, half=TRACK / 2):
-    return rect(top, layer, min(x1, x2), y - half, max(x1, x2), y + half)
-
-
 def tree(offset):
     """(position, lower half, input, gate, output) of each switch of a wiper whose code 0 is tap offset.
     Codes 0 to 7 come from the row below and 8 to 15 from the row above. Each half is an in-order binary
@@ -224,7 +219,7 @@ def draw_band(top, base, offset, size, tracks):
                     if net[0] in levels:
                         nets.setdefault(net, []).extend(strips)
         for net, strips in nets.items():
-            track(top, METAL2, min(strips) - 0.2, max(strips) + 0.2, levels[net[0]])
+            hline(top, METAL2, min(strips) - 0.2, max(strips) + 0.2, levels[net[0]])
             for x in strips:
                 via1_at(top, x, levels[net[0]])
 
@@ -235,13 +230,13 @@ def draw_band(top, base, offset, size, tracks):
         if output != "out":
             continue
         level = switch.bottom + width * (LEVELS[2] if lower else LEVELS[0])
-        track(top, METAL2, min(switch.outputs) - 0.2, max(switch.outputs) + 0.2, level)
+        hline(top, METAL2, min(switch.outputs) - 0.2, max(switch.outputs) + 0.2, level)
         for x in switch.outputs:
             via1_at(top, x, level)
         x = max(switch.outputs) if lower else min(switch.outputs)
         rect(top, METAL2, x - 0.15, min(level, spine), x + 0.15, max(level, spine))
         risers.append(x)
-    track(top, METAL2, RAIL[0], max(risers) + 0.15, spine, 0.2)
+    hline(top, METAL2, RAIL[0], max(risers) + 0.15, spine, 0.4)
 
     # GATES
     ends = {}
@@ -260,13 +255,13 @@ def draw_window(top, upper_y, low_x, top_edge):
     levels = [upper_y + width * fraction for fraction in LEVELS]
 
     # vwin_low, vwin and vref on the three levels
-    track(top, METAL2, x512.outputs[0] - 0.2, xlow.inputs[0] + 0.2, levels[0])
+    hline(top, METAL2, x512.outputs[0] - 0.2, xlow.inputs[0] + 0.2, levels[0])
     for x in (x512.outputs[0], x384.outputs[0], xlow.inputs[0]):
         via1_at(top, x, levels[0])
-    track(top, METAL2, RAIL[0], xhigh.outputs[0] + 0.2, levels[1])
+    hline(top, METAL2, RAIL[0], xhigh.outputs[0] + 0.2, levels[1])
     for x in (xlow.outputs[0], xhigh.outputs[0]):
         via1_at(top, x, levels[1])
-    track(top, METAL2, VREF_X[0], xhigh.inputs[0] + 0.2, levels[2])
+    hline(top, METAL2, VREF_X[0], xhigh.inputs[0] + 0.2, levels[2])
     via1_at(top, xhigh.inputs[0], levels[2])
     rect(top, METAL2, VREF_X[0], levels[2] - 0.15, VREF_X[1], top_edge)
 
@@ -275,7 +270,7 @@ def draw_window(top, upper_y, low_x, top_edge):
     for k, (switch, name) in enumerate(zip(switches, ["winhgb", "winhg", "winb", "win"])):
         y = upper_y + 0.15 + 0.6 * k
         rect(top, METAL3, switch.pad_x - 0.15, switch.pad_y - 0.15, switch.pad_x + 0.15, y + 0.15)
-        track(top, METAL3, RAIL[0], switch.pad_x + 0.15, y)
+        hline(top, METAL3, RAIL[0], switch.pad_x + 0.15, y)
         lines[name] = y
     return lines, x384
 
@@ -296,8 +291,8 @@ def draw(layout):
 
     # GATE TRACKS: the vlo band's run to the left edge as pins, the vs band's end on the lines over the dummies
     for gate, x in zip(GATES, GATE_LINES):
-        track(top, METAL4, RAIL[0], vlo_ends[gate], vlo_tracks[gate])
-        track(top, METAL4, x - 0.15, vs_ends[gate], vs_tracks[gate])
+        hline(top, METAL4, RAIL[0], vlo_ends[gate], vlo_tracks[gate])
+        hline(top, METAL4, x - 0.15, vs_ends[gate], vs_tracks[gate])
         rect(top, METAL3, x - 0.15, vlo_tracks[gate] - 0.15, x + 0.15, vs_tracks[gate] + 0.15)
         for y in (vlo_tracks[gate], vs_tracks[gate]):
             rect(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -318,7 +313,7 @@ def draw(layout):
     rect(top, METAL1, strip - 0.13, vs_upper + width, strip + 0.13, level)
     for x in (strip, hg_x):
         via(top, x - 0.2, level - 0.2, x + 0.2, level + 0.2, 1, 4)
-    track(top, METAL4, strip, hg_x, level, 0.2)
+    hline(top, METAL4, strip, hg_x, level, 0.4)
 
     # vref from the end of the top row
     x1, y1, x2, y2 = terminal(1, -1, bottoms[-1])

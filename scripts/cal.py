@@ -125,9 +125,8 @@ def block_data(folder):
     capacitance = current[RAMP_CODE] * float(np.mean(level_factor(samples, a, b))) / slope
     if not 5e-12 < capacitance < 15e-12:
         raise measure.MeasureError(f"integrating capacitance out of range: {capacitance:.3g} F")
-    hg_slope, _ = measure.fit_line(*measure.clock_samples(ramp_time, measure.column(ramp, "v(xdut.xper.hg)"),
-                                                          BLOCKS_RELEASE_S + SETTLE_S, FIT_CLOCKS))
-    gain_hg = hg_slope / slope
+    gain_hg = measure.divider_gain(ramp_time, measure.column(ramp, "v(xdut.vint)"),
+                                   measure.column(ramp, "v(xdut.xper.hg)"), BLOCKS_RELEASE_S + SETTLE_S, FIT_CLOCKS)
     if not 0.2 < gain_hg < 0.3:
         raise measure.MeasureError(f"divider gain out of range: {gain_hg:.4g}")
 

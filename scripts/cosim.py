@@ -1,6 +1,7 @@
 """The whole macro on transistors with the calibration RTL in ngspice d_cosim (Icarus)."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -13,6 +14,7 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 RTL_FILES = [ROOT / "rtl" / "skiramp_clock_gate.sv", ROOT / "rtl" / "skiramp_ctrl.sv"]
 LOGIC_HIGH = 0.6   # threshold of the bridges into the logic, half of 1.2 V
+POWER_UP_S = 0.5e-6   # rst_n rises in the whole deck, which also powers the analog up
 
 # RTL ports after clk in declaration order, each bus MSB first
 INPUTS = ["rst_n", "ramp_run", "sc3", "sc2", "sc1", "sc0", "cal_req", "trim_force",
@@ -21,9 +23,14 @@ OUTPUTS = (["busy", "done", "fail", "tc5", "tc4", "tc3", "tc2", "tc1", "tc0", "s
             "irst", "wsel", "cen"] + [f"cnt{bit}" for bit in range(9, -1, -1)]
            + ["hgon", "whg", "csel"] + [f"cnthg{bit}" for bit in range(9, -1, -1)] + ["failhg"])
 
+# The logic's inputs and outputs that the whole deck saves; its other inputs are constant sources
+LOGIC_NODES = ["v(rst_n_a)", "v(cmp)"] + [f"v({name}_a)" for name in OUTPUTS]
 
-# A rejected analog step can fall behind the Icarus time; the shim reports it and keeps its state.
+# A rejected analog step can fall behind the Icarus time; the shim reports it as "time reversal (A->B)"
+# and keeps its state. Such a reversal is harmless only if no logic input or output changed in (B, A].
 TIME_REVERSAL = "time reversal"
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\)")
+CLOCK_EDGE_S = 25e-9   # the 20 MHz clock changes every 25 ns, from time 0
 
 
 class SimulationError(Exception):
@@ -121,6 +128,7 @@ def check_log(log, deck_name, returncode):
 
 
 def _run(folder, deck):
+    """CPU time and log text of one ngspice run."""
     deck_name = deck.name
     log = folder / (deck.stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -129,7 +137,53 @@ def _run(folder, deck):
     log.write_text(result.stdout + result.stderr)
     text = check_log(log, deck_name, result.returncode)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return cpu, text.count(TIME_REVERSAL)
+    return cpu, text
+
+
+def reversals(text):
+    """Each time reversal of the log as (Icarus time, time the analog step went back to)."""
+    found = []
+    for line in text.splitlines():
+        if TIME_REVERSAL not in line:
+            continue
+        match = REVERSAL.search(line)
+        if not match:
+            raise measure.MeasureError(f"unreadable time reversal: {line.strip()!r}")
+        ahead, back = float(match.group(1)), float(match.group(2))
+        if not back < ahead:
+            raise measure.MeasureError(f"time reversal that does not go back: {line.strip()!r}")
+        found.append((ahead, back))
+    return found
+
+
+def logic_change_inside(table, names, ahead, back, edge=CLOCK_EDGE_S):
+    """The first logic signal that changes in (back, ahead]: the clock, whose edges fall every edge
+    seconds from 0, or one of the bridged nodes names, read at the threshold from the saved points and
+    at both ends. None if none changes."""
+    first_edge = np.floor(back / edge + 1e-9) + 1
+    if first_edge * edge <= ahead * (1 + 1e-12):
+        return "clk"
+    time = measure.column(table, "time")
+    if back < time[0] or ahead > time[-1]:
+        raise measure.MeasureError(f"time reversal {ahead:.10g}->{back:.10g} lies outside the saved data")
+    inside = (time > back) & (time <= ahead)
+    for name in names:
+        value = measure.column(table, name)
+        levels = np.concatenate(([np.interp(back, time, value)], value[inside], [np.interp(ahead, time, value)]))
+        high = levels > LOGIC_HIGH
+        if high.any() and not high.all():
+            return name
+    return None
+
+
+def check_reversals(text, table, names):
+    """The count of the log's time reversals; fails if a logic input or output changed inside one."""
+    found = reversals(text)
+    for ahead, back in found:
+        changed = logic_change_inside(table, names, ahead, back)
+        if changed:
+            raise measure.MeasureError(f"{changed} changed inside the time reversal {ahead:.10g}->{back:.10g}")
+    return len(found)
 
 
 def level(value, high):
@@ -150,13 +204,16 @@ def whole_deck(stop_s, start_code=8, trim_force=False, trim_in=0, hg_en=True, vv
 .include {ROOT}/analog/periphery.sp
 .include {ROOT}/analog/skiramp.sp
 .include {ROOT}/benches/supplies.inc
+.include {ROOT}/benches/routes.inc
 
 Xdut avdd 0 dvdd 0 vref ramp_out ramp_hg rst_n_a hgon_a ss0_a ss1_a ss2_a ss3_a tc0_a tc1_a tc2_a tc3_a tc4_a tc5_a irst_a wsel_a whg_a cen_a csel_a cmp skiramp
+Xroutes xdut.vint xdut.xper.hg xdut.vs xdut.vlo xdut.xper.vwin xdut.ibota xdut.xper.ibbuf xdut.xper.ibhg
++ xdut.xper.ibcmp cmp ramp_out ramp_hg 0 routes
 Cload ramp_out 0 5p
 Cloadhg ramp_hg 0 5p
 
 * BENCH INPUTS: rst_n also powers the analog down through its own level shifter
-Vrst_n rst_n_a 0 pwl(0 0 0.5u 0 0.50015u {{vdd_lv}})
+Vrst_n rst_n_a 0 pwl(0 0 {POWER_UP_S:.6g} 0 {POWER_UP_S + 150e-12:.10g} {{vdd_lv}})
 {sources}
 
 * LOGIC
@@ -175,11 +232,11 @@ aout [{' '.join(OUTPUTS)}] [{' '.join(name + '_a' for name in OUTPUTS)}] out_of_
 .options klu
 
 .control
-save v(ramp_out) v(ramp_hg) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+save v(ramp_out) v(ramp_hg) {' '.join(LOGIC_NODES)}
 tran 10n {stop_s:.6g} 0 20n
 set wr_vecnames
 set wr_singlescale
-wrdata whole.dat v(ramp_out) v(ramp_hg) v(cmp) {' '.join(f'v({name}_a)' for name in OUTPUTS)}
+wrdata whole.dat v(ramp_out) v(ramp_hg) {' '.join(LOGIC_NODES)}
 .endc
 .end
 """
@@ -209,16 +266,30 @@ def ramp_release(table):
     return time[first_idle], time[falls[0]]
 
 
+def first_release(table):
+    """Time at which the integrator reset first falls after power-up."""
+    time = measure.column(table, "time")
+    reset = measure.column(table, "v(irst_a)") > LOGIC_HIGH
+    falls = np.flatnonzero(reset[:-1] & ~reset[1:] & (time[1:] > POWER_UP_S))
+    if len(falls) == 0:
+        raise measure.MeasureError("the integrator reset never opened after power-up")
+    return time[falls[0] + 1]
+
+
 def ramp_figures(table):
-    """Search end, release and the 128-clock slope that starts 2 us after release."""
+    """Search end, release and the 128-clock slope that starts 2 us after release, and each output's highest
+    level between power-up and the first release."""
     end, release = ramp_release(table)
     time = measure.column(table, "time")
+    first = first_release(table)
     error = measure.slope_error_pct(time, measure.column(table, "v(ramp_out)"), release + 2e-6)
     hg_error = measure.slope_error_pct(time, measure.column(table, "v(ramp_hg)"), release + 2e-6,
                                        target=measure.TARGET_SLOPE / 4)
     last = len(time) - 1
     return {
         "search_us": end * 1e6,
+        "powerup_peak_v": measure.peak_level(time, measure.column(table, "v(ramp_out)"), POWER_UP_S, first),
+        "hg_powerup_peak_v": measure.peak_level(time, measure.column(table, "v(ramp_hg)"), POWER_UP_S, first),
         "slope_err_pct": error,
         "hg_slope_err_pct": hg_error,
         "code": bus(table, "tc", 6, last),

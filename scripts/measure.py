@@ -64,6 +64,14 @@ def fit_line(instants, values):
     return slope, offset
 
 
+def divider_gain(time, vint, hg, start, count):
+    """The divider's gain g: hg's slope over vint's, each fitted over count clocks from start."""
+    slopes = [fit_line(*clock_samples(time, value, start, count))[0] for value in (vint, hg)]
+    if slopes[0] < 0.5 * TARGET_SLOPE:
+        raise MeasureError(f"vint ramps at {slopes[0] * 1e-3:.3g} V/ms, not near 20 V/ms")
+    return slopes[1] / slopes[0]
+
+
 def slope_error_pct(time, value, start, count=128, target=TARGET_SLOPE):
     instants, samples = clock_samples(time, value, start, count)
     slope, _ = fit_line(instants, samples)

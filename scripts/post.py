@@ -103,6 +103,10 @@ def start(folder):
         "hg_release_mv": hg_release,
     }
     figure("powerdown_mv", 1e3 * measure.peak_level(time, out, 0.2e-6, POWER_UP_S))
+    # Each output's highest level between power-up and the first release: the datasheet states the
+    # excursion, which no row bounds
+    figure("powerup_peak_v", measure.peak_level(time, out, POWER_UP_S, RELEASE_S))
+    figure("hg_powerup_peak_v", measure.peak_level(time, hg_out, POWER_UP_S, RELEASE_S))
     # ramp_hg is pulled down both in power-down and while hgen alone is low
     figure("hg_powerdown_mv", 1e3 * max(measure.peak_level(time, hg_out, 0.2e-6, POWER_UP_S),
                                         measure.peak_level(time, hg_out, HGEN_FALL_S + 1e-6, HGEN_RISE_S)))
@@ -311,14 +315,8 @@ DIVIDER_GAIN = 0.25
 
 def hgdivratio(folder):
     table = read_table(folder / "hgdiv_ratio.dat")
-    time = column(table, "time")
-    slopes = {}
-    for name in ("v(vint)", "v(hg)"):
-        instants, samples = measure.clock_samples(time, column(table, name), DIVIDER_FIT_S, DIVIDER_FIT_CLOCKS)
-        slopes[name], _ = measure.fit_line(instants, samples)
-    if slopes["v(vint)"] < 0.5 * measure.TARGET_SLOPE:
-        raise measure.MeasureError(f"vint ramps at {slopes['v(vint)'] * 1e-3:.3g} V/ms, not near 20 V/ms")
-    gain = slopes["v(hg)"] / slopes["v(vint)"]
+    gain = measure.divider_gain(column(table, "time"), column(table, "v(vint)"), column(table, "v(hg)"),
+                                DIVIDER_FIT_S, DIVIDER_FIT_CLOCKS)
     figure("g", gain)
     figure("g_error_pct", 100 * (gain / DIVIDER_GAIN - 1))
 

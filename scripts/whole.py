@@ -14,8 +14,10 @@ def main():
     try:
         cosim.write_spiceinit(folder)
         vvp = cosim.compile_rtl(folder)
-        cpu, reversals = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, start_code=15, vvp=vvp.name))
-        figures = cosim.ramp_figures(measure.read_table(folder / "whole.dat"))
+        cpu, log = cosim.run_ngspice(folder, "whole.sp", cosim.whole_deck(STOP_S, start_code=15, vvp=vvp.name))
+        table = measure.read_table(folder / "whole.dat")
+        figures = cosim.ramp_figures(table)
+        reversals = cosim.check_reversals(log, table, cosim.LOGIC_NODES)
     except (cosim.SimulationError, measure.MeasureError) as error:
         sys.exit(f"whole: {error}")
     figures["cpu_s"] = cpu

@@ -145,7 +145,7 @@ def test_failed_run_fails(tmp_path, text, code):
 
 def test_time_reversal_is_not_an_error(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Error: d_cosim time reversal at 1e-6\n")
+    log.write_text("Error: time reversal (1.000000025e-06->1.00000001e-06) in Icarus Shim VPI!\n")
     cosim.check_log(log, "run.sp", 0)
 
 
@@ -172,3 +172,102 @@ def test_setup_without_the_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(cosim.SimulationError):
         cosim.write_setup(tmp_path)
+
+
+# TIME REVERSALS
+
+def reversal_line(ahead, back):
+    return f"Error: time reversal ({ahead:.10g}->{back:.10g}) in Icarus Shim VPI!"
+
+
+def logic_table(cmp_rise=12.0333e-6, out_change=12.05e-6):
+    """Saved points every 1 ns; cmp rises at cmp_rise and busy falls at the clock edge out_change."""
+    time = np.linspace(10e-6, 14e-6, 4001)
+    return {"time": time,
+            "v(cmp)": np.where(time >= cmp_rise, 1.2, 0.0),
+            "v(busy_a)": np.where(time >= out_change, 0.0, 1.2)}
+
+
+NAMES = ["v(cmp)", "v(busy_a)"]
+
+
+def test_reversals_are_read_from_the_log():
+    text = "\n".join(["Note: start", reversal_line(12.0104e-6, 12.0101e-6), reversal_line(13.01e-6, 13.002e-6)])
+    found = cosim.reversals(text)
+    assert found == [pytest.approx((12.0104e-6, 12.0101e-6)), pytest.approx((13.01e-6, 13.002e-6))]
+    assert cosim.check_reversals(text, logic_table(), NAMES) == 2
+
+
+def test_a_quiet_log_has_no_reversal():
+    assert cosim.check_reversals("Note: nothing went back\n", logic_table(), NAMES) == 0
+
+
+def test_a_clock_edge_inside_a_reversal_fails():
+    # 12.025 us is a clock edge; going back from just after it to just before it fails, in both orders of
+    # the two reversals
+    quiet, across = reversal_line(12.0104e-6, 12.0101e-6), reversal_line(12.0251e-6, 12.0249e-6)
+    for text in (quiet + "\n" + across, across + "\n" + quiet):
+        with pytest.raises(measure.MeasureError, match="clk"):
+            cosim.check_reversals(text, logic_table(), NAMES)
+
+
+def test_a_reversal_back_to_a_clock_edge_passes():
+    assert cosim.logic_change_inside(logic_table(), NAMES, 12.0253e-6, 12.025e-6) is None
+
+
+def test_an_input_change_inside_a_reversal_fails():
+    # saved points every 1 ns: cmp rises between the points at 12.031 and 12.032 us
+    rising = logic_table(cmp_rise=12.0312e-6)
+    assert cosim.logic_change_inside(rising, NAMES, 12.0319e-6, 12.0301e-6) == "v(cmp)"
+    assert cosim.logic_change_inside(rising, NAMES, 12.0309e-6, 12.0301e-6) is None
+    assert cosim.logic_change_inside(logic_table(cmp_rise=12.0333e-6), NAMES, 12.0319e-6, 12.0301e-6) is None
+
+
+def test_an_output_change_inside_a_reversal_fails():
+    # the output changes on a saved point that is not a clock edge of the checked interval's ends
+    table = logic_table(out_change=12.012e-6)
+    assert cosim.logic_change_inside(table, NAMES, 12.0124e-6, 12.0101e-6) == "v(busy_a)"
+
+
+@pytest.mark.parametrize("line", ["Error: time reversal in Icarus Shim VPI!",
+                                  "Error: time reversal (1.2e-05->x) in Icarus Shim VPI!",
+                                  reversal_line(12.0e-6, 12.1e-6)])
+def test_a_garbled_or_forward_reversal_fails(line):
+    with pytest.raises(measure.MeasureError):
+        cosim.reversals(line)
+
+
+def test_a_reversal_outside_the_data_fails():
+    with pytest.raises(measure.MeasureError):
+        cosim.logic_change_inside(logic_table(), NAMES, 15.0004e-6, 15.0001e-6)
+
+
+def test_a_missing_node_fails():
+    with pytest.raises(measure.MeasureError):
+        cosim.logic_change_inside(logic_table(), NAMES + ["v(done_a)"], 12.0104e-6, 12.0101e-6)
+
+
+# POWER-UP EXCURSION
+
+def test_power_up_peak_is_read_between_power_up_and_the_first_release():
+    table = run_table(release=21e-6)
+    time = table["time"]
+    table["v(ramp_out)"] = np.where((time > 0.9e-6) & (time < 1.0e-6), 2.46, table["v(ramp_out)"])
+    table["v(ramp_out)"] = np.where(time < 0.4e-6, 3.0, table["v(ramp_out)"])     # before power-up
+    table["v(ramp_hg)"] = np.where((time > 5e-6) & (time < 6e-6), 0.74, table["v(ramp_hg)"])
+    figures = cosim.ramp_figures(table)
+    assert figures["powerup_peak_v"] == pytest.approx(2.46)
+    assert figures["hg_powerup_peak_v"] == pytest.approx(0.74)
+
+
+def test_power_up_peak_leaves_out_the_ramps():
+    # the ramps after the first release rise far above the held start level, which alone is read
+    figures = cosim.ramp_figures(run_table(release=21e-6))
+    assert figures["powerup_peak_v"] == pytest.approx(0.384)
+
+
+def test_power_up_without_a_release_fails():
+    table = run_table()
+    table["v(irst_a)"] = np.full_like(table["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        cosim.first_release(table)

@@ -250,3 +250,31 @@ def test_worst_in_both_orders():
     assert measure.worst({"b": 0.4, "a": 0.2}, max) == ("b", 0.4)
     with pytest.raises(measure.MeasureError):
         measure.worst({}, min)
+
+
+# DIVIDER GAIN
+
+def divider_run(gain, slope=20e3, start=2e-6, stop=10e-6):
+    time = np.linspace(0, stop, 8001)
+    vint = 0.4 + slope * np.clip(time - 1e-6, 0, None)
+    hg = 0.35 + gain * (vint - 0.4)
+    return time, vint, hg
+
+
+@pytest.mark.parametrize("gain", [0.2497, 0.2512])
+def test_divider_gain_known_answer(gain):
+    time, vint, hg = divider_run(gain)
+    assert measure.divider_gain(time, vint, hg, 2e-6, 128) == pytest.approx(gain, rel=1e-9)
+
+
+def test_divider_gain_is_hg_over_vint_not_the_inverse():
+    time, vint, hg = divider_run(0.25, slope=36e3)
+    assert measure.divider_gain(time, vint, hg, 2e-6, 128) == pytest.approx(0.25, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_gain(time, hg, vint, 2e-6, 128)   # hg at 9 V/ms reads as a vint that does not ramp
+
+
+def test_divider_gain_refuses_a_fit_past_the_data():
+    time, vint, hg = divider_run(0.25, stop=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_gain(time, vint, hg, 2e-6, 128)

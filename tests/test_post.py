@@ -115,7 +115,7 @@ HG_DELAY = 300e-9
 RESET_TAU = 120e-9
 
 
-def start_run(reset_tau=RESET_TAU, powerdown_hg=-1.5e-3, hgen_low=4e-3):
+def start_run(reset_tau=RESET_TAU, powerdown_hg=-1.5e-3, hgen_low=4e-3, peaks=((1.6e-6, 2.45, 0.51),)):
     """Columns of the start bench with a known error at every instant that post.start reads."""
     # rounded as the file holds it, so that every edge falls on the sample that post.start sees
     time = np.linspace(0, 113e-6, 113001).round(15)
@@ -173,6 +173,11 @@ def start_run(reset_tau=RESET_TAU, powerdown_hg=-1.5e-3, hgen_low=4e-3):
     hg_out[during(108.4e-6, 111e-6)] = hg_held + 0.5e-3   # what a read 2 us after the check would see
     hg_out[time >= 111e-6] = hg_held + 0.09e-3
 
+    # excursions after power-up: (instant, ramp_out, ramp_hg), each held for 0.1 us
+    for instant, level, hg_level in peaks:
+        out[during(instant, instant + 0.1e-6)] = level
+        hg_out[during(instant, instant + 0.1e-6)] = hg_level
+
     return {"time": time, "v(ramp_out)": out, "v(ramp_hg)": hg_out, "v(xdut.vint)": vint, "v(xdut.x)": x,
             "v(xdut.xper.hg)": hg}
 
@@ -194,6 +199,24 @@ def test_start_sees_each_error(tmp_path, capsys):
     assert result["settle_mv"] == pytest.approx(0.8, abs=1e-3)
     assert result["hgen_mv"] == pytest.approx(0.15, abs=1e-4)
     assert result["check_mv"] == pytest.approx(0.25, abs=1e-4)
+
+
+@pytest.mark.parametrize("peaks", [((1.6e-6, 2.45, 0.51), (5e-6, 1.9, 0.7)), ((1.6e-6, 1.9, 0.7), (5e-6, 2.45, 0.51))])
+def test_start_reads_the_highest_level_after_power_up(tmp_path, capsys, peaks):
+    write_start(tmp_path, start_run(peaks=peaks))
+    post.start(tmp_path)
+    result = figures(capsys)
+    assert result["powerup_peak_v"] == pytest.approx(2.45, abs=1e-9)
+    assert result["hg_powerup_peak_v"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_start_power_up_peak_leaves_out_the_ramps(tmp_path, capsys):
+    # without excursions the highest level before the release is the held start level, far under the ramps'
+    write_start(tmp_path, start_run(peaks=()))
+    post.start(tmp_path)
+    result = figures(capsys)
+    assert result["powerup_peak_v"] == pytest.approx(HELD + 0.8e-3, abs=1e-9)
+    assert result["hg_powerup_peak_v"] == pytest.approx(HELD + HG_OFFSET + 0.4e-3, abs=1e-9)
 
 
 def test_start_sees_each_error_of_ramp_hg(tmp_path, capsys):

@@ -25,8 +25,9 @@ Every block is designed on the kit's sg13_hv devices, rppd and cap_cmim. Every a
 divider, the buffer, the comparator and the level shifter) is drawn by its own klayout.db script,
 clean in the kit's DRC deck, matched by LVS and extracted, and signed off with one row on its
 extraction alone. The macro's benches simulate every one of those blocks extracted from its
-layout. The routes between the blocks are estimated wire loads in the levels above until the top
-level is drawn. The power-up search runs on a real-number model of the analog blocks around
+layout. The routes between the blocks are estimated wire loads in one list, benches/routes.inc,
+which every bench that wires the macro places, until the top level is drawn; the levels above the
+blocks under analog/ hold kit devices only (tests/test_netlist.py). The power-up search runs on a real-number model of the analog blocks around
 the unchanged RTL, whose parameters the cal bench takes from transistor runs at each corner and
 mismatch sample. The logic has a self-checking bench around the model and goes through the kit's
 stock OpenROAD flow. The datasheet is doc/datasheet.rst.
@@ -63,6 +64,7 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 | comparator | analog/comparator.sp | layout/comparator.py | input selector for ramp_out or ramp_hg, PMOS-input preamplifier, gain stage, hysteresis, output on 1.2 V |
 | lshift | analog/lshift.sp | layout/lshift.py | cross-coupled 1.2 V to avdd shifter, true and complement outputs; 17 instances |
 | integrator, periphery, skiramp | analog/integrator.sp, analog/periphery.sp, analog/skiramp.sp | | the levels above, included by the benches; periphery is everything around the integrator, which the cal bench's comparator deck also instantiates |
+| routes | benches/routes.inc | | estimated loads of the routes between the blocks, one list for every bench |
 | skiramp_ctrl | rtl/skiramp_ctrl.sv, rtl/skiramp_clock_gate.sv | flow/ (OpenROAD) | sequencer, SAR with two final trials, ramp_hg check trial, saturating counter, timeout, clock gate on the kit's sg13g2_lgcp_1 |
 | model | model/skiramp_model.sv | | real-number integrator, divider, both buffers, string and comparator around the RTL |
 
@@ -248,13 +250,29 @@ comparator's wiring slows it, and the delay cancels in every count because both 
 carry it.
 
 The whole bench runs at start code 15, where the search is shortest. At tt the search with its
-check trial took 305.5 us of simulated time, and the bench took 705 s of CPU in the sign-off run
-and 593 s in the CI run, both with every block extracted, against the plan's budget of 10 minutes
-(see `signoff/pending`). A
-copy of its deck run directly by ngspice, with three other simulations sharing the 8 cores, took
-559 s. The bench runs on KLU and without a tightened charge tolerance, which took it from 1276 s
-to that figure with the same code, counts and slope (design notes). It has a 25-minute time-out,
+check trial took 305.5 us of simulated time, and the bench took 705 s of CPU in the sign-off run,
+593 s in the CI run of commit 54dc8f9 and 563 s in `signoff run signoff/skiramp.toml` of commit
+a3ea9e1, all with every block extracted, against the plan's budget of 10 minutes (see
+`signoff/pending`). The bench runs on KLU and without a tightened charge tolerance, which took it
+from 1276 s with the same code, counts and slope (design notes). It has a 30-minute time-out,
 because under load it ran past 15.
+
+The Icarus shim reports a rejected analog step that falls behind the logic's time as a time
+reversal from the logic's time A back to B, and keeps the logic's state. The whole bench reads each
+reversal from its log and fails unless the clock has no edge in (B, A] and neither the bridged
+inputs (rst_n, cmp) nor any of the logic's outputs change their level there, read from the saved
+points and at both ends; a reversal line it cannot read fails too. It prints the count as
+time_reversals: 0 at tt in `signoff sim signoff/skiramp.toml whole --corner tt` with this rule (the
+deck with the tightened charge tolerance had 11).
+
+At power-up the outputs swing before they settle to the start level: in that whole run ramp_out
+rose to 2.46 V and ramp_hg to 0.74 V between rst_n rising and the first release, back at the start
+level within about 1.5 us of rst_n. While the analog is powered down, vint and x float, and the
+whole deck's operating point left them at 3.2 and 2.25 V, from which the OTA pulls them down. From
+the start bench's operating point (0.18 V) the peaks read 0.72, 0.78 and 0.68 V on ramp_out and
+0.78, 0.82 and 0.74 V on ramp_hg at tt, ss_cold and ff_hot (`signoff sim signoff/skiramp.toml start
+--corner tt,ss_cold,ff_hot`, every block extracted). The datasheet states the excursion; both
+benches print it (powerup_peak_v, hg_powerup_peak_v), and no row bounds it.
 
 Five faults are planted, each a patch applied to a copy by `signoff run`:
 
