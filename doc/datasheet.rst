@@ -583,7 +583,7 @@ columns see this swing on their inputs; no conversion should start before the fi
 
 Both peaks are read between power-up and the first release, in ``signoff sim
 signoff/skiramp.toml whole --corner tt`` and ``signoff sim signoff/skiramp.toml start --corner
-tt,ss_cold,ff_hot`` of commit a3ea9e1's benches with the peak figures added. In the whole bench
+tt,ss_cold,ff_hot`` on the benches of commit dc08269. In the whole bench
 ramp_out is back within 2 mV of the start level 1.5 us after rst_n rises, long before the search's
 first release (5.7 us at tt). No row bounds the excursion.
 

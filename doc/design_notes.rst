@@ -263,8 +263,8 @@ Stability deck's vwin loaded twice
   The stability deck wires the macro from its blocks and carried its own copy of the route loads,
   with 30 fF and 50 fF on vwin. The loads are now one list, benches/routes.inc, which every bench
   that wires the macro places once; without the extra 30 fF the OTA's margin at tt reads 69.22
-  instead of 69.32 degrees (`signoff sim signoff/skiramp.toml stability --corner tt`, every block
-  extracted).
+  instead of 69.32 degrees (`signoff sim signoff/skiramp.toml stability --corner tt` on commit
+  dc08269, every block extracted).
 
 Start levels by DC sweep from scratch at every code
   With every block extracted, each point of the cal blocks deck's start-code sweep failed the

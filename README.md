@@ -262,8 +262,8 @@ reversal from the logic's time A back to B, and keeps the logic's state. The who
 reversal from its log and fails unless the clock has no edge in (B, A] and neither the bridged
 inputs (rst_n, cmp) nor any of the logic's outputs change their level there, read from the saved
 points and at both ends; a reversal line it cannot read fails too. It prints the count as
-time_reversals: 0 at tt in `signoff sim signoff/skiramp.toml whole --corner tt` with this rule (the
-deck with the tightened charge tolerance had 11).
+time_reversals: 0 at tt in `signoff sim signoff/skiramp.toml whole --corner tt` on commit dc08269
+(the deck with the tightened charge tolerance had 11).
 
 At power-up the outputs swing before they settle to the start level: in that whole run ramp_out
 rose to 2.46 V and ramp_hg to 0.74 V between rst_n rising and the first release, back at the start
@@ -271,7 +271,7 @@ level within about 1.5 us of rst_n. While the analog is powered down, vint and x
 whole deck's operating point left them at 3.2 and 2.25 V, from which the OTA pulls them down. From
 the start bench's operating point (0.18 V) the peaks read 0.72, 0.78 and 0.68 V on ramp_out and
 0.78, 0.82 and 0.74 V on ramp_hg at tt, ss_cold and ff_hot (`signoff sim signoff/skiramp.toml start
---corner tt,ss_cold,ff_hot`, every block extracted). The datasheet states the excursion; both
+--corner tt,ss_cold,ff_hot` on commit dc08269, every block extracted). The datasheet states the excursion; both
 benches print it (powerup_peak_v, hg_powerup_peak_v), and no row bounds it.
 
 Five faults are planted, each a patch applied to a copy by `signoff run`:
