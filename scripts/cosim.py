@@ -31,6 +31,7 @@ LOGIC_NODES = ["v(rst_n_a)", "v(cmp)"] + [f"v({name}_a)" for name in OUTPUTS]
 TIME_REVERSAL = "time reversal"
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\)")
 CLOCK_EDGE_S = 25e-9   # the 20 MHz clock changes every 25 ns, from time 0
+CLOCK_DELAY_S = 1e-12  # and reaches the logic 1 ps later (the oscillator's rise and fall delay)
 
 
 class SimulationError(Exception):
@@ -156,11 +157,11 @@ def reversals(text):
     return found
 
 
-def logic_change_inside(table, names, ahead, back, edge=CLOCK_EDGE_S):
-    """The first logic signal that changes in (back, ahead]: the clock, whose edges fall every edge
-    seconds from 0, or one of the bridged nodes names, read at the threshold from the saved points and
-    at both ends. None if none changes."""
-    first_edge = np.floor(back / edge + 1e-9) + 1
+def logic_change_inside(table, names, ahead, back, edge=CLOCK_EDGE_S, delay=CLOCK_DELAY_S):
+    """The first logic signal that changes in (back, ahead]: the clock, whose edges start every edge
+    seconds from 0 and take delay, or one of the bridged nodes names, read at the threshold from the
+    saved points and at both ends. None if none changes."""
+    first_edge = np.floor((back - delay) / edge + 1e-9) + 1
     if first_edge * edge <= ahead * (1 + 1e-12):
         return "clk"
     time = measure.column(table, "time")
@@ -218,7 +219,7 @@ Vrst_n rst_n_a 0 pwl(0 0 {POWER_UP_S:.6g} 0 {POWER_UP_S + 150e-12:.10g} {{vdd_lv
 
 * LOGIC
 aclock 0 clk clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[20Meg 20Meg] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+.model clock d_osc cntl_array=[-1 1] freq_array=[20Meg 20Meg] duty_cycle=0.5 init_phase=0 rise_delay={CLOCK_DELAY_S:.3g} fall_delay={CLOCK_DELAY_S:.3g}
 ain [{bridged_in}] [{' '.join(INPUTS)}] into_logic
 .model into_logic adc_bridge in_low={LOGIC_HIGH} in_high={LOGIC_HIGH} rise_delay=1p fall_delay=1p
 actrl [clk {' '.join(INPUTS)}] [{' '.join(OUTPUTS)}] ctrl

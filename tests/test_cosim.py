@@ -211,8 +211,13 @@ def test_a_clock_edge_inside_a_reversal_fails():
             cosim.check_reversals(text, logic_table(), NAMES)
 
 
-def test_a_reversal_back_to_a_clock_edge_passes():
-    assert cosim.logic_change_inside(logic_table(), NAMES, 12.0253e-6, 12.025e-6) is None
+def test_a_reversal_back_past_a_clock_edge_passes():
+    assert cosim.logic_change_inside(logic_table(), NAMES, 12.0253e-6, 12.02501e-6) is None
+
+
+def test_a_reversal_back_to_a_clock_edge_before_its_delay_fails():
+    # the edge at 12.025 us reaches the logic 1 ps later, inside the interval
+    assert cosim.logic_change_inside(logic_table(), NAMES, 12.0253e-6, 12.025e-6) == "clk"
 
 
 def test_an_input_change_inside_a_reversal_fails():

@@ -259,7 +259,7 @@ because under load it ran past 15.
 
 The Icarus shim reports a rejected analog step that falls behind the logic's time as a time
 reversal from the logic's time A back to B, and keeps the logic's state. The whole bench reads each
-reversal from its log and fails unless the clock has no edge in (B, A] and neither the bridged
+reversal from its log and fails unless no clock edge (with its 1 ps delay) falls in (B, A] and neither the bridged
 inputs (rst_n, cmp) nor any of the logic's outputs change their level there, read from the saved
 points and at both ends; a reversal line it cannot read fails too. It prints the count as
 time_reversals: 0 at tt in `signoff sim signoff/skiramp.toml whole --corner tt` on commit dc08269
