@@ -269,12 +269,12 @@ at tt.
      - at least 40
      - extracted blocks, psrr bench
    * - Phase margin of the integrator OTA, with the divider
-     - 65.8
-     - 69.3
-     - 70.7
+     - 65.7
+     - 69.2
+     - 70.6
      - deg
      - at least 55
-     - extracted blocks, stability bench
+     - extracted blocks, stability bench, CI run of commit 532da6f (one route list)
    * - Phase margin of the ramp_out buffer with 5 pF
      - 69.2
      - 72.2

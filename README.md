@@ -100,12 +100,16 @@ take half of it (see `signoff/pending`).
 
 `.ci/run` signs off eight configurations: one for each drawn block and one for the macro. The
 seven block configurations run one after another on two cores beside the macro's, whose run takes
-most of the time. The CI run on a clean clone of commit 54dc8f9 with an empty HOME took 42.5
-minutes on 8 cores and 284 minutes of CPU, tests included, every configuration in SIGNOFF PASS
-(the CI run). That is past the 30 minutes aimed at: with every block extracted each of the rail
-rejection bench's 13 runs takes about 9 minutes for its 64 operating points, and the cal bench
-runs 8 times in the rows and 6 more times in the planted faults. On a machine with 2 cores the
-same work would take about 140 minutes, past CI's 120.
+most of the time. Two CI runs on clean clones with an empty HOME, each held to some of this
+machine's 8 cores by taskset while the other ran, ended with every configuration in SIGNOFF PASS
+and the tests passed: commit a3ea9e1 on 2 cores took 92.3 minutes and 175 minutes of CPU, within
+CI's 120 minutes on a 2-core machine, and commit 532da6f on the other 6 cores took 38.7 minutes and
+197 minutes of CPU. Before, with every block extracted, a rail rejection run took about 9 minutes
+for its 64 operating points from scratch and the CI run of commit 54dc8f9 took 284 minutes of CPU;
+now each group of 16 codes starts from its first code's node voltages on KLU (about 2.7 minutes a
+run), and the cal bench takes its start levels from a transient instead of a DC sweep that fell
+back to gmin stepping at every code (design notes). The cal bench still runs 8 times in the rows
+and 6 more times in the planted faults, the largest share of the time.
 
 Each drawn block has its own configuration of kind analog, signoff/skiramp_<block>.toml, with the
 three corners, 0 DRC errors in the kit's deck, an LVS match, a capacitance-only extraction and
@@ -162,7 +166,7 @@ The specification's rows, judged with hg_en high and both ramps running:
 | The same, 10 kHz to 100 kHz (noise, no limit) | | 22.0 uVrms | 17.7 uVrms | 26.6 uVrms |
 | Rail rejection at 100 kHz, worst of 64 codes (psrr) | 40 dB | 52.29 dB | 52.01 dB | 52.42 dB |
 | The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.25 to 52.28 dB | | |
-| Phase margin, integrator OTA with the divider (stability) | 55 deg | 69.3 deg | 70.7 deg | 65.8 deg |
+| Phase margin, integrator OTA with the divider (stability; CI run of commit 532da6f, one route list) | 55 deg | 69.2 deg | 70.6 deg | 65.7 deg |
 | Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.2 deg | 74.6 deg | 69.2 deg |
 | Start level error 2 us after release (start) | 0.5 mV | 0.298 mV | 0.284 mV | 0.299 mV |
 | Bias start-up after a 100 us avdd ramp (startup) | 2 us | 0 us | 0 us | 0 us |
