@@ -252,29 +252,26 @@ def bus(table, prefix, width, at):
     return value
 
 
+def reset_opens(table, after, what):
+    """Time of the first saved point after after at which the integrator reset is open, following one at
+    which it was closed; what names after in the error."""
+    time = measure.column(table, "time")
+    reset = measure.column(table, "v(irst_a)") > LOGIC_HIGH
+    falls = np.flatnonzero(reset[:-1] & ~reset[1:] & (time[1:] > after))
+    if len(falls) == 0:
+        raise measure.MeasureError(f"the integrator reset never opened after {what}")
+    return time[falls[0] + 1]
+
+
 def ramp_release(table):
-    """Time at which the integrator reset falls after the search has ended."""
+    """Time at which the search has ended, and at which the integrator reset falls after it."""
     time = measure.column(table, "time")
     busy = measure.column(table, "v(busy_a)") > LOGIC_HIGH
-    reset = measure.column(table, "v(irst_a)") > LOGIC_HIGH
     idle = np.flatnonzero(~busy & (time > 1e-6))
     if len(idle) == 0:
         raise measure.MeasureError("cal_busy never fell")
     first_idle = idle[0]
-    falls = np.flatnonzero(reset[first_idle - 1:-1] & ~reset[first_idle:]) + first_idle
-    if len(falls) == 0:
-        raise measure.MeasureError("the integrator reset never opened after the search")
-    return time[first_idle], time[falls[0]]
-
-
-def first_release(table):
-    """Time at which the integrator reset first falls after power-up."""
-    time = measure.column(table, "time")
-    reset = measure.column(table, "v(irst_a)") > LOGIC_HIGH
-    falls = np.flatnonzero(reset[:-1] & ~reset[1:] & (time[1:] > POWER_UP_S))
-    if len(falls) == 0:
-        raise measure.MeasureError("the integrator reset never opened after power-up")
-    return time[falls[0] + 1]
+    return time[first_idle], reset_opens(table, time[first_idle - 1], "the search")
 
 
 def ramp_figures(table):
@@ -282,7 +279,7 @@ def ramp_figures(table):
     level between power-up and the first release."""
     end, release = ramp_release(table)
     time = measure.column(table, "time")
-    first = first_release(table)
+    first = reset_opens(table, POWER_UP_S, "power-up")
     error = measure.slope_error_pct(time, measure.column(table, "v(ramp_out)"), release + 2e-6)
     hg_error = measure.slope_error_pct(time, measure.column(table, "v(ramp_hg)"), release + 2e-6,
                                        target=measure.TARGET_SLOPE / 4)

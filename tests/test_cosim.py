@@ -275,4 +275,4 @@ def test_power_up_without_a_release_fails():
     table = run_table()
     table["v(irst_a)"] = np.full_like(table["time"], 1.2)
     with pytest.raises(measure.MeasureError):
-        cosim.first_release(table)
+        cosim.reset_opens(table, cosim.POWER_UP_S, "power-up")
