@@ -274,12 +274,19 @@ def ramp_release(table):
     return time[first_idle], reset_opens(table, time[first_idle - 1], "the search")
 
 
+def clock_after(instant):
+    """The clock that follows the edge nearest instant, a saved point just after the edge that moved a
+    logic output."""
+    return CLOCK_EDGE_S * np.round(instant / CLOCK_EDGE_S) + measure.CLOCK_S
+
+
 def ramp_figures(table):
-    """Search end, release and the 128-clock slope that starts 2 us after release, and each output's highest
-    level between power-up and the first release."""
+    """Search end, release and the 128-clock slope that starts 2 us after release, the INL of the first 128
+    clocks after release, and each output's highest level between power-up and the first release."""
     end, release = ramp_release(table)
     time = measure.column(table, "time")
     first = reset_opens(table, POWER_UP_S, "power-up")
+    first_clock = clock_after(release)
     error = measure.slope_error_pct(time, measure.column(table, "v(ramp_out)"), release + 2e-6)
     hg_error = measure.slope_error_pct(time, measure.column(table, "v(ramp_hg)"), release + 2e-6,
                                        target=measure.TARGET_SLOPE / 4)
@@ -290,6 +297,8 @@ def ramp_figures(table):
         "hg_powerup_peak_v": measure.peak_level(time, measure.column(table, "v(ramp_hg)"), POWER_UP_S, first),
         "slope_err_pct": error,
         "hg_slope_err_pct": hg_error,
+        "first_inl_mv": measure.inl_mv(time, measure.column(table, "v(ramp_out)"), first_clock),
+        "hg_first_inl_mv": measure.inl_mv(time, measure.column(table, "v(ramp_hg)"), first_clock),
         "code": bus(table, "tc", 6, last),
         "count": bus(table, "cnt", 10, last),
         "count_hg": bus(table, "cnthg", 10, last),

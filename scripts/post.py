@@ -24,6 +24,22 @@ def inl128(folder):
     figure("hg_inl_mv", measure.inl_mv(time, column(table, "v(ramp_hg)"), start=7e-6))
 
 
+# First-ramp bench: the search without the check trial releases at 38 us, the one with it at 93.15 us
+SINGLE_RELEASE_S = 38e-6
+CHECK_RELEASE_S = 93.15e-6
+
+
+def first(folder):
+    """INL of the first 128 clocks after each search's release, sampled from the first clock as the columns
+    take them."""
+    table = read_table(folder / "first.dat")
+    time = column(table, "time")
+    out, hg_out = column(table, "v(ramp_out)"), column(table, "v(ramp_hg)")
+    figure("single_inl_mv", measure.inl_mv(time, out, SINGLE_RELEASE_S + CLOCK))
+    figure("inl_mv", measure.inl_mv(time, out, CHECK_RELEASE_S + CLOCK))
+    figure("hg_inl_mv", measure.inl_mv(time, hg_out, CHECK_RELEASE_S + CLOCK))
+
+
 # Start bench events: power-up at 1 us; ramp A released at 10 us and reset at 61.2 us; hgen falling at
 # 63.5 us and rising at 65 us in that reset; code 0 from 68 us, ramp B from 70 us and the return to code 15 at 108.4 us.
 POWER_UP_S = 1e-6
@@ -348,7 +364,7 @@ def cmpshift(folder):
     figure("shift_mv", 1e3 * (high - low))
 
 
-BENCHES = {"noise": noise, "inl128": inl128, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
+BENCHES = {"noise": noise, "inl128": inl128, "first": first, "start": start, "startup": startup, "supply": supply, "trim": trim, "coretrim": trim, "psrr": psrr,
            "stability": stability, "lshiftdelay": lshift_delay, "bufferpm": buffer_pm, "hgdivratio": hgdivratio,
            "refdacwindow": refdacwindow, "biasstart": biasstart, "cmpshift": cmpshift}
 

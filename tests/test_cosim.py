@@ -66,6 +66,43 @@ def test_the_fit_starts_after_the_release_not_the_search_end():
     assert figures["slope_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def bow(time, start, ends_mv=1.0):
+    """A parabola over the 129 clock samples from start, ends_mv high at both ends and 0 in the middle, and 0
+    from half a clock outside them."""
+    clocks = (time - start) / measure.CLOCK_S - 64
+    return np.where(np.abs(clocks) < 64.5, 1e-3 * ends_mv * (clocks / 64) ** 2, 0.0)
+
+
+# Such a bow lies (1 - 65 / 192) of its height from its best-fit line at both ends
+BOW_INL_MV = 1 - 65 / 192
+
+
+@pytest.mark.parametrize("name, figure, other", [("v(ramp_out)", "first_inl_mv", "hg_first_inl_mv"),
+                                                 ("v(ramp_hg)", "hg_first_inl_mv", "first_inl_mv")])
+def test_first_ramp_inl_starts_at_the_first_clock(name, figure, other):
+    table = run_table()
+    table[name] = table[name] + bow(table["time"], 21.05e-6)
+    figures = cosim.ramp_figures(table)
+    assert figures[figure] == pytest.approx(BOW_INL_MV, rel=1e-3)
+    assert figures[other] < 1e-6
+
+
+# A 5 mV dip 10 ns wide at one clock: a single sample of the 129 lies (1 - 1/129 - 64^2/178880) of it from the
+# best-fit line at either end of the window, and the window runs from the clock after the release at 21 us,
+# which the saved points may show a little after the edge.
+@pytest.mark.parametrize("late", [0.0, 0.4e-9])
+@pytest.mark.parametrize("clock, seen", [(0, False), (1, True), (129, True), (130, False)])
+def test_first_ramp_inl_samples_129_clocks_from_the_one_after_the_release(clock, seen, late):
+    table = run_table(release=21e-6 + late)
+    time = table["time"]
+    dip = np.where(np.abs(time - (21e-6 + clock * measure.CLOCK_S)) < 5e-9, 5e-3, 0.0)
+    inl = cosim.ramp_figures({**table, "v(ramp_out)": table["v(ramp_out)"] - dip})["first_inl_mv"]
+    if seen:
+        assert inl == pytest.approx(5 * (1 - 1 / 129 - 64 ** 2 / 178880), rel=1e-6)
+    else:
+        assert inl < 1e-6
+
+
 def test_search_that_never_ends_fails():
     with pytest.raises(measure.MeasureError):
         cosim.ramp_figures(run_table(busy_until=50e-6))

@@ -481,6 +481,91 @@ def test_inl128_without_ramp_hg_fails(tmp_path):
         post.inl128(tmp_path)
 
 
+# FIRST RAMP AFTER A SEARCH
+
+def first_run(path, bowed=None):
+    """Both ramps of the first-ramp deck, with a bow of 0.6 mV x (1 - x) over the 128 clocks from the first
+    clock after one release."""
+    time = np.linspace(0, 100.2e-6, 50101)
+    columns = {}
+    for name, slope in (("v(ramp_out)", measure.TARGET_SLOPE), ("v(ramp_hg)", measure.TARGET_SLOPE / 4)):
+        after_single = np.clip(time - post.SINGLE_RELEASE_S, 0, 7e-6)
+        after_check = np.clip(time - post.CHECK_RELEASE_S, 0, None)
+        columns[name] = 0.44 + slope * (after_single + after_check)
+    if bowed:
+        name, release = bowed
+        share = np.clip((time - release - measure.CLOCK_S) / (128 * measure.CLOCK_S), 0, 1)
+        columns[name] = columns[name] + 0.6e-3 * share * (1 - share)
+    write(path / "first.dat", ["time", *columns], [time, *columns.values()])
+
+
+# On its 129 samples the bow lies 0.6 mV (1/4 - mean of (x - 1/2)^2) from its best-fit line at both ends
+FIRST_BOW_MV = 0.6 * (0.25 - 178880 / (129 * 128 ** 2))
+
+
+@pytest.mark.parametrize("bowed, name", [(("v(ramp_out)", post.SINGLE_RELEASE_S), "single_inl_mv"),
+                                         (("v(ramp_out)", post.CHECK_RELEASE_S), "inl_mv"),
+                                         (("v(ramp_hg)", post.CHECK_RELEASE_S), "hg_inl_mv")])
+def test_first_reads_each_ramp_after_each_release(tmp_path, capsys, bowed, name):
+    first_run(tmp_path, bowed)
+    post.first(tmp_path)
+    result = figures(capsys)
+    assert result.pop(name) == pytest.approx(FIRST_BOW_MV, rel=1e-5)
+    assert set(result) == {"single_inl_mv", "inl_mv", "hg_inl_mv"} - {name}
+    assert all(value < 1e-6 for value in result.values())
+
+
+@pytest.mark.parametrize("clock, seen", [(0, False), (1, True), (129, True), (130, False)])
+def test_first_samples_129_clocks_from_the_one_after_the_release(tmp_path, capsys, clock, seen):
+    # a 5 mV dip at one sample lies (1 - 1/129 - 64^2/178880) of it from the best-fit line at either end
+    first_run(tmp_path)
+    table = measure.read_table(tmp_path / "first.dat")
+    time = table["time"]
+    dip = np.where(np.abs(time - (post.CHECK_RELEASE_S + clock * measure.CLOCK_S)) < 5e-9, 5e-3, 0.0)
+    write(tmp_path / "first.dat", ["time", "v(ramp_out)", "v(ramp_hg)"],
+          [time, table["v(ramp_out)"] - dip, table["v(ramp_hg)"]])
+    post.first(tmp_path)
+    inl = figures(capsys)["inl_mv"]
+    if seen:
+        assert inl == pytest.approx(5 * (1 - 1 / 129 - 64 ** 2 / 178880), rel=1e-5)
+    else:
+        assert inl < 1e-6
+
+
+def test_first_without_ramp_hg_fails(tmp_path):
+    time = np.linspace(0, 100.2e-6, 1003)
+    write(tmp_path / "first.dat", ["time", "v(ramp_out)"], [time, 0.44 + measure.TARGET_SLOPE * time])
+    with pytest.raises(measure.MeasureError):
+        post.first(tmp_path)
+
+
+def test_first_refuses_a_run_that_stops_inside_the_last_window(tmp_path):
+    time = np.linspace(0, 99e-6, 9901)
+    ramp = 0.44 + measure.TARGET_SLOPE * time
+    write(tmp_path / "first.dat", ["time", "v(ramp_out)", "v(ramp_hg)"], [time, ramp, ramp / 4])
+    with pytest.raises(measure.MeasureError):
+        post.first(tmp_path)
+
+
+def pwl_edges(deck, source):
+    """Instants of a deck's pwl source at which it starts to move, each with its level after the move."""
+    text = re.search(rf"^{source} \w+ 0 pwl\(((?:[^)]|\n\+)*)\)", deck, re.M).group(1).replace("\n+", " ")
+    fields = text.split()
+    instants = [float(field[:-1]) * 1e-6 if field.endswith("u") else float(field) for field in fields[0::2]]
+    levels = [0.0 if field == "0" else 1.0 for field in fields[1::2]]
+    return [(instants[index], levels[index + 1]) for index in range(1, len(instants) - 1, 2)
+            if levels[index + 1] != levels[index]]
+
+
+def test_first_releases_lie_in_the_deck():
+    deck = (ROOT / "benches" / "first.sp").read_text()
+    opens = [round(instant, 12) for instant, level in pwl_edges(deck, "Vrst") if level == 0]
+    assert post.SINGLE_RELEASE_S in opens and post.CHECK_RELEASE_S in opens
+    stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.M).group(1)) * 1e-6
+    assert stop >= post.CHECK_RELEASE_S + 129 * measure.CLOCK_S
+    assert opens[opens.index(post.SINGLE_RELEASE_S) + 1] >= post.SINGLE_RELEASE_S + 129 * measure.CLOCK_S
+
+
 # LEVEL SHIFTER DELAY
 EDGE_S = 150e-12
 IN_EDGES_S = (2e-9, 22e-9)
