@@ -325,6 +325,7 @@ module logic_bench;
   int   clock_index = 0;
   int   last_trial_end;                   // clock index of the last int_rst rise in a search
   int   busy_end;                         // clock index of the last cal_busy fall
+  int   cmp_off_clock;                    // clock index of the last cmp_en fall
   int   start_sel_moves;                  // in a search, from its first release
   bit   start_sel_in_ramp;                // start_sel moved while the integrator ran
   logic [3:0] start_sel_last;
@@ -377,6 +378,8 @@ module logic_bench;
 
   always @(negedge cal_busy) if (monitor_on) busy_end = clock_index;
 
+  always @(negedge cmp_en) if (monitor_on) cmp_off_clock = clock_index;
+
   // Sampled on falling edges, where int_rst has settled after the rising edge that moved start_sel
   always @(negedge clk) begin
     if (monitor_on && cal_busy === 1'b1 && trials > 0 && start_sel !== start_sel_last) begin
@@ -421,6 +424,7 @@ module logic_bench;
     window_state = 0;
     last_trial_end = 0;
     busy_end = 0;
+    cmp_off_clock = 0;
     start_sel_moves = 0;
     start_sel_in_ramp = 1'b0;
     hg_on_moves = 0;
@@ -430,13 +434,13 @@ module logic_bench;
   endtask
 
   // CASES
-  localparam int CASES = 27;
+  localparam int CASES = 28;
   localparam int RESET_VALUES = 0, CODE_TYPICAL = 1, CAL_REQ = 2, CODE_RC_LOW = 3, RUN_AT_SEARCH_END = 4,
                  CODE_RC_HIGH = 5, RELEASE_WITH_RAMP_RUN = 6, FINAL_UPPER = 7, FINAL_TIE = 8, OUT_OF_RANGE = 9,
                  SLOW = 10, STUCK_RAMP = 11, CHATTER = 12, START_CODE_IN_WINDOW = 13, TRIM_FORCE = 14,
                  CODE_BEFORE_RELEASE = 15, CAL_FAIL_519 = 16, CAL_FAIL_520 = 17, CAL_FAIL_505 = 18,
                  CAL_FAIL_504 = 19, HG_CHECK = 20, HG_RESET_AFTER_CHECK = 21, HG_GAIN_OFF = 22, HG_OFF = 23,
-                 HG_BETWEEN_RAMPS = 24, HG_DURING_SEARCH = 25, HG_TRIM_FORCE = 26;
+                 HG_BETWEEN_RAMPS = 24, HG_DURING_SEARCH = 25, HG_TRIM_FORCE = 26, COMPARATOR_OFF = 27;
 
   string case_name [CASES] = '{"reset_values", "code_typical", "cal_req", "code_rc_low", "run_at_search_end",
                                "code_rc_high", "release_with_ramp_run", "final_upper", "final_tie",
@@ -444,11 +448,11 @@ module logic_bench;
                                "trim_force", "code_before_release", "cal_fail_519", "cal_fail_520",
                                "cal_fail_505", "cal_fail_504", "hg_check", "hg_reset_after_check",
                                "hg_gain_off", "hg_off", "hg_between_ramps", "hg_during_search",
-                               "hg_trim_force"};
+                               "hg_trim_force", "comparator_off"};
 
   // Run that holds each case; some runs check more than one case on a search
   int case_run [CASES] = '{0, 1, 1, 2, 2, 3, 3, 1, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 1, 2, 16, 17, 18,
-                           19, 20};
+                           19, 20, 20};
   localparam int RUNS = 21;
 
   string reason [CASES];
@@ -576,6 +580,12 @@ module logic_bench;
     expect_true(which, cal_fail_hg === (hg_expected && count_fails(check_count)),
                 $sformatf("cal_fail_hg %b with check count %0d", cal_fail_hg, check_count));
     expect_true(which, cmp_sel === 1'b0 && win_hg === 1'b0 && win_sel === 1'b0, "window selects not back at rest");
+
+    // Checked on every search and reported once at the end. The comparator's power-down steps the shared
+    // bias and the string, which must settle in the reset before a release with ramp_run high.
+    expect_true(COMPARATOR_OFF, cmp_en === 1'b0 && cmp_off_clock == last_trial_end,
+                $sformatf("%s: cmp_en %b, last fall at clock %0d, last trial ended at clock %0d", case_name[which],
+                          cmp_en, cmp_off_clock, last_trial_end));
     expect_true(which, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
 
     // Slope at the kept code, within half the larger step next to it and one count of the slope that reads
@@ -1038,6 +1048,7 @@ module logic_bench;
     expect_true(HG_TRIM_FORCE, x_bits == 0, $sformatf("%0d unknown output bits on clock edges", x_bits));
     note[HG_TRIM_FORCE] = "";
     report(HG_TRIM_FORCE);
+    report(COMPARATOR_OFF);
   endtask
 
   // Each run has a clock limit, so a hung run fails its cases and the rest still run.

@@ -271,6 +271,7 @@ module skiramp_ctrl (
                   cal_fail_hg  <= outside_window(trial_count);
                   start_sel    <= start_taken;
                   cmp_sel      <= 1'b0;
+                  cmp_en       <= 1'b0;
                   cal_done     <= 1'b1;
                   state        <= END_HOLD;
                 end
@@ -286,6 +287,7 @@ module skiramp_ctrl (
                   cmp_sel   <= 1'b1;
                   win_hg    <= 1'b1;
                 end else begin
+                  cmp_en   <= 1'b0;
                   cal_done <= 1'b1;
                   state    <= END_HOLD;
                 end
@@ -293,10 +295,11 @@ module skiramp_ctrl (
             end
           end
 
+          // The comparator powered down as this reset closed. Its step on the shared bias and the string
+          // settles here, because with ramp_run high the reset opens as cal_busy falls.
           END_HOLD: begin
             timer <= timer + 11'd1;
             if (timer == 11'((phase == CHECK_HG ? HG_RESET_CLOCKS : RESET_CLOCKS) - 1)) begin
-              cmp_en   <= 1'b0;
               cal_busy <= 1'b0;
               state    <= IDLE;
             end

@@ -28,6 +28,7 @@ BENCHES = [
     ("startup", "bias start-up"),
     ("trim", "trim array"),
     ("inl128", "integrator linearity"),
+    ("first", "first ramp after a search, comparator power-down"),
     ("psrr", "rail rejection, trim switch gates"),
     ("noise", "integrator, buffer and divider noise"),
     ("supply", "rail current"),

@@ -21,7 +21,7 @@ CASES = (
     "release_with_ramp_run", "final_upper", "final_tie", "out_of_range", "slow", "stuck_ramp", "chatter",
     "start_code_in_window", "trim_force", "code_before_release", "cal_fail_519", "cal_fail_520",
     "cal_fail_505", "cal_fail_504", "hg_check", "hg_reset_after_check", "hg_gain_off", "hg_off",
-    "hg_between_ramps", "hg_during_search", "hg_trim_force",
+    "hg_between_ramps", "hg_during_search", "hg_trim_force", "comparator_off",
 )
 
 CASE_LINE = re.compile(r"^PASS (\w+)(?:: (.+))?$|^FAIL (\w+): (.+)$")

@@ -566,6 +566,17 @@ def test_first_releases_lie_in_the_deck():
     assert opens[opens.index(post.SINGLE_RELEASE_S) + 1] >= post.SINGLE_RELEASE_S + 129 * measure.CLOCK_S
 
 
+def test_first_deck_ends_each_search_as_the_logic_does():
+    # the reset closes with the comparator's power-down after the last trial, 40 clocks before the release
+    # without the check trial and 80 after it (logic bench case comparator_off)
+    deck = (ROOT / "benches" / "first.sp").read_text()
+    closes = [round(instant, 12) for instant, level in pwl_edges(deck, "Vrst") if level == 1]
+    cmp_off = [round(instant, 12) for instant, level in pwl_edges(deck, "Vcmpen") if level == 0]
+    for release, clocks in ((post.SINGLE_RELEASE_S, 40), (post.CHECK_RELEASE_S, 80)):
+        end = round(release - clocks * measure.CLOCK_S, 12)
+        assert end in closes and end in cmp_off
+
+
 # LEVEL SHIFTER DELAY
 EDGE_S = 150e-12
 IN_EDGES_S = (2e-9, 22e-9)
