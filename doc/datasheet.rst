@@ -200,11 +200,11 @@ at tt.
      - extracted blocks, cal bench
    * - Power-up search and ramp with the RTL in d_cosim, tt only
      -
-     - +0.144
+     - +0.141
      -
      - %
      - within 1.5
-     - extracted blocks, whole bench
+     - extracted blocks, whole bench, ``signoff sim`` on commit 0fbe2ba
    * - Model against transistors, slope at the searched code
      - -0.0206
      - +0.0006
@@ -219,6 +219,27 @@ at tt.
      - mV
      - 0.5
      - extracted blocks, inl128 bench
+   * - INL of the first 128 clocks after a search with the check trial, from the first clock
+     - 0.027
+     - 0.158
+     - 0.224
+     - mV
+     - 0.5
+     - extracted blocks, first bench, ``signoff sim`` on commit 0fbe2ba
+   * - The same after a search with hg_en low
+     - 0.027
+     - 0.160
+     - 0.226
+     - mV
+     - 0.5
+     - extracted blocks, first bench, ``signoff sim`` on commit 0fbe2ba
+   * - The same after the power-up search with the RTL in d_cosim, tt only
+     -
+     - 0.110
+     -
+     - mV
+     - 0.5
+     - extracted blocks, whole bench, ``signoff sim`` on commit 0fbe2ba
    * - INL over 1024 clocks, best-fit line
      - 0.0032
      - 0.0040
@@ -402,6 +423,20 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - mV
      - 0.125
      - extracted blocks, inl128 bench
+   * - ramp_hg INL of the first 128 clocks after a search with the check trial, from the first clock
+     - 0.006
+     - 0.039
+     - 0.056
+     - mV
+     - 0.125
+     - extracted blocks, first bench, ``signoff sim`` on commit 0fbe2ba
+   * - The same after the power-up search with the RTL in d_cosim, tt only
+     -
+     - 0.028
+     -
+     - mV
+     - 0.125
+     - extracted blocks, whole bench, ``signoff sim`` on commit 0fbe2ba
    * - ramp_hg INL over 1024 clocks
      - 0.0007
      - 0.0009
@@ -530,7 +565,10 @@ and cal_count_hg reads 0.
      - 4 us (80 clocks)
 
 cal_busy stays high from reset until the search, or the forced load, and 2 us of integrator
-reset (4 us after a check trial) are over. cal_done rises at the same point. A ramp_run already high then starts the ramp as cal_busy falls. A code written
+reset (4 us after a check trial) are over. cal_done rises at the same point. A ramp_run already high then starts the ramp as cal_busy falls. The comparator powers down as
+that reset closes, so its step on the shared bias and the string settles before the release. The
+first 128 clocks of that ramp then read 0.226 mV of INL or less at the three corners (first bench
+above). A code written
 one clock before ramp_run rises reaches the string only at the next reset, so a code change never
 steps the start level while the reset switch opens.
 

@@ -89,6 +89,16 @@ Codes taken on the edge that released a ramp
   the reset opened. They are now taken on the first clock after ramp_run falls. That needs a
   flop on the free clock, because the gated clock never sees ramp_run high.
 
+First ramp after a search read 3.0 to 3.5 mV of INL
+  A ramp_run already high starts the ramp as cal_busy falls, and the logic cleared cmp_en on
+  that same clock, so the comparator powered down as the reset opened. Its step reached x through
+  the shared bias and the string, and the first clock lay 3.2 mV below the held level. Over the
+  first 128 clocks the INL read 3.47, 3.01 and 3.38 mV at tt, ss_cold and ff_hot (first bench,
+  extracted) and 3.33 mV in the whole bench, and ramp_hg 0.95 to 1.14 mV. The inl128 bench keeps
+  the comparator off and the other rows fit from 2 us after the release, so none saw it. cmp_en
+  now falls with the last trial's end, 40 or 80 clocks before the release: 0.16, 0.22 and
+  0.03 mV (first bench on commit 0fbe2ba) and 0.11 mV in the whole bench.
+
 Dual-gain ramp
 --------------
 
@@ -318,6 +328,11 @@ Level shifters stalled the whole bench with "timestep too small"
   ``delay=0`` the outputs change on the clock edge, where the step already stops. A rejected step
   that falls behind the Icarus time is then reported by the shim as a time reversal; the bench
   counts these (``whole.time_reversals``) instead of failing on them.
+
+First-ramp deck stopped at ff_hot
+  On the default sparse solver the run stopped with a time step too small at 62.4 us, in the
+  check trial, naming a node of the en level shifter. The deck runs on KLU, as the whole bench
+  does, which passes at every corner and gives the same figures at tt.
 
 psrr runs killed by the kernel
   Each of the 64 operating points and AC runs in a control loop keeps its plot, and with the

@@ -266,3 +266,9 @@ Findings
        the clock gate and the ungated flop in a region beside the clk pin, the flop out of latency
        balancing. Not built yet.
      - not yet covered: the flow bench does not print the free clock's cells yet
+   * - FR1
+     - Comparator powered down on the clock releasing the first ramp after a search; its first 128
+       clocks read 3.0 to 3.5 mV INL.
+     - serious
+     - Powered down as the last trial's reset closes.
+     - first and whole benches, logic case comparator_off

@@ -138,7 +138,10 @@ core's area, the settling constant of hg's reset path at the slowest crossing an
 bench's CPU time). Each figure in the tables below comes from `signoff run signoff/skiramp.toml`
 of commit 72ec6fc (the sign-off run), which simulates every drawn block extracted from its layout
 with the routes between blocks estimated, and takes the mismatch samples at tt. The CI run gave
-the same values.csv.
+the same values.csv. The whole bench's rows and the first-ramp rows come from `signoff sim
+signoff/skiramp.toml whole --corner tt` and `signoff sim signoff/skiramp.toml first --corner
+tt,ss_cold,ff_hot` on commit 0fbe2ba, with the same netlists, after the logic's change to the
+comparator's power-down.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
@@ -158,8 +161,11 @@ The specification's rows, judged with hg_en high and both ramps running:
 | The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.434% to +0.368% | | |
 | Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
 | The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0004% to +0.0006% | | |
-| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.144% (code 23, count 510); ramp_hg +0.128% | not run (tt only) | not run (tt only) |
+| Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.141% (code 23, count 510); ramp_hg +0.125% | not run (tt only) | not run (tt only) |
 | INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
+| INL of the first 128 clocks after a search with the check trial, pins driven as the logic ends it (first) | 0.5 mV | 0.158 mV | 0.224 mV | 0.027 mV |
+| The same after a search with hg_en low (first) | 0.5 mV | 0.160 mV | 0.226 mV | 0.027 mV |
+| The same after the power-up search, transistors and RTL (whole) | 0.5 mV | 0.110 mV | not run (tt only) | not run (tt only) |
 | INL of the 1024-code ramp, model (cal) | 1 mV | 0.0040 mV | 0.0032 mV | 0.0048 mV |
 | The same ramp on transistors (cal, no limit) | | 0.0030 mV | 0.0024 mV | 0.0058 mV |
 | Output noise, 10 kHz to 1 MHz (noise) | 150 uVrms (stretch 80) | 36.2 uVrms | 30.9 uVrms | 40.8 uVrms |
@@ -190,6 +196,8 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
 | ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.125% | -0.138% | -0.138% |
 | Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0008% | +0.020% | -0.018% |
 | INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0013 mV |
+| INL of ramp_hg over the first 128 clocks after a search with the check trial (first) | 0.125 mV | 0.039 mV | 0.056 mV | 0.006 mV |
+| The same after the power-up search, transistors and RTL (whole) | 0.125 mV | 0.028 mV | not run (tt only) | not run (tt only) |
 | INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0009 mV | 0.0010 mV | 0.0007 mV |
 | ramp_hg noise, 10 kHz to 1 MHz (noise) | 37.5 uVrms | 21.2 uVrms | 18.6 uVrms | 22.9 uVrms |
 | The same, 10 kHz to 100 kHz (noise, no limit) | | 11.5 uVrms | 9.8 uVrms | 12.7 uVrms |
@@ -225,15 +233,16 @@ bench, hg_reset_ns, fitted on hg against its level at the end of the reset, sign
 crossings` with every block extracted, see `signoff/pending`). Only the disturbance that vint's return leaves on the wiper has to settle, so
 ramp_hg's settling rows hold with margin there too.
 
-The logic rows hold at one corner, because RTL simulation and the flow have none of their own:
+The logic rows hold at one corner, because RTL simulation and the flow have none of their own.
+They come from `make logic` and `make flow` on commit 0fbe2ba:
 
 | Figure (bench) | Limit | Result |
 |---|---|---|
-| Failed cases of the self-checking bench around the model, 27 cases (logic) | 0 | 0 |
+| Failed cases of the self-checking bench around the model, 28 cases (logic) | 0 | 0 |
 | Unknown output bits after reset, Icarus (logic) | 0 | 0 |
 | Route violations, stock OpenROAD flow (flow) | 0 | 0 |
-| Setup and hold slack at the slow corner, 5% derate (flow) | at least 0 | 9.08 ns, 0.335 ns |
-| Setup and hold slack at the fast corner, 5% derate (flow) | at least 0 | 9.50 ns, 0.112 ns |
+| Setup and hold slack at the slow corner, 5% derate (flow) | at least 0 | 9.11 ns, 0.333 ns |
+| Setup and hold slack at the fast corner, 5% derate (flow) | at least 0 | 9.51 ns, 0.106 ns |
 | Gating cells, and flops behind them, in the routed netlist (flow) | | 1 sg13g2_lgcp_1, 100 of 101 flops |
 
 The 101st flop takes the codes when ramp_run falls and runs on the free clock. The flow's slack
@@ -278,7 +287,7 @@ the start bench's operating point (0.18 V) the peaks read 0.72, 0.78 and 0.68 V 
 --corner tt,ss_cold,ff_hot` on commit dc08269, every block extracted). The datasheet states the excursion; both
 benches print it (powerup_peak_v, hg_powerup_peak_v), and no row bounds it.
 
-Five faults are planted, each a patch applied to a copy by `signoff run`:
+Six faults are planted, each a patch applied to a copy by `signoff run`:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -287,6 +296,7 @@ Five faults are planted, each a patch applied to a copy by `signoff run`:
 | window's 512 mV input on tap 63, a 520 mV window | tests/faults/window_tap_one_low.patch | slope_cal (model) |
 | final choice keeps k + 1 on a tie | tests/faults/final_tie_upper.patch | logic_bench |
 | divider's C2 drawn with five units instead of six, g about 2/7 | tests/faults/divider_short_unit.patch | hg_gain_ratio |
+| comparator powered down on the clock that releases the ramp after a search | tests/faults/comparator_off_at_release.patch | logic_bench |
 
 On the extracted core under mismatch the largest trim step exceeds 0.8%: over 30 samples it reads
 0.798% to 0.828% at tt (sign-off run), and 0.799% to 0.828% at ss_cold and 0.798% to 0.828% at
@@ -315,7 +325,24 @@ is the integrator loop's lag (0.28 to 0.31 mV at 20 V/ms, grown from 0.21 mV wit
 Miller capacitor) and under 0.02 mV the reset pedestal. ramp_hg's start error is a quarter of
 that lag and what is left of the hg switch's charge.
 
-![Power-up search and first ramp at tt, every block extracted, sign-off run of commit 72ec6fc](doc/whole_tt.png)
+The inl128 bench and the slope rows fit from 2 us after a release, which leaves out the start of
+the first ramp after a search: a ramp_run already high starts it as cal_busy falls. The
+first-ramp bench (benches/first.sp) drives the macro's logic pins as the logic ends a search and
+takes the INL of the first 128 clocks, sampled from the first clock after the release as the
+columns take them. It ends two searches, one with hg_en low and 40 clocks of reset after the last
+trial, and one with the check trial and 80 clocks; both last trials are shortened. The logic
+powers the comparator down on the clock that closes that reset (logic bench case
+comparator_off), so that the comparator's step on the shared bias and the string settles before
+the release. While it powered down on the release clock itself, the first clock lay about 3 mV
+below the held level and the first 128 clocks read 3.0 to 3.5 mV (design notes). The whole bench
+takes the same figure after the power-up search with the RTL. At ss, 85 C and 3.0 V with wcs
+passives the first 128 clocks read 0.492 mV after the check trial and 0.496 mV with hg_en low
+(ramp_hg 0.123 mV) at trim code 24 (`make crossings` on commit 0fbe2ba, doc/crossings.rst), so
+that crossing holds the row with little margin. The two searches, whose comparator powers down
+2 and 4 us before the release, differ there by 0.004 mV, so nearly all of it is the ramp's own
+start transient, which the logic's change does not touch.
+
+![Power-up search and first ramp at tt, every block extracted, `signoff sim` of the whole bench on commit 0fbe2ba](doc/whole_tt.png)
 
 ## Ports
 
