@@ -147,6 +147,8 @@ Operating conditions
      - 5 pF each
    * - Reset between ramps (ramp_run low)
      - at least 2 us (40 clocks)
+   * - Supply order
+     - dvdd up whenever avdd is up
 
 The corners are tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss transistors, wcs passives, 3.0 V,
 -40 C, dvdd 1.08 V) and ff_hot (ff transistors, bcs passives, 3.6 V, 85 C, dvdd 1.32 V).
@@ -212,7 +214,7 @@ at tt.
      - %
      - within 0.5
      - model and extracted blocks, cal bench
-   * - INL over 128 clocks, best-fit line
+   * - INL over 128 clocks from 2 us after the release, best-fit line
      - 0.0003
      - 0.0010
      - 0.0036
@@ -303,13 +305,22 @@ at tt.
      - deg
      - at least 55
      - extracted blocks, stability bench
-   * - Start level error 2 us after reset release
+   * - Start level error: the ramp settled 2 us after reset release, extrapolated back to the
+       release less the buffer's delay, against the held level
      - 0.284
      - 0.298
      - 0.299
      - mV
      - 0.5
      - extracted blocks, start bench
+   * - ramp_out buffer's delay, left out of the row above; at the ramp_out pin the line lies lower
+       by 20 V/ms times this delay
+     - 11.9
+     - 13.6
+     - 15.1
+     - ns
+     -
+     - extracted blocks, start bench, ``signoff sim`` on commit 0fbe2ba
    * - Bias start-up after a 100 us avdd ramp
      - 0
      - 0
@@ -416,7 +427,7 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
      - %
      - within 0.5
      - model and extracted blocks, cal bench
-   * - ramp_hg INL over 128 clocks
+   * - ramp_hg INL over 128 clocks from 2 us after the release
      - 0.0000
      - 0.0002
      - 0.0013
@@ -580,6 +591,10 @@ pull their outputs to avss and their mirrors to avdd, and the logic is held in r
 then reads 0.34 uV or less and the macro draws 5.0 to 13.9 nA from avdd (extracted blocks, start
 and supply benches, sign-off run). With rst_n high and hg_en low, the second buffer and its bias
 branch carry no current and ramp_hg stays within 22 uV of avss (start bench).
+
+The power-down current holds only with dvdd up. With avdd up and dvdd at 0 neither pull-down of a
+level shifter's latch is driven, its true and complement outputs go high together, and the macro
+draws far more from avdd than in power-down until dvdd rises.
 
 .. list-table::
    :header-rows: 1

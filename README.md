@@ -141,7 +141,8 @@ with the routes between blocks estimated, and takes the mismatch samples at tt. 
 the same values.csv. The whole bench's rows and the first-ramp rows come from `signoff sim
 signoff/skiramp.toml whole --corner tt` and `signoff sim signoff/skiramp.toml first --corner
 tt,ss_cold,ff_hot` on commit 0fbe2ba, with the same netlists, after the logic's change to the
-comparator's power-down.
+comparator's power-down, and the buffer's delays beside the start level error from `signoff sim
+signoff/skiramp.toml start --corner tt,ss_cold,ff_hot` on the same commit.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs
 passives, 3.6 V, 85 C). Noise is a `.noise` estimate at a mid-scale operating point, since
@@ -162,7 +163,7 @@ The specification's rows, judged with hg_en high and both ramps running:
 | Model against transistors, slope at the searched code (cal) | within 0.5% | +0.0006% | +0.021% | -0.021% |
 | The same, 5 mismatch samples at tt (cal) | within 0.5% | -0.0004% to +0.0006% | | |
 | Slope after the power-up search, transistors and RTL (whole) | within 1.5% | +0.141% (code 23, count 510); ramp_hg +0.125% | not run (tt only) | not run (tt only) |
-| INL of a 128-code ramp, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
+| INL of a 128-code ramp from 2 us after the release, transistors (inl128) | 0.5 mV | 0.0010 mV | 0.0003 mV | 0.0036 mV |
 | INL of the first 128 clocks after a search with the check trial, pins driven as the logic ends it (first) | 0.5 mV | 0.158 mV | 0.224 mV | 0.027 mV |
 | The same after a search with hg_en low (first) | 0.5 mV | 0.160 mV | 0.226 mV | 0.027 mV |
 | The same after the power-up search, transistors and RTL (whole) | 0.5 mV | 0.110 mV | not run (tt only) | not run (tt only) |
@@ -174,7 +175,7 @@ The specification's rows, judged with hg_en high and both ramps running:
 | The same, 10 mismatch samples at tt (psrr) | 40 dB | 52.25 to 52.28 dB | | |
 | Phase margin, integrator OTA with the divider (stability; CI run of commit 532da6f, one route list) | 55 deg | 69.2 deg | 70.6 deg | 65.7 deg |
 | Phase margin, ramp_out buffer with 5 pF (stability) | 55 deg | 72.2 deg | 74.6 deg | 69.2 deg |
-| Start level error 2 us after release (start) | 0.5 mV | 0.298 mV | 0.284 mV | 0.299 mV |
+| Start level error, the ramp settled 2 us after release extrapolated back to it less the buffer's delay (start) | 0.5 mV | 0.298 mV, delay 13.6 ns | 0.284 mV, delay 15.1 ns | 0.299 mV, delay 11.9 ns |
 | Bias start-up after a 100 us avdd ramp (startup) | 2 us | 0 us | 0 us | 0 us |
 | Mean avdd current over a ramp cycle, both ramps (supply) | 0.5 mA at tt | 0.392 mA | 0.298 mA | 0.523 mA |
 | The same with hg_en low (supply, no limit) | | 0.241 mA | 0.184 mA | 0.322 mA |
@@ -195,7 +196,7 @@ The second ramp's own rows take the specification's limits to ramp_hg's LSB of 0
 | The same, 5 mismatch samples at tt (cal) | within 1.5% | -0.463% to +0.380% | | |
 | ramp_hg slope at the searched code, transistors (cal) | within 1.5% | +0.125% | -0.138% | -0.138% |
 | Model against transistors, ramp_hg slope (cal) | within 0.5% | +0.0008% | +0.020% | -0.018% |
-| INL of ramp_hg over 128 codes, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0013 mV |
+| INL of ramp_hg over 128 codes from 2 us after the release, transistors (inl128) | 0.125 mV | 0.0002 mV | under 0.0001 mV | 0.0013 mV |
 | INL of ramp_hg over the first 128 clocks after a search with the check trial (first) | 0.125 mV | 0.039 mV | 0.056 mV | 0.006 mV |
 | The same after the power-up search, transistors and RTL (whole) | 0.125 mV | 0.028 mV | not run (tt only) | not run (tt only) |
 | INL of ramp_hg over 1024 codes, model (cal) | 0.25 mV | 0.0009 mV | 0.0010 mV | 0.0007 mV |
@@ -319,11 +320,10 @@ on the model chose code 2 with ss transistors (-0.25% on the model, -0.28% on tr
 with ff transistors (-0.23%, -0.26%), which leaves 2 codes (1.6% of slope) of margin at that end
 of the range. The slope ratio stays within 0.081% of 4 at every crossing.
 
-The start error is the settled ramp extrapolated back to its release (less the buffer's own
-delay) against the held level; the start bench also reads x, which shows that nearly all of it
-is the integrator loop's lag (0.28 to 0.31 mV at 20 V/ms, grown from 0.21 mV with the larger
-Miller capacitor) and under 0.02 mV the reset pedestal. ramp_hg's start error is a quarter of
-that lag and what is left of the hg switch's charge.
+The start bench also reads x, which shows that nearly all of the start error is the integrator
+loop's lag (0.28 to 0.31 mV at 20 V/ms, grown from 0.21 mV with the larger Miller capacitor) and
+under 0.02 mV the reset pedestal. ramp_hg's start error is a quarter of that lag and what is left
+of the hg switch's charge.
 
 The inl128 bench and the slope rows fit from 2 us after a release, which leaves out the start of
 the first ramp after a search: a ramp_run already high starts it as cal_busy falls. The
