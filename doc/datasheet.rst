@@ -579,7 +579,8 @@ cal_busy stays high from reset until the search, or the forced load, and 2 us of
 reset (4 us after a check trial) are over. cal_done rises at the same point. A ramp_run already high then starts the ramp as cal_busy falls. The comparator powers down as
 that reset closes, so its step on the shared bias and the string settles before the release. The
 first 128 clocks of that ramp then read 0.226 mV of INL or less at the three corners (first bench
-above). A code written
+above), and up to 0.496 mV at 85 C and 3.0 V with wcs passives (``make crossings`` of commit
+0fbe2ba, doc/crossings.rst), nearly all of it the ramp's own start transient. A code written
 one clock before ramp_run rises reaches the string only at the next reset, so a code change never
 steps the start level while the reset switch opens.
 

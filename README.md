@@ -104,7 +104,10 @@ most of the time. Two CI runs on clean clones with an empty HOME, each held to s
 machine's 8 cores by taskset while the other ran, ended with every configuration in SIGNOFF PASS
 and the tests passed: commit a3ea9e1 on 2 cores took 92.3 minutes and 175 minutes of CPU, within
 CI's 120 minutes on a 2-core machine, and commit 532da6f on the other 6 cores took 38.7 minutes and
-197 minutes of CPU. Before, with every block extracted, a rail rejection run took about 9 minutes
+197 minutes of CPU. With the first-ramp bench added, the CI run of commit 16fd8e2 on a clean clone
+with an empty HOME, held to 5 of the cores while `make crossings` ran on the other 3, took 47.3
+minutes, with every configuration in SIGNOFF PASS and 325 tests passed; it was not timed on 2
+cores. Before, with every block extracted, a rail rejection run took about 9 minutes
 for its 64 operating points from scratch and the CI run of commit 54dc8f9 took 284 minutes of CPU;
 now each group of 16 codes starts from its first code's node voltages on KLU (about 2.7 minutes a
 run), and the cal bench takes its start levels from a transient instead of a DC sweep that fell
@@ -265,8 +268,9 @@ carry it.
 
 The whole bench runs at start code 15, where the search is shortest. At tt the search with its
 check trial took 305.5 us of simulated time, and the bench took 705 s of CPU in the sign-off run,
-593 s in the CI run of commit 54dc8f9 and 563 s in `signoff run signoff/skiramp.toml` of commit
-a3ea9e1, all with every block extracted, against the plan's budget of 10 minutes (see
+593 s in the CI run of commit 54dc8f9, 563 s in `signoff run signoff/skiramp.toml` of commit
+a3ea9e1 and 694 s in the CI run of commit 16fd8e2 beside `make crossings`, all with every block
+extracted, against the plan's budget of 10 minutes (see
 `signoff/pending`). The bench runs on KLU and without a tightened charge tolerance, which took it
 from 1276 s with the same code, counts and slope (design notes). It has a 30-minute time-out,
 because under load it ran past 15.
@@ -307,12 +311,12 @@ hold the step at each corner's typical values, and none holds it under mismatch.
 widens the search's half-step quantisation from 0.40% to 0.415% of slope, against the 1.5%
 limit. The smallest step stays at 0.766% or more and the span at 50.13% or more.
 
-At the crossings (`make crossings` of commit 72ec6fc, doc/crossings.rst, 54 runs with every block
+At the crossings (`make crossings` of commit 0fbe2ba, doc/crossings.rst, 60 runs with every block
 extracted and both ramps running, none failed) every row of the specification and of ramp_hg
 holds. The rows that hold at tt alone (the trim array's ratios over typical and the supply
 current, 0.514 mA at ff, 85 C, 3.0 V) read outside their bounds at some crossings, as they did
-before. ramp_hg's start noise reads 13.2 to 18.3 uVrms, the OTA keeps 63.0 deg or more, the
-buffers 69.0 and 70.5 deg or more, the rail rejection 51.3 dB (ramp_out) and 63.0 dB (ramp_hg) or
+before. ramp_hg's start noise reads 13.2 to 18.3 uVrms, the OTA keeps 62.8 deg or more, the
+buffers 68.9 and 70.5 deg or more, the rail rejection 51.3 dB (ramp_out) and 62.97 dB (ramp_hg) or
 more, and the start errors 0.314 and 0.046 mV or less. At ss, 85 C and 3.0 V with wcs passives hg
 settles in the reset with 210.3 ns, and 4 us after the check trial's code change ramp_hg sits
 within 0.04 uV of its held level at every crossing. With wcs passives at 85 C and 3.0 V the search
@@ -335,12 +339,13 @@ powers the comparator down on the clock that closes that reset (logic bench case
 comparator_off), so that the comparator's step on the shared bias and the string settles before
 the release. While it powered down on the release clock itself, the first clock lay about 3 mV
 below the held level and the first 128 clocks read 3.0 to 3.5 mV (design notes). The whole bench
-takes the same figure after the power-up search with the RTL. At ss, 85 C and 3.0 V with wcs
-passives the first 128 clocks read 0.492 mV after the check trial and 0.496 mV with hg_en low
-(ramp_hg 0.123 mV) at trim code 24 (`make crossings` on commit 0fbe2ba, doc/crossings.rst), so
-that crossing holds the row with little margin. The two searches, whose comparator powers down
-2 and 4 us before the release, differ there by 0.004 mV, so nearly all of it is the ramp's own
-start transient, which the logic's change does not touch.
+takes the same figure after the power-up search with the RTL. At 85 C and 3.0 V with wcs
+passives the first 128 clocks read 0.492 and 0.482 mV after the check trial with ss and ff
+transistors, 0.496 and 0.485 mV with hg_en low, and ramp_hg 0.123 and 0.121 mV, at trim code 24
+(`make crossings` of commit 0fbe2ba, doc/crossings.rst), so those two crossings hold the rows with
+little margin. The two searches, whose comparator powers down 2 and 4 us before the release,
+differ there by 0.004 mV, so nearly all of it is the ramp's own start transient, which the
+logic's change does not touch.
 
 ![Power-up search and first ramp at tt, every block extracted, `signoff sim` of the whole bench on commit 0fbe2ba](doc/whole_tt.png)
 
