@@ -344,7 +344,7 @@ passives the first 128 clocks read 0.492 and 0.482 mV after the check trial with
 transistors, 0.496 and 0.485 mV with hg_en low, and ramp_hg 0.123 and 0.121 mV, at trim code 24
 (`make crossings` of commit 0fbe2ba, doc/crossings.rst), so those two crossings hold the rows with
 little margin. The two searches, whose comparator powers down 2 and 4 us before the release,
-differ there by 0.004 mV, so nearly all of it is the ramp's own start transient, which the
+differ there by 0.004 mV or less, so nearly all of it is the ramp's own start transient, which the
 logic's change does not touch.
 
 ![Power-up search and first ramp at tt, every block extracted, `signoff sim` of the whole bench on commit 0fbe2ba](doc/whole_tt.png)
