@@ -547,14 +547,20 @@ def test_first_refuses_a_run_that_stops_inside_the_last_window(tmp_path):
         post.first(tmp_path)
 
 
-def pwl_edges(deck, source):
-    """Instants of a deck's pwl source at which it starts to move, each with its level after the move."""
+def pwl_points(deck, source):
+    """The (instant, level) points of a deck's pwl source, over continuation lines; a level is 0 or a
+    parameter, read as 1."""
     text = re.search(rf"^{source} \w+ 0 pwl\(((?:[^)]|\n\+)*)\)", deck, re.M).group(1).replace("\n+", " ")
     fields = text.split()
     instants = [float(field[:-1]) * 1e-6 if field.endswith("u") else float(field) for field in fields[0::2]]
-    levels = [0.0 if field == "0" else 1.0 for field in fields[1::2]]
-    return [(instants[index], levels[index + 1]) for index in range(1, len(instants) - 1, 2)
-            if levels[index + 1] != levels[index]]
+    return list(zip(instants, [0.0 if field == "0" else 1.0 for field in fields[1::2]]))
+
+
+def pwl_edges(deck, source):
+    """Instants of a deck's pwl source at which it starts to move, each with its level after the move."""
+    points = pwl_points(deck, source)
+    return [(points[index][0], points[index + 1][1]) for index in range(1, len(points) - 1, 2)
+            if points[index + 1][1] != points[index][1]]
 
 
 def test_first_releases_lie_in_the_deck():
@@ -764,10 +770,7 @@ def test_window_holds_lie_in_the_deck_states():
     deck = (ROOT / "benches" / "refdac_window.sp").read_text()
 
     def edges(source):
-        text = re.search(rf"^{source} \w+ 0 pwl\(([^)]*)\)", deck, re.M).group(1)
-        fields = text.replace("{vdd}", "3.3").split()
-        instants = [float(field[:-1]) * 1e-6 if field.endswith("u") else float(field) for field in fields[0::2]]
-        return instants[1:]
+        return [instant for instant, _ in pwl_points(deck, source)][1:]
 
     stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.M).group(1)) * 1e-6
     win_falls, winhg_rises = edges("Vwin")[0], edges("Vwinhg")[0]
